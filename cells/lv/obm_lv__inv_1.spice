@@ -1,0 +1,7 @@
+* obm_lv__inv_1 schematic
+
+.subckt obm_lv__inv_1 A VGND VNB VPB VPWR Y
+* pull-down and pull-up
+Xmn Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+Xmp Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+.ends

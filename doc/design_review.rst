@@ -1,0 +1,199 @@
+Design review findings
+======================
+
+This table follows the findings R1 to R12 of the design review of the plan,
+with the test or run of this project that covers each. A row that no test or
+run covers yet is marked open, and its item stands in ``signoff/pending``.
+
+
+Findings of the review
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 9 25 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Magic grows implants only around a cell's own diffusion, so abutting
+       cells leave implant gaps (nsdm.1, psdm.1), and hv cells around a fill
+       leave HVNTM and HVI gaps.
+     - blocks
+     - The export widens each implant region to x = 0 and x = W, and the
+       template's bands to their full height.
+     - Covered for ``obm_lv``: ``tests/test_magic.py`` and the drc and
+       abutment checks of ``signoff run signoff/obm_lv.toml``, with the PDK's
+       hd cells. Open for ``obm_hv`` and inv_1, fill_1, inv_1.
+   * - R2
+     - A p-tap at the 0.15 um keep-out breaks diff/tap.15b beside an MV
+       n-diffusion, and its top must keep 0.76 um from MV diffusion in the
+       n-well (diff/tap.20).
+     - blocks
+     - hv407 keeps a p-tap 0.22 um from the sides, with its top at or below
+       y = 1.535 um.
+     - Open. hv407 and the hv tap are not built.
+   * - R3
+     - MV n-diffusion must keep 0.43 um from an HV n-well in the KLayout deck
+       (hvdifftap.18), so an NMOS of W = 1.2 um breaks the rule.
+     - degrades
+     - The hv N band ends at y = 1.535 um and the retargeter stops on a width
+       past its band.
+     - Open. The retargeter is not built.
+   * - R4
+     - At 5 V, sigma/mu of delay is 0.3 to 0.5 %, so a loose target passes a
+       prediction with sigma zero, doubled, or with rise and fall swapped.
+     - blocks
+     - Mean within 1 % and fresh sigma within 0.78 to 1.22 times the
+       prediction, per edge and corner, with a fine offset grid.
+     - Open. The sizing loop is not built.
+   * - R5
+     - Snapping pins to the nearest column after compaction can put facing
+       pins on one column or push the width past the site.
+     - blocks
+     - Columns are assigned left to right before site rounding, and bound
+       both graphs.
+     - Open. The compactor is not built.
+   * - R6
+     - Comparing the two PUF totals passes a reversed offset sign or a
+       doubled noise.
+     - blocks
+     - Compare die by die, with zero disagreements allowed.
+     - Open. pufbit_1 and its benches are not built.
+   * - R7
+     - arb_1's resolution time at equal arrival is set by numerical rounding,
+       and extracted asymmetry moves the balance point.
+     - degrades
+     - The bench bisects to the balance point and bounds the time constant
+       there.
+     - Open. arb_1 is not built.
+   * - R8
+     - Starting the sizing loop from the copied widths leaves no area to spend.
+     - degrades
+     - Start from minimum widths, and fail an iteration that moves nothing.
+     - Open. The sizing loop is not built.
+   * - R9
+     - Two corners named tt let ``make full`` overwrite committed Liberty, and
+       the hvl library is not installed.
+     - degrades
+     - Corners are named as the PDK names them, and full mode writes only
+       under ``build/full/``.
+     - Open. The corners of ``signoff/obm_lv.toml`` are named so, but no
+       test rejects two corners with one name yet, and ``make full`` is not
+       built.
+   * - R10
+     - Timing-driven placement removes buffers and resizes the matched
+       chains.
+     - degrades
+     - Every block instance is dont_touch, and the flow fails on a changed
+       instance count.
+     - Open. The block is not built.
+   * - R11
+     - One ngspice process per table point needs about 4.5 hours on 2 cores.
+     - blocks
+     - One ngspice session per cell and corner, stepping with ``alter``.
+     - Open. Characterisation is not built. ``doc/results.rst`` records the
+       CI time of what exists.
+   * - R12
+     - 1000 dies in one session need about 22 GB.
+     - degrades
+     - 40-die sessions side by side, each under 2 GB.
+     - Open. ``make full`` is not built.
+
+
+Findings while building
+-----------------------
+
+These cases came up while the first source cells went through sign-off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 9 25 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - Every hd cell of the PDK carries an HVTP band from y = 1.25 um to the
+       row top. A cell without it, between hd cells in two rows that share
+       VPWR, leaves HVTP shapes that meet only at a corner (hvtp.1, hvtp.2).
+     - blocks
+     - lv272 draws the HVTP band in every cell, so its PMOS is
+       ``sky130_fd_pr__pfet_01v8_hvt``, as in the hd cells.
+     - The abutment check of ``signoff run signoff/obm_lv.toml``.
+   * - B2
+     - The hd cells draw NPC to their sides. A poly contact of an lv cell
+       near its side leaves NPC 0.08 um from its neighbour's (npc.2).
+     - blocks
+     - lv272 has an NPC band that the export widens like the implants.
+     - The abutment check of ``signoff run signoff/obm_lv.toml``.
+   * - B3
+     - In the tap cell, VPB is VPWR's net and VNB is VGND's, and Magic's
+       ``lef write`` gives one pin for each net, so a four-port tap has no
+       VPWR pin.
+     - degrades
+     - The tap has only VGND and VPWR, as the PDK's tapvpwrvgnd_1 has.
+     - The lef and lvs checks of ``signoff run signoff/obm_lv.toml``.
+
+
+Cases of the second review
+--------------------------
+
+A second reading of the plan gave these cases. None of the parts they concern
+is built yet, so each stands as a rule for that part and as a row of
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 35 20
+
+   * - Case
+     - What fails
+     - Rule for the part
+     - State
+   * - 1
+     - Compaction pushes each edge left and places the output to suit its
+       pin column, so the two latch halves of pufbit_1 and arb_1 get unequal
+       wiring. By the case's figures, nodes of 3.0 and 3.3 fF with 0.15 fF
+       each to the equaliser's gate step by 250 and 227 mV when RST falls by
+       5 V. The 23 mV difference has one sign on every die, and against a
+       15 mV mismatch sigma about 94 % of dies read the same bit.
+     - Compact one half of pufbit_1 and arb_1 and mirror it about a fixed
+       axis. Place pins and output buffers outside the pair, with a matching
+       dummy load on the other node.
+     - Not built yet. Row ``plan:case:mirrored_halves``.
+   * - 2
+     - The arb_1 bench finds the balance point but bounds only the
+       resolution time there, so a cell balanced at a 100 ps lead grants the
+       later of two requests 60 ps apart and still passes.
+     - Bound the balance offset on the extracted cell at every corner, from
+       the smallest request lead that the cell must resolve.
+     - Not built yet. Row ``plan:bench:arb_1_balance``.
+   * - 3
+     - A reset that does not erase the stored bit passes a bench that only
+       asks Q to reach a rail in time, and the planted cut of the reset net
+       passes for the same reason.
+     - Release from both stored states, require the node difference to fall
+       below a stated limit before RST falls, and require dies beyond three
+       noise sigmas to give the same bit from both starts.
+     - Not built yet. Row ``plan:bench:pufbit_1_reset_release``.
+   * - 4
+     - CI signs off at tt and ss only, and ``make full`` commits nothing, so a
+       release could ship without Liberty for ff, where hold may fail.
+     - Commit Liberty for all five corners, and cut a release only after
+       ``signoff run`` passes with all five in each library. Everyday CI may
+       keep two.
+     - Not built yet. Row ``plan:view:liberty_full_corners``.
+   * - 5
+     - A platform made from sky130hd keeps its li1 and met2 vertical tracks
+       at x = 0.23 + 0.46 k (read from the flow's ``make_tracks.tcl``), while
+       hv pins lie on x = 0.24 + 0.48 k. At k = 12 the pin is centred on
+       6.00 um and the nearest tracks are at 5.75 and 6.21 um.
+     - ``block/platform.py`` sets the li1 and met2 vertical tracks from the
+       hv407 template's pin columns, and the user guide states them.
+     - Not built yet. Row ``plan:block:idcap_obm_hv``.

@@ -1,0 +1,7 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 1766188800
+<< metal9 >>
+rect 0 -48 276 48
+<< end >>

@@ -1,0 +1,5 @@
+tech sky130A
+magscale 1 2
+<< metal1 >>
+rect 0 -48 276 48
+<< end >>

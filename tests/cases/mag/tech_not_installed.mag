@@ -1,0 +1,6 @@
+magic
+tech nokit
+magscale 1 2
+<< metal1 >>
+rect 0 -48 276 48
+<< end >>

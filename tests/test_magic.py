@@ -1,0 +1,301 @@
+"""Magic export and implant step tests."""
+
+import random
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from obmove import mag, magic
+from obmove.magic import WIDENED_LAYERS, ExportError, extend_implants
+from obmove.template import load_template
+
+ROOT = Path(__file__).resolve().parent.parent
+LV272 = ROOT / "templates" / "lv272.toml"
+CELLS = sorted((ROOT / "cells" / "lv").glob("*.mag"))
+CELL = "obm_lv__test"
+WIDTH = 1.38
+DBU = 0.001
+
+
+@pytest.fixture(scope="module")
+def template():
+    return load_template(LV272)
+
+
+def write_gds(path, shapes, name=CELL, extra_top=None, subcell=None):
+    """Write one top cell with boxes in micrometres per layer name."""
+    layout = db.Layout()
+    layout.dbu = DBU
+    top = layout.create_cell(name)
+    for layer_name, boxes in shapes.items():
+        index = layout.layer(*WIDENED_LAYERS[layer_name])
+        for box in boxes:
+            top.shapes(index).insert(db.DBox(*box))
+
+    # Add a second top cell or a subcell on request
+    if extra_top:
+        layout.create_cell(extra_top)
+    if subcell:
+        child = layout.create_cell(subcell)
+        child.shapes(layout.layer(*WIDENED_LAYERS["nsdm"])).insert(db.DBox(0.2, 0.2, 0.4, 0.4))
+        top.insert(db.CellInstArray(child.cell_index(), db.Trans()))
+    layout.write(str(path))
+    return path
+
+
+def read_regions(path, name=CELL):
+    """Return the region of every widened layer in a GDS."""
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.cell(name)
+    regions = {}
+    for layer_name, (number, datatype) in WIDENED_LAYERS.items():
+        index = layout.find_layer(number, datatype)
+        regions[layer_name] = db.Region() if index is None else db.Region(top.shapes(index)).merged()
+    return regions
+
+
+def box_region(x1, y1, x2, y2):
+    """Return one box in micrometres as a region."""
+    return db.Region(db.Box(round(x1 / DBU), round(y1 / DBU), round(x2 / DBU), round(y2 / DBU)))
+
+
+def same(actual, expected):
+    """Tell whether two regions cover exactly the same area."""
+    return (actual ^ expected).is_empty()
+
+
+def widen(tmp_path, template, shapes, width=WIDTH):
+    """Widen a made-up cell and return its regions."""
+    raw = write_gds(tmp_path / "raw.gds", shapes)
+    out = tmp_path / "out.gds"
+    extend_implants(raw, out, CELL, width, template)
+    return read_regions(out)
+
+
+# Implant widening
+
+def test_nsdm_inside_band_becomes_band(tmp_path, template):
+    print("check: nsdm around an n-diffusion becomes the nsdm band from 0 to W")
+    bottom, top = template.implants["nsdm"]
+    regions = widen(tmp_path, template, {"nsdm": [(0.375, 0.11, 1.345, 1.01)]})
+    assert same(regions["nsdm"], box_region(0, bottom, WIDTH, top)), regions["nsdm"]
+
+
+def test_tap_psdm_widened_in_x_only(tmp_path, template):
+    print("check: the tap cell's p-tap psdm keeps its y range 0.19 to 0.92")
+    regions = widen(tmp_path, template, {"psdm": [(0.02, 0.19, 0.44, 0.92)]}, width=0.46)
+    assert same(regions["psdm"], box_region(0, 0.19, 0.46, 0.92)), regions["psdm"]
+
+
+@pytest.mark.parametrize("layer", ["nsdm", "psdm", "npc"])
+def test_region_one_step_below_band(tmp_path, template, layer):
+    bottom, top = template.implants[layer]
+    below = round(bottom - 0.005, 3)
+    print(f"check: {layer} from {below} um, one grid step below its band, is widened in x only")
+    regions = widen(tmp_path, template, {layer: [(0.2, below, 0.6, top)]})
+    assert same(regions[layer], box_region(0, below, WIDTH, top)), regions[layer]
+
+
+@pytest.mark.parametrize("layer", ["nsdm", "psdm", "npc"])
+def test_region_on_band_edges_becomes_band(tmp_path, template, layer):
+    bottom, top = template.implants[layer]
+    print(f"check: {layer} exactly on its band edges {bottom} and {top} becomes the band")
+    regions = widen(tmp_path, template, {layer: [(0.2, bottom, 0.6, top)]})
+    assert same(regions[layer], box_region(0, bottom, WIDTH, top)), regions[layer]
+
+
+def test_npc_inside_band_becomes_band(tmp_path, template):
+    print("check: npc around a poly contact becomes the npc band from 0 to W")
+    bottom, top = template.implants["npc"]
+    regions = widen(tmp_path, template, {"npc": [(0.08, 1.0, 0.45, 1.37)]})
+    assert same(regions["npc"], box_region(0, bottom, WIDTH, top)), regions["npc"]
+
+
+def test_hvtp_band_in_cell_without_hvtp(tmp_path, template):
+    print("check: the hvtp marker band is drawn in a cell that has no hvtp")
+    bottom, top = template.markers["hvtp"]
+    regions = widen(tmp_path, template, {"nsdm": [(0.375, 0.11, 1.345, 1.01)]})
+    assert same(regions["hvtp"], box_region(0, bottom, WIDTH, top)), regions["hvtp"]
+
+
+# Implant step errors
+
+def test_overlapping_n_and_p_implants_stop(tmp_path, template):
+    print("check: nsdm that overlaps the psdm band after widening stops and names the place")
+    raw = write_gds(tmp_path / "raw.gds", {"nsdm": [(0.2, 1.2, 0.6, 1.5)],
+                                           "psdm": [(0.375, 1.36, 1.345, 2.61)]})
+    with pytest.raises(ExportError) as error:
+        extend_implants(raw, tmp_path / "out.gds", CELL, WIDTH, template)
+    print(f"  message: {error.value}")
+    assert CELL in str(error.value)
+    assert "overlap" in str(error.value)
+    assert "(0.000, 1.355) to (1.380, 1.500)" in str(error.value)
+
+
+@pytest.mark.parametrize("x1, x2", [(1.0, 1.385), (-0.005, 0.4)])
+def test_implant_past_cell_side_stops(tmp_path, template, x1, x2):
+    print(f"check: nsdm from x = {x1} to {x2} um in a {WIDTH} um cell stops")
+    raw = write_gds(tmp_path / "raw.gds", {"nsdm": [(x1, 0.11, x2, 1.01)]})
+    with pytest.raises(ExportError) as error:
+        extend_implants(raw, tmp_path / "out.gds", CELL, WIDTH, template)
+    print(f"  message: {error.value}")
+    assert "nsdm reaches past the cell sides" in str(error.value)
+
+
+def test_two_top_cells_stop(tmp_path, template):
+    print("check: a GDS with two top cells stops")
+    raw = write_gds(tmp_path / "raw.gds", {"nsdm": [(0.375, 0.11, 1.345, 1.01)]}, extra_top="stray")
+    with pytest.raises(ExportError, match="one top cell"):
+        extend_implants(raw, tmp_path / "out.gds", CELL, WIDTH, template)
+
+
+def test_wrong_cell_name_stops(tmp_path, template):
+    print("check: a GDS whose top cell has another name stops")
+    raw = write_gds(tmp_path / "raw.gds", {"nsdm": [(0.375, 0.11, 1.345, 1.01)]})
+    with pytest.raises(ExportError, match="one top cell obm_lv__other"):
+        extend_implants(raw, tmp_path / "out.gds", "obm_lv__other", WIDTH, template)
+
+
+def test_subcell_stops(tmp_path, template):
+    print("check: a top cell with a subcell stops")
+    raw = write_gds(tmp_path / "raw.gds", {"psdm": [(0.375, 1.36, 1.345, 2.61)]}, subcell="child")
+    with pytest.raises(ExportError, match="subcells"):
+        extend_implants(raw, tmp_path / "out.gds", CELL, WIDTH, template)
+
+
+def test_missing_gds_stops(tmp_path, template):
+    print("check: a missing raw GDS stops with ExportError")
+    with pytest.raises(ExportError, match="cannot read"):
+        extend_implants(tmp_path / "missing.gds", tmp_path / "out.gds", CELL, WIDTH, template)
+
+
+def test_garbled_gds_stops(tmp_path, template):
+    print("check: a raw GDS of a few random bytes stops with ExportError")
+    raw = tmp_path / "garbled.gds"
+    raw.write_bytes(random.Random(7).randbytes(12))
+    with pytest.raises(ExportError, match="cannot read"):
+        extend_implants(raw, tmp_path / "out.gds", CELL, WIDTH, template)
+
+
+# End-to-end export of the drawn cells
+
+def cell_width(mag_path):
+    """Return a drawn cell's width in micrometres."""
+    cell = mag.read_mag(mag_path)
+    box = cell.bbox()
+    return round((box.x2 - box.x1) * cell.unit_um(), 6)
+
+
+@pytest.fixture(scope="module")
+def exports(tmp_path_factory, template):
+    """Export every drawn cell once and keep its .mag bytes before and after."""
+    out_dir = tmp_path_factory.mktemp("export")
+    results = {}
+    for mag_path in CELLS:
+        before = mag_path.read_bytes()
+        print(f"export {mag_path.stem}")
+        result = magic.export_cell(mag_path, out_dir / "gds" / f"{mag_path.stem}.gds",
+                                   out_dir / "lef" / f"{mag_path.stem}.lef", template,
+                                   out_dir / "work")
+        results[mag_path.stem] = (result, before, mag_path.read_bytes())
+    return results
+
+
+def test_drawn_cells_found():
+    print(f"check: cells/lv holds drawn cells, found {len(CELLS)}")
+    assert CELLS
+
+
+@pytest.mark.parametrize("mag_path", CELLS, ids=lambda path: path.stem)
+def test_export_writes_gds_and_lef(exports, mag_path):
+    result = exports[mag_path.stem][0]
+    size = f"SIZE {cell_width(mag_path):.3f} BY 2.720 ;"
+    print(f"check: {mag_path.stem} has a GDS and a LEF with SITE unithd and {size}")
+    assert result.gds.is_file()
+    assert result.lef.is_file()
+    lef = result.lef.read_text()
+    assert "SITE unithd ;" in lef
+    assert size in lef
+
+
+@pytest.mark.parametrize("mag_path", CELLS, ids=lambda path: path.stem)
+def test_export_draws_hvtp_band(exports, template, mag_path):
+    result = exports[mag_path.stem][0]
+    width = cell_width(mag_path)
+    bottom, top = template.markers["hvtp"]
+    print(f"check: {mag_path.stem} covers the hvtp band {bottom} to {top} from 0 to {width}")
+    hvtp = read_regions(result.gds, mag_path.stem)["hvtp"]
+    assert (box_region(0, bottom, width, top) - hvtp).is_empty(), hvtp
+
+
+def test_export_inv_nsdm_is_band(exports, template):
+    name = "obm_lv__inv_1"
+    result = exports[name][0]
+    width = cell_width(ROOT / "cells" / "lv" / f"{name}.mag")
+    bottom, top = template.implants["nsdm"]
+    print(f"check: the nsdm of {name} is the band {bottom} to {top} from 0 to {width}")
+    nsdm = read_regions(result.gds, name)["nsdm"]
+    assert same(nsdm, box_region(0, bottom, width, top)), nsdm
+
+
+@pytest.mark.parametrize("mag_path", CELLS, ids=lambda path: path.stem)
+def test_export_leaves_mag_unchanged(exports, mag_path):
+    print(f"check: exporting {mag_path.stem} leaves its .mag file byte for byte")
+    _, before, after = exports[mag_path.stem]
+    assert after == before
+
+
+def test_export_writes_nothing_into_cells(tmp_path, template):
+    print("check: exporting a cell adds no file to cells/")
+    listing = sorted(path for path in (ROOT / "cells").rglob("*"))
+    magic.export_cell(CELLS[0], tmp_path / "cell.gds", tmp_path / "cell.lef", template,
+                      tmp_path / "work")
+    assert sorted(path for path in (ROOT / "cells").rglob("*")) == listing
+
+
+def test_export_missing_mag_stops(tmp_path, template):
+    print("check: exporting a missing .mag file stops with ExportError")
+    with pytest.raises(ExportError, match="missing.mag"):
+        magic.export_cell(tmp_path / "missing.mag", tmp_path / "out.gds", tmp_path / "out.lef",
+                          template, tmp_path / "work")
+
+
+# Magic runner
+
+def test_drc_count_missing_stops():
+    print("check: a log without a DRC count line stops")
+    with pytest.raises(ExportError, match="no DRC count in cell.log"):
+        magic.parse_drc_count("obmove: loaded cell\nobmove: export done\n", "cell.log")
+
+
+def test_drc_count_read():
+    print("check: the DRC count line gives the count")
+    assert magic.parse_drc_count("obmove: magic drc count 3\n", "cell.log") == 3
+
+
+def test_magic_missing_from_path_stops(tmp_path, monkeypatch):
+    print("check: with PATH emptied, run_magic stops and names magic")
+    monkeypatch.setenv("PATH", "")
+    with pytest.raises(ExportError) as error:
+        magic.run_magic("quit -noprompt\n", tmp_path, "empty")
+    print(f"  message: {error.value}")
+    assert "magic" in str(error.value)
+    assert "PATH" in str(error.value)
+
+
+# Command line
+
+def test_cli_missing_mag_fails(tmp_path):
+    print("check: obmove export of a missing .mag exits with 1 and prints FAILED")
+    command = [sys.executable, "-m", "obmove.cli", "export", "--template", str(LV272),
+               "--gds-dir", str(tmp_path / "gds"), "--lef-dir", str(tmp_path / "lef"),
+               "--work-dir", str(tmp_path / "work"), str(tmp_path / "missing.mag")]
+    run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    print(f"  output: {run.stdout.strip()}")
+    assert run.returncode == 1, run.stderr
+    assert "export missing: FAILED" in run.stdout
+    assert "Traceback" not in run.stderr

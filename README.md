@@ -1,0 +1,74 @@
+# obmove
+
+obmove moves your own 1.8 V SKY130 standard cells from the PDK's 2.72 um hd row onto a 4.07 um thick-oxide row for 5 V, with the devices `sky130_fd_pr__nfet_g5v0d10v5` and `sky130_fd_pr__pfet_g5v0d10v5` at L >= 0.5 um. It then sizes the moved cells against mismatch with a regression loop. obmove is a Python package that reads and writes Magic `.mag` files and drives Magic, KLayout, ngspice and OpenROAD in batch.
+
+The repository holds the tool and two libraries built with it.
+
+| Library | Row template | Site | Supply | State |
+|---|---|---|---|---|
+| `obm_lv`, the source cells | `templates/lv272.toml` | the PDK's `unithd`, 0.46 um | 1.80 V | inv_1, tie and tap drawn and in layout sign-off |
+| `obm_hv`, the product | `templates/hv407.toml` | `obm_hv`, 0.48 um | 5.00 V | not built yet |
+
+The plan of every cell, view and check that is not built yet stands in `signoff/pending`.
+
+## Tools you need
+
+obmove runs on a machine that has these tools on its PATH and the PDK under `$PDK_ROOT`.
+
+| Tool | Used for |
+|---|---|
+| `signoff` | the project's sign-off of every library |
+| Magic | drawing, GDS and LEF export, DRC counts while you draw |
+| Netgen | LVS, through `signoff` |
+| KLayout and its Python module | the implant step of the export, and DRC through `signoff` |
+| ngspice | characterisation and benches |
+| OpenROAD-flow-scripts, in `$FLOW_HOME` | the routed test block |
+| Python 3.11 | obmove itself |
+| the SKY130 PDK `sky130A`, in `$PDK_ROOT` | devices, rules, the hd cells that the source row abuts |
+
+`make` installs the Python packages (numpy, scipy, statsmodels, matplotlib, klayout and pytest) into `build/venv`. You need nothing else.
+
+## Building and signing off
+
+Run these commands from the repository's root.
+
+| Command | What it does |
+|---|---|
+| `make` | builds every view that exists and signs it off |
+| `make check` | the test command: unit tests, then the sign-off of `obm_lv`, then the pending list |
+| `make signoff-lv` | exports the `obm_lv` cells to `build/gds/lv/` and `build/lef/lv/` and runs `signoff run signoff/obm_lv.toml` |
+| `make lef-lv` | copies the rebuilt LEF into the committed `lef/lv/` |
+| `make unit` | the unit tests alone |
+| `make pending` | prints `signoff/pending` |
+
+CI runs `.ci/run`, which calls `make check`.
+
+## Sign-off
+
+`signoff` is the project's sign-off. The last line of `signoff run` gives the verdict.
+
+| Last line | Meaning |
+|---|---|
+| `SIGNOFF PASS` | every check passed. Only this is signed off. |
+| `SIGNOFF OPEN` | everything that failed is a row of `signoff/pending`. It is not signed off. |
+| `SIGNOFF FAIL` | a check failed that is not pending. CI fails. |
+
+A row of `signoff/pending` whose key starts with a library name (`obm_lv:routed`) is an item that `signoff` runs and finds failing. A row that starts with `plan:` is a cell, view, bench, fault or step of the plan that is not built yet. No release is cut while the list holds a row.
+
+## Drawing a source cell
+
+You draw a source cell in Magic on the lv272 row and save it as `cells/lv/obm_lv__NAME.mag`. Beside it you write a schematic, `NAME.spice`, by hand, and a functional Verilog model, `NAME.v`. `doc/templates.rst` gives the row's rails, pin columns, device bands, implant bands and keep-outs, and `doc/cells.rst` describes the cells.
+
+The export writes the GDS with Magic and then widens the implants, the NPC and the HVTP band to the cell sides with KLayout. The signed-off layout of a cell is its GDS in `build/gds/lv/`, not the `.mag`.
+
+## Repository
+
+| Path | Contents |
+|---|---|
+| `obmove/` | the package: `mag.py`, `template.py`, `magic.py`, `cli.py`, `tcl/` |
+| `cells/lv/` | drawn source layouts, schematics and Verilog models |
+| `templates/` | row templates |
+| `lef/lv/` | committed LEF views, rebuilt and compared by `signoff` |
+| `signoff/` | sign-off configurations and the pending list |
+| `tests/` | unit tests, `cases/` (the project's own inputs), `fixtures/` (files taken from elsewhere), `faults/` (planted test bugs) |
+| `doc/` | templates, cells, results and the design review |
