@@ -92,6 +92,12 @@ def export_cell(mag_path, gds_path, lef_path, template, work_dir):
         raise ExportError(str(error)) from None
     if box is None:
         raise ExportError(f"{mag_path} has no mask shapes and no FIXED_BBOX")
+
+    # Refuse a cell whose origin is not its lower left corner, since the row
+    # bands and the widening are measured from there
+    if box.x1 != 0 or box.y1 != 0:
+        raise ExportError(f"{mag_path}: the cell box starts at ({box.x1}, {box.y1}) "
+                          "internal units, not at the origin")
     gds_path.parent.mkdir(parents=True, exist_ok=True)
     lef_path.parent.mkdir(parents=True, exist_ok=True)
     raw_gds = Path(work_dir).resolve() / f"{cell.name}.magic.gds"
@@ -149,6 +155,8 @@ def extend_implants(raw_gds, out_gds, cell_name, width_um, template):
         layout.read(str(raw_gds))
     except RuntimeError as error:
         raise ExportError(f"cannot read {raw_gds}: {error}") from None
+
+    # Check for one flat top cell
     tops = [cell for cell in layout.top_cells()]
     if len(tops) != 1 or tops[0].name != cell_name:
         raise ExportError(f"{raw_gds} should hold the one top cell {cell_name}, "

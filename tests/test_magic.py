@@ -264,6 +264,16 @@ def test_export_missing_mag_stops(tmp_path, template):
                           template, tmp_path / "work")
 
 
+def test_export_box_off_origin_stops(tmp_path, template):
+    print("check: a cell whose FIXED_BBOX starts off the origin stops")
+    text = CELLS[0].read_text().replace("string FIXED_BBOX 0 0 ", "string FIXED_BBOX 2 0 ")
+    moved = tmp_path / CELLS[0].name
+    moved.write_text(text)
+    with pytest.raises(ExportError, match="not at the origin"):
+        magic.export_cell(moved, tmp_path / "out.gds", tmp_path / "out.lef", template,
+                          tmp_path / "work")
+
+
 # Magic runner
 
 def test_drc_count_missing_stops():
