@@ -1,0 +1,67 @@
+Results
+=======
+
+This page gives the measured figures of the project, each with the command
+that produced it.
+
+
+CI time
+-------
+
+The command ``taskset -c 0,1 make check`` ran on a clean clone of main with an
+empty HOME, so it used two cores and built its Python environment from
+nothing. The times are those that ``make check`` prints for each stage.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - What it runs
+     - Time
+   * - unit
+     - Python environment set-up, then ``pytest`` (97 tests)
+     - 0.8 min
+   * - obm_lv
+     - export of three cells, then ``signoff run signoff/obm_lv.toml``
+     - 0.3 min
+   * - pending
+     - prints ``signoff/pending``
+     - 0.0 min
+   * - Whole run
+     - ``make check``
+     - 1.0 min
+
+The CI budget is 60 minutes on two cores.
+
+
+Source cells in sign-off
+------------------------
+
+``signoff run signoff/obm_lv.toml`` ends in SIGNOFF OPEN. The drc, abutment,
+lvs, pex, lef, original, logic and rebuilt checks pass for inv_1, tie and tap,
+and abutment includes the PDK's hd cells on the unithd row. The open items are
+liberty, arcs and routed, which wait for characterisation and the block.
+
+The figures below come from ``signoff run signoff/obm_lv.toml -v``. Area and
+wiring capacitance are properties of the layout and do not depend on the
+corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Width
+     - Area
+     - Wiring capacitance
+   * - ``obm_lv__inv_1``
+     - 1.38 um
+     - 3.7536 um2
+     - 1.56 fF
+   * - ``obm_lv__tie``
+     - 1.38 um
+     - 3.7536 um2
+     - 1.58 fF
+   * - ``obm_lv__tap``
+     - 0.46 um
+     - 1.2512 um2
+     - 0.32 fF
