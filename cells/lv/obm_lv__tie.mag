@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1766188800
+timestamp 0
 << nwell >>
 rect -38 261 314 582
 << pwell >>
