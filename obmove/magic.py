@@ -9,7 +9,6 @@ from pathlib import Path
 import klayout.db as db
 
 from obmove import mag
-from obmove.template import Template
 
 EXPORT_SCRIPT = Path(__file__).parent / "tcl" / "export.tcl"
 
@@ -25,7 +24,7 @@ WIDENED_LAYERS = {
 N_IMPLANTS = ("nsdm",)
 P_IMPLANTS = ("psdm",)
 
-# A Magic run that prints nothing new for this long is stuck
+# Stop a Magic run that has not finished in this time; a time-out fails the export
 MAGIC_TIMEOUT_SECONDS = 300
 
 
@@ -117,7 +116,7 @@ def export_cell(mag_path, gds_path, lef_path, template, work_dir):
     drc_count = parse_drc_count(text, log_path)
 
     # Widen the implants to the cell sides
-    extend_implants(raw_gds, gds_path, cell.name, box.x2 * unit - box.x1 * unit, template)
+    extend_implants(raw_gds, gds_path, cell.name, box.x2 * unit, template)
     return ExportResult(cell.name, gds_path, lef_path, drc_count, log_path)
 
 
