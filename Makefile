@@ -9,7 +9,7 @@ LV_CELLS := $(wildcard cells/lv/*.mag)
 LV_NAMES := $(notdir $(basename $(LV_CELLS)))
 LV_GDS := $(LV_NAMES:%=build/gds/lv/%.gds)
 
-.PHONY: all check unit export-lv signoff-lv lef-lv pending clean
+.PHONY: all check unit draw-lv export-lv signoff-lv lef-lv pending clean
 
 # Build what exists and sign it off
 all: signoff-lv
@@ -24,6 +24,10 @@ $(VENV)/.installed: pyproject.toml
 # Run the unit tests
 unit: $(VENV)/.installed
 	$(VENV_PYTHON) -m pytest -q tests
+
+# Redraw the source cells that drawing scripts make
+draw-lv: $(VENV)/.installed
+	for script in cells/lv/draw_*.py; do $(VENV_PYTHON) $$script || exit 1; done
 
 # Export the source cells
 build/gds/lv/%.gds build/lef/lv/%.lef: cells/lv/%.mag templates/lv272.toml obmove/magic.py obmove/tcl/export.tcl $(VENV)/.installed

@@ -2,8 +2,9 @@ Cells
 =====
 
 This guide describes the cells of the source library ``obm_lv``. Each cell is
-drawn by hand in Magic on the lv272 row (``doc/templates.rst``) and has a
-schematic and a functional Verilog model beside its layout in ``cells/lv/``.
+drawn on the lv272 row (``doc/templates.rst``), by hand in Magic or by a
+drawing script, and has a schematic and a functional Verilog model beside its
+layout in ``cells/lv/``.
 
 Every logic cell has the four supply ports of the PDK's hd cells. VPWR and
 VGND are the met1 rails. VPB is labelled on the n-well and VNB on the
@@ -32,6 +33,14 @@ Summary
      - ties the n-well to VPWR and the substrate to VGND
      - 0.46 um
      - 1
+   * - ``obm_lv__tgff_1``
+     - Q takes D on the rising edge of CLK
+     - 11.96 um
+     - 26
+   * - ``obm_lv__pufbit_1``
+     - Q is 0 while RST is high and holds the die's bit after RST falls
+     - 7.82 um
+     - 17
 
 
 Ports
@@ -63,6 +72,26 @@ columns (``pins`` in ``doc/templates.rst``) that the table gives.
      - LO
      - output
      - 2
+   * - ``obm_lv__tgff_1``
+     - CLK
+     - input
+     - 3
+   * - ``obm_lv__tgff_1``
+     - D
+     - input
+     - 6
+   * - ``obm_lv__tgff_1``
+     - Q
+     - output
+     - 23
+   * - ``obm_lv__pufbit_1``
+     - RST
+     - input
+     - 7 and 9
+   * - ``obm_lv__pufbit_1``
+     - Q
+     - output
+     - 0
 
 
 Devices
@@ -105,7 +134,8 @@ All lengths are in micrometres.
      - LO, HI, VGND
 
 inv_1 uses the full height of both device bands, so its widths are the band
-limits of the lv272 row.
+limits of the lv272 row. The devices of tgff_1 and pufbit_1 are listed in
+their own sections below.
 
 
 Tie cell
@@ -131,3 +161,285 @@ Its implants are the other way round from a logic cell. PSDM covers the p-tap
 and NSDM covers the n-tap. The p-tap starts at ``taps.ptap_bottom``, so the
 PSDM that Magic grows around it begins where the NSDM band of a flipped
 neighbouring row ends, and the implants of the two rows meet edge to edge.
+
+
+Flip-flop tgff_1
+----------------
+
+``obm_lv__tgff_1`` is a rising-edge D flip-flop built from transmission-gate
+style latches, with the topology of Process Variation Aware D-Flip-Flop Design
+using Regression Analysis, Fig. 2 and Table I. A two-stage clock buffer makes
+``clkb``, the inverse of CLK, and ``clkd``, CLK delayed by two stages.
+
+While CLK is low, the input clocked inverter drives the master node ``m1`` to
+the inverse of D, the master-latch inverter drives ``m2``, and the slave latch
+holds ``s1`` through its clocked inverter. When CLK rises, the input clocked
+inverter turns off, the master-latch clocked inverter closes the master loop,
+and the transmission gate passes ``m2`` to ``s1``. The slave-latch inverter
+drives ``s2`` and the output inverter drives Q, so Q equals the D that was
+present at the rising edge. The output inverter takes its input from ``s2``,
+so the load on Q never reaches a storage node.
+
+Each feedback stage is clocked off while its latch is written, so no stage
+has to overpower a keeper. The cell draws no static current beyond leakage.
+
+Devices
+~~~~~~~
+
+Each device carries the id of the paper's Table I, where the sizing loop finds
+it. A clocked inverter is a stack of two devices in each row. The suffix ``a``
+names the device that the data drives, next to the supply, and ``b`` names
+the device that the clock drives, next to the output. The transmission gate is
+``mn4`` and ``mp4``. All lengths are 0.15 um, and widths are in micrometres.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Paper id
+     - Stage
+     - NMOS
+     - W
+     - PMOS
+     - W
+     - Drain, gate, source (n, p)
+   * - mn1/mp1
+     - input clocked inverter
+     - mn1a, mn1b
+     - 0.42, 0.42
+     - mp1a, mp1b
+     - 0.42, 0.42
+     - x1n D VGND, m1 clkb x1n; x1p D VPWR, m1 clkd x1p
+   * - mn2/mp2
+     - master-latch inverter
+     - mn2
+     - 0.42
+     - mp2
+     - 0.64
+     - m2 m1 VGND; m2 m1 VPWR
+   * - mn3/mp3
+     - master-latch clocked inverter
+     - mn3a, mn3b
+     - 0.42, 0.42
+     - mp3a, mp3b
+     - 0.42, 0.42
+     - x3n m2 VGND, m1 clkd x3n; x3p m2 VPWR, m1 clkb x3p
+   * - mn4/mp4
+     - transmission gate
+     - mn4
+     - 0.42
+     - mp4
+     - 0.42
+     - s1 clkd m2; s1 clkb m2
+   * - mn5/mp5
+     - slave-latch inverter
+     - mn5
+     - 0.42
+     - mp5
+     - 0.64
+     - s2 s1 VGND; s2 s1 VPWR
+   * - mn6/mp6
+     - slave-latch clocked inverter
+     - mn6a, mn6b
+     - 0.42, 0.42
+     - mp6a, mp6b
+     - 0.42, 0.42
+     - x6n s2 VGND, s1 clkb x6n; x6p s2 VPWR, s1 clkd x6p
+   * - mn7/mp7
+     - output inverter
+     - mn7
+     - 0.65
+     - mp7
+     - 1.00
+     - Q s2 VGND; Q s2 VPWR
+   * - mn8/mp8
+     - first clock-buffer stage
+     - mn8
+     - 0.42
+     - mp8
+     - 0.64
+     - clkb CLK VGND; clkb CLK VPWR
+   * - mn9/mp9
+     - second clock-buffer stage
+     - mn9
+     - 0.42
+     - mp9
+     - 0.64
+     - clkd clkb VGND; clkd clkb VPWR
+
+The widths are those a cell designer gives a drive-1 flip-flop on this row.
+The output inverter has the widths of inv_1. The master-latch and slave-latch
+inverters and both clock-buffer stages have a 0.64 um PMOS, which brings
+their rise closer to their fall. Every device inside a latch loop and every
+clocked device has the least width of the models, 0.42 um.
+
+Layout
+~~~~~~
+
+The cell is 26 sites wide, against 16 for the PDK's
+``sky130_fd_sc_hd__dfxtp_1``. The width is set by the poly pads, not by the
+devices. The lv272 row puts every poly contact in its one NPC band, so the 16
+pads of the cell lie in one line at least 0.48 um apart (poly.2). A pad whose
+li leaves the band must also keep 0.34 um from the li of each contact beside
+it (li.3). The four clocked columns, where the NMOS and the PMOS take opposite
+clocks, need two pads each.
+
+The cell has four horizontal met1 wires inside. ``clkd`` runs at y = 0.865 um,
+``clkb`` at y = 1.235 um on the pads themselves, ``m1`` and ``s1`` at
+y = 1.605 um, and ``m2`` and ``s2`` at y = 1.975 um. Drains of the two rows are
+joined by vertical li.
+
+Identity bit pufbit_1
+---------------------
+
+``obm_lv__pufbit_1`` is a latch whose state after reset is set by the
+mismatch of its devices, so that each die reads its own bit. It has two
+mirrored halves, ``a`` on the left and ``b`` on the right.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - While RST is high
+     - After RST falls
+   * - ``rstb``
+     - low, from the reset inverter
+     - high
+   * - ``a`` and ``b``
+     - both precharged to VPWR by ``mp_pre_a`` and ``mp_pre_b``, so their
+       difference is zero
+     - released together; the cross-coupled pair pulls one of them to VGND
+       and holds the other at VPWR
+   * - ``tail_a`` and ``tail_b``
+     - cut from VGND by the footers ``mn_foot_a`` and ``mn_foot_b``
+     - joined to VGND, which starts the regeneration
+   * - Q
+     - 0, since Q is the inverse of ``a``
+     - 1 if ``a`` fell, 0 if ``b`` fell
+
+The cell draws no static current beyond leakage. In reset the footers are
+off, so no path joins VPWR to VGND, and the latch nodes sit at VPWR without
+current. After release the latch is a pair of cross-coupled CMOS inverters
+whose settled state leaves one device of each path off, and the reset
+inverter and the output inverter are static CMOS.
+
+Devices
+~~~~~~~
+
+All lengths are 0.15 um, and widths are in micrometres. The devices of the
+right half mirror those of the left half.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Left half
+     - Right half
+     - Role
+     - W
+     - Drain, gate, source (left half)
+   * - mn_rst_a, mp_rst_a
+     - mn_rst_b, mp_rst_b
+     - reset inverter, one finger in each half
+     - 0.42, 0.64
+     - rstb RST VGND; rstb RST VPWR
+   * - mp_pre_a
+     - mp_pre_b
+     - precharge
+     - 0.42
+     - a rstb VPWR
+   * - mp_latch_a, mn_latch_a
+     - mp_latch_b, mn_latch_b
+     - cross-coupled latch
+     - 0.42, 0.42
+     - a b VPWR; a b tail_a
+   * - mn_foot_a
+     - mn_foot_b
+     - footer
+     - 0.42
+     - tail_a rstb VGND
+   * - mn_out, mp_out
+     - mn_dummy, mp_dummy
+     - output inverter on ``a``, and its dummy on ``b``
+     - 0.42, 0.64
+     - Q a VGND; Q a VPWR
+
+The output inverter sits outside the latch pair, and the dummy inverter gives
+``b`` the same gate load that Q's inverter gives ``a``. The dummy's output is
+the internal net ``dummy``, which nothing else uses.
+
+Symmetry and what breaks it
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The devices, diffusion, poly, contacts and n-well of the right half are the
+mirror of the left half about the centre line at x = 3.91 um.
+``tests/test_drawing.py`` holds this layer by layer. The reset inverter's two
+fingers share ``rstb`` on the centre line, and the two RST gates are joined by
+poly under it.
+
+The wiring cannot mirror exactly. ``a`` must reach the gates of the right half
+and ``b`` those of the left half, so their wires cross the centre line. A wire
+that crosses the centre line is its own mirror only if its net is its own
+mirror, as ``rstb`` is, so ``a`` and ``b`` cannot both cross as mirror images.
+``a`` crosses on met1 at y = 1.605 um, above the ``rstb`` wire at
+y = 1.235 um, and ``b`` crosses on met1 at y = 0.865 um, below it. The two
+wires have the same length, and each node has one long li strip, ``a`` in the
+n row and ``b`` in the p row.
+
+The table gives the wiring capacitance of each latch node in the netlist that
+``signoff extract signoff/obm_lv.toml obm_lv__pufbit_1`` writes. Each figure
+is the sum of the extracted capacitors between the node and the named net.
+The device capacitances of the two nodes are equal, since their devices have
+the same sizes and drain areas.
+
+.. list-table::
+   :header-rows: 1
+
+   * - To
+     - ``a`` (fF)
+     - ``b`` (fF)
+   * - ``rstb``
+     - 0.753
+     - 0.808
+   * - RST
+     - 0.071
+     - 0.037
+   * - the other latch node
+     - 0.177
+     - 0.177
+   * - VPWR and VPB
+     - 0.602
+     - 0.182
+   * - VGND and VNB
+     - 0.349
+     - 0.739
+   * - Q and ``dummy``
+     - 0.080
+     - 0.075
+   * - its tail node
+     - 0.006
+     - 0.010
+   * - Total
+     - 2.038
+     - 2.028
+
+The totals differ by 0.5 %. What breaks the symmetry is the coupling to the
+two nets that switch at release. ``b`` couples 0.055 fF more to ``rstb``,
+which rises, and ``a`` couples 0.034 fF more to RST, which falls, so both
+differences pull ``a`` below ``b`` as RST falls. The nominal extracted cell,
+which has no mismatch, reads Q = 1 at both corners in the logic check of
+``signoff run signoff/obm_lv.toml``, which shows that ``a`` falls. How large
+this offset is against the mismatch of the latch is measured by the
+reset-release bench, which is not written yet.
+
+
+Drawing scripts
+---------------
+
+The layouts of tgff_1 and pufbit_1 are drawn by Python scripts in
+``cells/lv/``, ``draw_tgff_1.py`` and ``draw_pufbit_1.py``, with the helpers
+in ``cells/lv/drawing.py``. Each script places its columns by the spacing rules
+of the row, draws every shape and overwrites its ``.mag`` file. The ``.mag``
+files are committed beside their scripts. After you change a script, run
+``make draw-lv`` and commit the new ``.mag``. ``tests/test_drawing.py`` fails
+when a committed ``.mag`` differs from its script's output.
+
+inv_1, tie and tap are drawn by hand in their ``.mag`` files.

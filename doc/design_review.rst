@@ -107,7 +107,8 @@ Findings of the review
 Findings while building
 -----------------------
 
-These cases came up while the first source cells went through sign-off.
+These cases came up while the source cells were drawn and went through
+sign-off.
 
 .. list-table::
    :header-rows: 1
@@ -139,6 +140,35 @@ These cases came up while the first source cells went through sign-off.
      - degrades
      - The tap has only VGND and VPWR, as the PDK's tapvpwrvgnd_1 has.
      - The lef and lvs checks of ``signoff run signoff/obm_lv.toml``.
+   * - B4
+     - The lv272 row puts every poly contact in one NPC band, so the pads of
+       a cell lie in one line at least 0.48 um apart (poly.2), and a pad whose
+       li leaves the band keeps 0.34 um from each contact beside it (li.3).
+       tgff_1 has 16 pads, four of them for clocked columns whose NMOS and
+       PMOS take opposite clocks. It is 26 sites wide, where the PDK's
+       dfxtp_1, whose poly contacts lie at several heights, is 16.
+     - degrades
+     - Accepted for the source library, whose cells stand for a user's own.
+       A trial that joined the same-clock stubs of the clocked columns in
+       poly bars, which needs the transmission gate fed from m1, reached 25
+       sites but put two data nets on one met1 track, so it was not kept.
+       The area is compared with the PDK's in ``doc/results.rst``.
+     - ``signoff run signoff/obm_lv.toml``, area figure of tgff_1.
+   * - B5
+     - A cross-coupled latch cannot be drawn as an exact mirror. Node a must
+       reach the gates of the right half and b those of the left half. A
+       wire that crosses the centre line is its own mirror only if its net
+       is, so the wires of a and b cannot both be mirror images. In
+       pufbit_1, a crosses on met1 at y = 1.605 um and b at y = 0.865 um.
+       The plan's mirrored compaction writes the right half as the mirror of
+       the left, which would merge a and b on the centre line.
+     - blocks
+     - For the retargeter's mirrored compaction, the crossing wires of a symmetric cell
+       are compacted as a pair and are not mirrored. Every other shape of
+       pufbit_1 mirrors exactly, and the extracted wiring capacitance of a
+       and b differs by 0.5 %, listed in ``doc/cells.rst``.
+     - ``tests/test_drawing.py`` holds the mirror of the device layers. The
+       retargeter's rule is open with row ``plan:case:mirrored_halves``.
 
 
 Cases of the second review

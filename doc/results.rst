@@ -38,8 +38,12 @@ Source cells in sign-off
 ------------------------
 
 ``signoff run signoff/obm_lv.toml`` ends in SIGNOFF OPEN. The drc, abutment,
-lvs, pex, lef, original, logic and rebuilt checks pass for inv_1, tie and tap,
-and abutment includes the PDK's hd cells on the unithd row. The open items are
+lvs, pex, lef, original, rebuilt and faults checks pass for inv_1, tie, tap,
+tgff_1 and pufbit_1, and abutment includes the PDK's hd cells on the unithd
+row. The logic check passes for every cell but pufbit_1, whose Q after
+release is set by mismatch and is judged by its reset-release bench when
+that bench exists. The faults check catches the cut reset net of pufbit_1
+(``tests/faults/cut_puf_reset.patch``) in lvs. The other open items are
 liberty, arcs and routed, which wait for characterisation and the block.
 
 The figures below come from ``signoff run signoff/obm_lv.toml -v``. Area and
@@ -65,3 +69,20 @@ corner.
      - 0.46 um
      - 1.2512 um2
      - 0.32 fF
+   * - ``obm_lv__tgff_1``
+     - 11.96 um
+     - 32.5312 um2
+     - 14.09 fF
+   * - ``obm_lv__pufbit_1``
+     - 7.82 um
+     - 21.2704 um2
+     - 9.22 fF
+
+
+Flip-flop area against the PDK
+------------------------------
+
+The PDK's ``sky130_fd_sc_hd__dfxtp_1`` is 7.36 um by 2.72 um in its LEF,
+which is 20.0192 um2. ``obm_lv__tgff_1`` is 32.5312 um2, 1.62 times as
+large. The cause is the single band of poly pads of the lv272 row, finding
+B4 of ``doc/design_review.rst``.

@@ -6,7 +6,7 @@ The repository holds the tool and two libraries built with it.
 
 | Library | Row template | Site | Supply | State |
 |---|---|---|---|---|
-| `obm_lv`, the source cells | `templates/lv272.toml` | the PDK's `unithd`, 0.46 um | 1.80 V | inv_1, tie and tap drawn and in layout sign-off |
+| `obm_lv`, the source cells | `templates/lv272.toml` | the PDK's `unithd`, 0.46 um | 1.80 V | inv_1, tie, tap, tgff_1 and pufbit_1 drawn and in layout sign-off |
 | `obm_hv`, the product | `templates/hv407.toml` | `obm_hv`, 0.48 um | 5.00 V | not built yet |
 
 The plan of every cell, view and check that is not built yet stands in `signoff/pending`.
@@ -36,6 +36,7 @@ Run these commands from the repository's root.
 |---|---|
 | `make` | builds every view that exists and signs it off |
 | `make check` | the test command: unit tests, then the sign-off of `obm_lv`, then the pending list |
+| `make draw-lv` | runs the drawing scripts `cells/lv/draw_*.py`, which overwrite the `.mag` files they draw |
 | `make signoff-lv` | exports the `obm_lv` cells to `build/gds/lv/` and `build/lef/lv/` and runs `signoff run signoff/obm_lv.toml` |
 | `make lef-lv` | copies the rebuilt LEF into the committed `lef/lv/` |
 | `make unit` | the unit tests alone |
@@ -57,7 +58,7 @@ A row of `signoff/pending` whose key starts with a library name (`obm_lv:routed`
 
 ## Drawing a source cell
 
-You draw a source cell in Magic on the lv272 row and save it as `cells/lv/obm_lv__NAME.mag`. Beside it you write a schematic, `NAME.spice`, by hand, and a functional Verilog model, `NAME.v`. `doc/templates.rst` gives the row's rails, pin columns, device bands, implant bands and keep-outs, and `doc/cells.rst` describes the cells.
+You draw a source cell in Magic on the lv272 row and save it as `cells/lv/obm_lv__NAME.mag`, or you write a drawing script `cells/lv/draw_NAME.py` that writes the `.mag` with the helpers in `cells/lv/drawing.py`, as tgff_1 and pufbit_1 do. You commit the script and its `.mag` together. Beside it you write a schematic, `NAME.spice`, by hand, and a functional Verilog model, `NAME.v`. `doc/templates.rst` gives the row's rails, pin columns, device bands, implant bands and keep-outs, and `doc/cells.rst` describes the cells.
 
 The export writes the GDS with Magic and then widens the implants, the NPC and the HVTP band to the cell sides with KLayout. The signed-off layout of a cell is its GDS in `build/gds/lv/`, not the `.mag`.
 
@@ -66,7 +67,7 @@ The export writes the GDS with Magic and then widens the implants, the NPC and t
 | Path | Contents |
 |---|---|
 | `obmove/` | the package: `mag.py`, `template.py`, `magic.py`, `cli.py`, `tcl/` |
-| `cells/lv/` | drawn source layouts, schematics and Verilog models |
+| `cells/lv/` | source layouts, their drawing scripts, schematics and Verilog models |
 | `templates/` | row templates |
 | `lef/lv/` | committed LEF views, rebuilt and compared by `signoff` |
 | `signoff/` | sign-off configurations and the pending list |
