@@ -388,7 +388,9 @@ The table gives the wiring capacitance of each latch node in the netlist that
 ``signoff extract signoff/obm_lv.toml obm_lv__pufbit_1`` writes. Each figure
 is the sum of the extracted capacitors between the node and the named net.
 The device capacitances of the two nodes are equal, since their devices have
-the same sizes and drain areas.
+the same sizes and drain areas. All capacitors of the netlist add up to
+9.224 fF, which is the ``obm_lv__pufbit_1.wiring_fF`` figure that
+``signoff run signoff/obm_lv.toml`` reports.
 
 .. list-table::
    :header-rows: 1

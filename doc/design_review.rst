@@ -196,7 +196,9 @@ is built yet, so each stands as a rule for that part and as a row of
      - Compact one half of pufbit_1 and arb_1 and mirror it about a fixed
        axis. Place pins and output buffers outside the pair, with a matching
        dummy load on the other node.
-     - Not built yet. Row ``plan:case:mirrored_halves``.
+     - The source cell obm_lv__pufbit_1 is drawn as a mirror but for the
+       crossing of a and b (B5). The retargeter's mirrored step is not built
+       yet. Row ``plan:case:mirrored_halves``.
    * - 2
      - The arb_1 bench finds the balance point but bounds only the
        resolution time there, so a cell balanced at a 100 ps lead grants the

@@ -19,17 +19,18 @@ nothing. The times are those that ``make check`` prints for each stage.
      - What it runs
      - Time
    * - unit
-     - Python environment set-up, then ``pytest`` (97 tests)
+     - Python environment set-up, then ``pytest`` (120 tests)
      - 0.8 min
    * - obm_lv
-     - export of three cells, then ``signoff run signoff/obm_lv.toml``
-     - 0.3 min
+     - export of five cells, then ``signoff run signoff/obm_lv.toml`` with
+       its faults check
+     - 0.4 min
    * - pending
      - prints ``signoff/pending``
      - 0.0 min
    * - Whole run
      - ``make check``
-     - 1.0 min
+     - 1.2 min
 
 The CI budget is 60 minutes on two cores.
 

@@ -13,9 +13,7 @@ from drawing import (PAD_BOTTOM, PAD_HALF_WIDTH, PAD_PITCH, PAD_TO_POLY, PAD_TO_
                      PIN_TOP, SITE, TRACK_LOW_N, TRACK_LOW_P, TRACK_PAD, Drawing, chain_arcs,
                      contact_li, draw_diffusion, draw_frame, draw_gate, draw_track,
                      neighbour_contacts, next_pin_column, pad_li, port_label, snap, solve,
-                     supply_labels, to_mag)
-
-from obmove.mag import write_mag
+                     supply_labels, to_mag, write_drawing)
 
 CELL = "obm_lv__pufbit_1"
 
@@ -171,7 +169,4 @@ def draw():
 
 
 if __name__ == "__main__":
-    cell, cell_width = draw()
-    target = Path(__file__).resolve().parent / f"{CELL}.mag"
-    write_mag(cell, target)
-    print(f"draw {CELL}: {cell_width:.2f} um wide, {round(cell_width / SITE)} sites, wrote {target}")
+    write_drawing(__file__, CELL, draw)

@@ -10,9 +10,7 @@ from drawing import (PAD_PITCH, PAD_TO_POLY, PAD_TO_VERTICAL, PIN_TOP, SITE,
                      TRACK_HIGH_P, TRACK_LOW_N, TRACK_LOW_P, TRACK_PAD, Drawing, chain_arcs,
                      contact_li, draw_diffusion, draw_frame, draw_gate, draw_track,
                      neighbour_contacts, next_pin_column, pad_li, port_label, solve, supply_labels,
-                     to_mag)
-
-from obmove.mag import write_mag
+                     to_mag, write_drawing)
 
 CELL = "obm_lv__tgff_1"
 
@@ -166,7 +164,4 @@ def draw():
 
 
 if __name__ == "__main__":
-    cell, cell_width = draw()
-    target = Path(__file__).resolve().parent / f"{CELL}.mag"
-    write_mag(cell, target)
-    print(f"draw {CELL}: {cell_width:.2f} um wide, {round(cell_width / SITE)} sites, wrote {target}")
+    write_drawing(__file__, CELL, draw)

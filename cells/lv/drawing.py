@@ -9,7 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from obmove.mag import Label, MagCell, Port, Rect  # noqa: E402
+from obmove.mag import Label, MagCell, Port, Rect, write_mag  # noqa: E402
 
 SITE = 0.46
 HEIGHT = 2.72
@@ -45,7 +45,6 @@ GATE_HALF = 0.075
 GATE_EXTENSION = 0.13
 DIFFUSION_END = 0.145
 LI_END = 0.08
-SUPPLIES = ("VGND", "VPWR")
 
 
 def units(value):
@@ -297,3 +296,11 @@ def to_mag(name, drawing, width, labels, generator):
                   "LEFsite": "unithd", "LEFsymmetry": "X Y R90", "generator": generator}
     return MagCell(name=name, tech="sky130A", magscale=(1, 2), timestamp=0, layers=layers,
                    labels=labels, properties=properties)
+
+
+def write_drawing(script, name, draw):
+    """Draw a cell and write it beside its script, as the script's main step."""
+    cell, width = draw()
+    target = Path(script).resolve().parent / f"{name}.mag"
+    write_mag(cell, target)
+    print(f"draw {name}: {width:.2f} um wide, {round(width / SITE)} sites, wrote {target}")
