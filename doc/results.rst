@@ -20,17 +20,17 @@ nothing. The times are those that ``make check`` prints for each stage.
      - Time
    * - unit
      - Python environment set-up, then ``pytest`` (120 tests)
-     - 0.8 min
+     - 0.7 min
    * - obm_lv
      - export of five cells, then ``signoff run signoff/obm_lv.toml`` with
        its faults check
-     - 0.4 min
+     - 0.5 min
    * - pending
      - prints ``signoff/pending``
      - 0.0 min
    * - Whole run
      - ``make check``
-     - 1.2 min
+     - 1.1 min
 
 The CI budget is 60 minutes on two cores.
 
