@@ -268,8 +268,9 @@ the device that the clock drives, next to the output. The transmission gate is
 
 The widths are those a cell designer gives a drive-1 flip-flop on this row.
 The output inverter has the widths of inv_1. The master-latch and slave-latch
-inverters and both clock-buffer stages have a 0.64 um PMOS, which brings
-their rise closer to their fall. Every device inside a latch loop and every
+inverters and both clock-buffer stages have a 0.64 um PMOS, chosen to bring
+their rise closer to their fall. Their delays are not measured until the cell
+is characterised. Every device inside a latch loop and every
 clocked device has the least width of the models, 0.42 um.
 
 Layout
