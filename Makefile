@@ -9,10 +9,17 @@ LV_CELLS := $(wildcard cells/lv/*.mag)
 LV_NAMES := $(notdir $(basename $(LV_CELLS)))
 LV_GDS := $(LV_NAMES:%=build/gds/lv/%.gds)
 
-.PHONY: all check unit draw-lv export-lv signoff-lv lef-lv pending clean
+# Cells that are moved onto the hv407 row so far
+HV_CELLS := inv_1 tie tap
+HV_RULES := rules/lv272_to_hv407.toml
+HV_MAG := $(HV_CELLS:%=build/mag/hv/obm_hv__%.mag)
+HV_GDS := $(HV_CELLS:%=build/gds/hv/obm_hv__%.gds)
+RETARGET_CODE := $(wildcard obmove/retarget/*.py) obmove/mag.py obmove/template.py templates/lv272.toml templates/hv407.toml
+
+.PHONY: all check unit draw-lv export-lv signoff-lv lef-lv retarget-hv export-hv signoff-hv lef-hv pending clean
 
 # Build what exists and sign it off
-all: signoff-lv
+all: signoff-lv signoff-hv
 
 # Set up the Python environment
 $(VENV)/.installed: pyproject.toml
@@ -44,6 +51,27 @@ lef-lv: export-lv
 signoff-lv: export-lv
 	signoff run signoff/obm_lv.toml
 
+# Move a source cell onto the hv407 row
+build/mag/hv/obm_hv__%.mag: cells/lv/obm_lv__%.mag $(HV_RULES) $(RETARGET_CODE) $(VENV)/.installed
+	$(OBMOVE) retarget --rules $(HV_RULES) --out-dir build/mag/hv --work-dir build/retarget $<
+
+retarget-hv: $(HV_MAG)
+
+# Export the target cells
+build/gds/hv/%.gds build/lef/hv/%.lef: build/mag/hv/%.mag templates/hv407.toml obmove/magic.py obmove/tcl/export.tcl $(VENV)/.installed
+	$(OBMOVE) export --template templates/hv407.toml --gds-dir build/gds/hv --lef-dir build/lef/hv --work-dir build/export/hv $<
+
+export-hv: $(HV_GDS)
+
+# Copy the rebuilt LEF into the committed views
+lef-hv: export-hv
+	mkdir -p lef/hv
+	cp build/lef/hv/*.lef lef/hv/
+
+# Sign off the target library
+signoff-hv: export-hv
+	signoff run signoff/obm_hv.toml
+
 # Print the pending list
 pending:
 	@echo "signoff/pending:"
@@ -60,6 +88,7 @@ endef
 check:
 	$(call stage,unit,unit)
 	$(call stage,obm_lv,signoff-lv)
+	$(call stage,obm_hv,signoff-hv)
 	$(call stage,pending,pending)
 
 clean:

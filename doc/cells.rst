@@ -1,10 +1,13 @@
 Cells
 =====
 
-This guide describes the cells of the source library ``obm_lv``. Each cell is
-drawn on the lv272 row (``doc/templates.rst``), by hand in Magic or by a
-drawing script, and has a schematic and a functional Verilog model beside its
-layout in ``cells/lv/``.
+This guide describes the cells of the source library ``obm_lv`` and the cells
+of the target library ``obm_hv`` that exist so far. Each source cell is drawn
+on the lv272 row (``doc/templates.rst``), by hand in Magic or by a drawing
+script, and has a schematic and a functional Verilog model beside its layout
+in ``cells/lv/``. Each target cell is moved from its source cell by
+``obmove retarget`` (``doc/retarget.rst``), and its schematic and Verilog
+model in ``cells/hv/`` are written by hand.
 
 Every logic cell has the four supply ports of the PDK's hd cells. VPWR and
 VGND are the met1 rails. VPB is labelled on the n-well and VNB on the
@@ -446,3 +449,71 @@ files are committed beside their scripts. After you change a script, run
 when a committed ``.mag`` differs from its script's output.
 
 inv_1, tie and tap are drawn by hand in their ``.mag`` files.
+
+
+Target cells
+------------
+
+inv_1, tie and tap of ``obm_hv`` are moved from their source cells onto the
+hv407 row. Their layout is ``build/mag/hv/obm_hv__NAME.mag``, which the
+retargeter writes and which is not committed. Their schematics take the
+widths that the rule table gives, the source W with a floor of 0.42 um, and
+L = 0.50 um. The ports and their directions are those of the source cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Width
+     - Sites
+     - Pin columns k
+   * - ``obm_hv__inv_1``
+     - 1.92 um
+     - 4
+     - A 0, Y 3
+   * - ``obm_hv__tie``
+     - 2.40 um
+     - 5
+     - HI 0, LO 2
+   * - ``obm_hv__tap``
+     - 0.96 um
+     - 2
+     -
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Device
+     - Model
+     - W
+     - L
+     - Drain, gate, source
+   * - ``obm_hv__inv_1``
+     - mn
+     - ``sky130_fd_pr__nfet_g5v0d10v5``
+     - 0.65
+     - 0.50
+     - Y, A, VGND
+   * - ``obm_hv__inv_1``
+     - mp
+     - ``sky130_fd_pr__pfet_g5v0d10v5``
+     - 1.00
+     - 0.50
+     - Y, A, VPWR
+   * - ``obm_hv__tie``
+     - mp
+     - ``sky130_fd_pr__pfet_g5v0d10v5``
+     - 0.42
+     - 0.50
+     - HI, LO, VPWR
+   * - ``obm_hv__tie``
+     - mn
+     - ``sky130_fd_pr__nfet_g5v0d10v5``
+     - 0.42
+     - 0.50
+     - LO, HI, VGND
+
+The hv tap is two sites wide. Its n-tap keeps 0.33 um from each side, because
+the hv407 n-well ends at the cell sides and must overlap an MV n-tap by that
+much (diff/tap.19), and its p-tap keeps the template's 0.22 um.

@@ -27,7 +27,10 @@ Findings of the review
        template's bands to their full height.
      - Covered for ``obm_lv``: ``tests/test_magic.py`` and the drc and
        abutment checks of ``signoff run signoff/obm_lv.toml``, with the PDK's
-       hd cells. Open for ``obm_hv`` and inv_1, fill_1, inv_1.
+       hd cells. Covered for ``obm_hv`` inv_1, tie and tap: the drc and
+       abutment checks of ``signoff run signoff/obm_hv.toml``, and the HVNTM
+       and HVI cases of ``tests/test_magic.py``. Open for inv_1, fill_1,
+       inv_1, because the hv fill cells are not built.
    * - R2
      - A p-tap at the 0.15 um keep-out breaks diff/tap.15b beside an MV
        n-diffusion, and its top must keep 0.76 um from MV diffusion in the
@@ -35,14 +38,20 @@ Findings of the review
      - blocks
      - hv407 keeps a p-tap 0.22 um from the sides, with its top at or below
        y = 1.535 um.
-     - Open. hv407 and the hv tap are not built.
+     - ``templates/hv407.toml`` (``keepout.ptap``) and the rule table's
+       keep-out. The hv tap's p-tap lies at x = 0.22 um and ends at
+       y = 1.375 um. The abutment check of ``signoff run
+       signoff/obm_hv.toml`` places the tap beside inv_1 and tie in every
+       flip and passes.
    * - R3
      - MV n-diffusion must keep 0.43 um from an HV n-well in the KLayout deck
        (hvdifftap.18), so an NMOS of W = 1.2 um breaks the rule.
      - degrades
      - The hv N band ends at y = 1.535 um and the retargeter stops on a width
        past its band.
-     - Open. The retargeter is not built.
+     - ``tests/test_retarget.py``, case ``obm_lv__wide_nmos.mag``: an NMOS
+       of W = 1.20 um stops the run with the device named and writes
+       nothing. The band is 1.00 um high since finding B6.
    * - R4
      - At 5 V, sigma/mu of delay is 0.3 to 0.5 %, so a loose target passes a
        prediction with sigma zero, doubled, or with rise and fall swapped.
@@ -56,7 +65,12 @@ Findings of the review
      - blocks
      - Columns are assigned left to right before site rounding, and bound
        both graphs.
-     - Open. The compactor is not built.
+     - ``tests/test_retarget.py``: the width proof on inv_1, tie and tap and
+       on six cases of two facing pins at phases 0 to 0.40 um of the 0.48 um
+       pitch, which also check that facing pins never share a column. The
+       uncompacted graph keeps each column unless the source lies further
+       right (B7). ``tests/test_retarget_parts.py`` covers the column
+       assignment of pins closer in y than the li1 spacing.
    * - R6
      - Comparing the two PUF totals passes a reversed offset sign or a
        doubled noise.
@@ -108,7 +122,7 @@ Findings while building
 -----------------------
 
 These cases came up while the source cells were drawn and went through
-sign-off.
+sign-off, and while the first cells were moved onto the hv407 row.
 
 .. list-table::
    :header-rows: 1
@@ -169,6 +183,40 @@ sign-off.
        and b differs by 0.5 %, listed in ``doc/cells.rst``.
      - ``tests/test_drawing.py`` holds the mirror of the device layers. The
        retargeter's rule is open with row ``plan:case:mirrored_halves``.
+
+
+   * - B6
+     - The HVNTM that Magic grows 0.185 um around MV n-diffusion faces the
+       HVNTM of the flipped row across VGND. With the N band starting at
+       y = 0.385 um the two are 0.40 um apart, and ``signoff run
+       signoff/obm_hv.toml`` failed hvntm.2 (0.70 um) in the abutment check.
+       Magic's DRC makes its own HVNTM from the devices, so a drawn band to
+       the row edge would not mend it.
+     - blocks
+     - The hv407 N band starts at y = 0.535 um, so the two regions are
+       exactly 0.70 um apart. The largest NMOS is then 1.00 um wide.
+     - The abutment check of ``signoff run signoff/obm_hv.toml``.
+   * - B7
+     - The uncompacted width bounds every edge below by its source x. A pin
+       whose source lies right of its compacted column then cannot cover
+       that column, and the uncompacted graph has a positive cycle.
+     - degrades
+     - In the uncompacted graph each pin keeps its compacted column unless
+       its source lies further right, and then takes the first free column
+       there. Every bound is at least as high as in the compacted graph, so
+       the width proof still holds.
+     - ``tests/test_retarget.py``, facing-pin cases, which check that every
+       uncompacted column is at or right of the compacted one.
+   * - B8
+     - Magic grows HVNTM 0.185 um and HVI 0.18 um around MV diffusion, past
+       the 0.15 um diffusion keep-out, so the export stopped on an implant
+       past the cell sides.
+     - blocks
+     - The export clips HVNTM and HVI regions that lie inside their band at
+       the cell sides, where the neighbour's band continues them. Every
+       other implant past a side still stops the export.
+     - ``tests/test_magic.py`` and the drc and abutment checks of
+       ``signoff run signoff/obm_hv.toml``.
 
 
 Cases of the second review

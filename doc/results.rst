@@ -80,6 +80,65 @@ corner.
      - 9.22 fF
 
 
+Target cells in sign-off
+------------------------
+
+``signoff run signoff/obm_hv.toml`` ends in SIGNOFF OPEN. The drc, abutment,
+lvs, pex, lef, original, logic, rebuilt and faults checks pass for inv_1, tie
+and tap of ``obm_hv``. Abutment covers every pair and flip of the three cells
+on the obm_hv site. The faults check catches the dropped li.3 spacing arc
+(``tests/faults/drop_spacing_arc.patch``) in drc. In that run the rebuilt
+inv_1 is 1.44 um wide and its li1 shapes come closer than 0.17 um, which
+both the KLayout deck and Magic report as li.3, and the narrower cell also
+leaves n-well and HVI gaps in the rows that ``signoff`` places by the
+committed LEF. The open items are liberty, arcs and routed.
+
+The widths come from ``make retarget-hv`` (``obmove retarget --rules
+rules/lv272_to_hv407.toml``), which prints the solved width of the compacted
+and the uncompacted graph before rounding to whole 0.48 um sites. Area and
+wiring capacitance come from ``signoff run signoff/obm_hv.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Source width
+     - Uncompacted, solved and rounded
+     - Compacted, solved and rounded
+     - Sites
+     - Area
+     - Wiring capacitance
+   * - ``obm_hv__inv_1``
+     - 1.38 um
+     - 1.85 um, 1.92 um
+     - 1.85 um, 1.92 um
+     - 4
+     - 7.8144 um2
+     - 2.37 fF
+   * - ``obm_hv__tie``
+     - 1.38 um
+     - 2.09 um, 2.40 um
+     - 2.08 um, 2.40 um
+     - 5
+     - 9.768 um2
+     - 2.52 fF
+   * - ``obm_hv__tap``
+     - 0.46 um
+     - 0.83 um, 0.96 um
+     - 0.83 um, 0.96 um
+     - 2
+     - 3.9072 um2
+     - 0.49 fF
+
+Compaction gains almost nothing on these three cells. The target rules are
+larger than the source rules everywhere (L grows from 0.15 to 0.50 um and the
+diffusion must reach 0.25 um beyond each gate), so the edges that set each
+width already lie right of their source positions, and the source-position
+bounds of the uncompacted graph add at most 0.01 um. In the tie, the PMOS gate's poly pad lies beside the NMOS gate's
+poly in y and must keep 0.21 um from it (poly.2), which puts the PMOS right
+of the NMOS and makes the cell 5 sites wide.
+
+
 Flip-flop area against the PDK
 ------------------------------
 

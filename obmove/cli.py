@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from obmove import magic
+from obmove import magic, retarget
 from obmove.template import load_template
 
 
@@ -34,6 +34,27 @@ def export_command(arguments):
     return 0
 
 
+def retarget_command(arguments):
+    """Move each named source cell onto the target row."""
+    try:
+        rules = retarget.load_rules(arguments.rules)
+    except retarget.RulesError as error:
+        print(f"retarget: FAILED: {error}", flush=True)
+        return 1
+    failed = 0
+    for mag_path in arguments.cells:
+        try:
+            retarget.retarget_cell(mag_path, rules, Path(arguments.out_dir), Path(arguments.work_dir),
+                                   run_magic=not arguments.no_magic)
+        except (retarget.RetargetError, retarget.RulesError, OSError) as error:
+            print(f"retarget {Path(mag_path).stem}: FAILED: {error}", flush=True)
+            failed += 1
+    if failed:
+        print(f"retarget: {failed} of {len(arguments.cells)} cells failed", flush=True)
+        return 1
+    return 0
+
+
 def main(argv=None):
     """Run an obmove command."""
     parser = argparse.ArgumentParser(prog="obmove", description=__doc__)
@@ -47,6 +68,15 @@ def main(argv=None):
     export.add_argument("--work-dir", required=True, help="folder for Magic scripts and logs")
     export.add_argument("cells", nargs="+", help=".mag files")
     export.set_defaults(run=export_command)
+
+    # Retarget
+    move = commands.add_parser("retarget", help="move source cells onto the target row")
+    move.add_argument("--rules", required=True, help="rule table, such as rules/lv272_to_hv407.toml")
+    move.add_argument("--out-dir", default="build/mag/hv", help="folder for the target .mag files")
+    move.add_argument("--work-dir", default="build/retarget", help="folder for Magic scripts and logs")
+    move.add_argument("--no-magic", action="store_true", help="skip the Magic DRC count")
+    move.add_argument("cells", nargs="+", help="source .mag files")
+    move.set_defaults(run=retarget_command)
 
     arguments = parser.parse_args(argv)
     return arguments.run(arguments)

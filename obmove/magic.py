@@ -21,6 +21,10 @@ WIDENED_LAYERS = {
     "hvntm": (125, 20),
     "hvi": (75, 20),
 }
+# Magic grows these 0.185 and 0.18 um around MV diffusion, past the 0.15 um
+# keep-out, so a region of them inside its band is clipped at the cell sides,
+# where the neighbour's band continues it
+CLIPPED_LAYERS = ("hvntm", "hvi")
 N_IMPLANTS = ("nsdm",)
 P_IMPLANTS = ("psdm",)
 
@@ -177,22 +181,30 @@ def extend_implants(raw_gds, out_gds, cell_name, width_um, template):
         marker_band = template.markers.get(name)
         if region.is_empty() and marker_band is None:
             continue
-        if not region.is_empty():
-            outline = region.bbox()
-            if outline.left < 0 or outline.right > width:
-                raise ExportError(f"{cell_name}: {name} reaches past the cell sides, from x = "
-                                  f"{outline.left * dbu:.3f} to {outline.right * dbu:.3f} um; "
-                                  "keep diffusion and contacts inside the template's keep-outs")
         result = db.Region()
         if marker_band is not None:
             result.insert(band_box(marker_band, width, dbu))
         for polygon in region.each():
             box = polygon.bbox()
-            if implant_band is not None and inside_band(box, implant_band, dbu):
+
+            # Stop on a region past the sides, unless the band clips it
+            in_implant_band = implant_band is not None and inside_band(box, implant_band, dbu)
+            in_marker_band = marker_band is not None and inside_band(box, marker_band, dbu)
+            clipped = name in CLIPPED_LAYERS and (in_implant_band or in_marker_band)
+            if (box.left < 0 or box.right > width) and not clipped:
+                raise ExportError(f"{cell_name}: {name} reaches past the cell sides, from x = "
+                                  f"{box.left * dbu:.3f} to {box.right * dbu:.3f} um; "
+                                  "keep diffusion and contacts inside the template's keep-outs")
+
+            # Replace a region inside its band by the whole band, widen others in x
+            if in_implant_band:
                 result.insert(band_box(implant_band, width, dbu))
-            else:
+            elif not in_marker_band:
                 result.insert(db.Box(0, box.bottom, width, box.top))
-        result = (result + region).merged()
+
+        # Clip to the cell sides, since a band's region may grow past them
+        result = (result + region).merged() & db.Region(db.Box(0, -10 * width - 10**6, width,
+                                                               10 * width + 10**6))
         top.shapes(index).clear()
         top.shapes(index).insert(result)
         widened[name] = result

@@ -14,15 +14,22 @@ from obmove.template import load_template
 
 ROOT = Path(__file__).resolve().parent.parent
 LV272 = ROOT / "templates" / "lv272.toml"
+HV407 = ROOT / "templates" / "hv407.toml"
 CELLS = sorted((ROOT / "cells" / "lv").glob("*.mag"))
 CELL = "obm_lv__test"
 WIDTH = 1.38
+HV_WIDTH = 1.44
 DBU = 0.001
 
 
 @pytest.fixture(scope="module")
 def template():
     return load_template(LV272)
+
+
+@pytest.fixture(scope="module")
+def hv407():
+    return load_template(HV407)
 
 
 def write_gds(path, shapes, name=CELL, extra_top=None, subcell=None):
@@ -120,6 +127,52 @@ def test_hvtp_band_in_cell_without_hvtp(tmp_path, template):
     bottom, top = template.markers["hvtp"]
     regions = widen(tmp_path, template, {"nsdm": [(0.375, 0.11, 1.345, 1.01)]})
     assert same(regions["hvtp"], box_region(0, bottom, WIDTH, top)), regions["hvtp"]
+
+
+# Clipping of HVNTM and HVI on hv407
+
+@pytest.mark.parametrize("x1, x2", [(-0.035, 1.0), (0.44, 1.475)])
+def test_hvntm_past_side_inside_band_is_clipped(tmp_path, hv407, x1, x2):
+    bottom, top = hv407.implants["hvntm"]
+    print(f"check: hvntm from x = {x1} to {x2} um inside its band becomes the band "
+          f"{bottom} to {top} from 0 to {HV_WIDTH}")
+    regions = widen(tmp_path, hv407, {"hvntm": [(x1, 0.35, x2, 1.44)]}, width=HV_WIDTH)
+    assert same(regions["hvntm"], box_region(0, bottom, HV_WIDTH, top)), regions["hvntm"]
+
+
+def test_hvi_past_side_is_clipped_to_marker_band(tmp_path, hv407):
+    bottom, top = hv407.markers["hvi"]
+    print(f"check: hvi from x = -0.03 um is clipped, leaving the hvi band {bottom} to {top} "
+          f"from 0 to {HV_WIDTH}")
+    regions = widen(tmp_path, hv407, {"hvi": [(-0.03, 0.355, 1.0, 1.715)]}, width=HV_WIDTH)
+    assert same(regions["hvi"], box_region(0, bottom, HV_WIDTH, top)), regions["hvi"]
+
+
+def test_hvi_band_in_cell_without_hvi(tmp_path, hv407):
+    bottom, top = hv407.markers["hvi"]
+    print(f"check: the hvi marker band {bottom} to {top} is drawn in a cell that has no hvi")
+    regions = widen(tmp_path, hv407, {"hvntm": [(0.115, 0.35, 1.0, 1.44)]}, width=HV_WIDTH)
+    assert same(regions["hvi"], box_region(0, bottom, HV_WIDTH, top)), regions["hvi"]
+
+
+def test_hvntm_past_side_outside_band_stops(tmp_path, hv407):
+    top = hv407.implants["hvntm"][1]
+    print(f"check: hvntm from x = -0.035 um and y = 0.30 to {top}, taller than its band, stops")
+    raw = write_gds(tmp_path / "raw.gds", {"hvntm": [(-0.035, 0.30, 1.0, top)]})
+    with pytest.raises(ExportError) as error:
+        extend_implants(raw, tmp_path / "out.gds", CELL, HV_WIDTH, hv407)
+    print(f"  message: {error.value}")
+    assert "hvntm reaches past the cell sides" in str(error.value)
+
+
+def test_nsdm_past_side_inside_band_stops_on_hv407(tmp_path, hv407):
+    bottom, top = hv407.implants["nsdm"]
+    print(f"check: nsdm from x = -0.005 um inside its band {bottom} to {top} still stops")
+    raw = write_gds(tmp_path / "raw.gds", {"nsdm": [(-0.005, bottom, 1.0, top)]})
+    with pytest.raises(ExportError) as error:
+        extend_implants(raw, tmp_path / "out.gds", CELL, HV_WIDTH, hv407)
+    print(f"  message: {error.value}")
+    assert "nsdm reaches past the cell sides" in str(error.value)
 
 
 # Implant step errors

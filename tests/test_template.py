@@ -10,6 +10,7 @@ from obmove.template import SECTIONS, Template, TemplateError, load_template
 
 ROOT = Path(__file__).resolve().parent.parent
 LV272 = ROOT / "templates" / "lv272.toml"
+HV407 = ROOT / "templates" / "hv407.toml"
 CASES = Path(__file__).resolve().parent / "cases" / "template"
 GUIDE = ROOT / "doc" / "templates.rst"
 
@@ -178,17 +179,42 @@ def test_optional_implants():
     print(f"hv_implants.toml: implants {sorted(template.implants)}, markers {sorted(template.markers)}")
 
 
+def test_hv407_loads():
+    hv407 = load_template(HV407)
+    print(f"reading {HV407.name}: {hv407.name}, {hv407.height} um, {hv407.voltage} V")
+    assert hv407.name == "hv407"
+    assert hv407.site.name == "obm_hv"
+
+    # Check the widest finger of each band
+    assert hv407.n_max_width == pytest.approx(1.00)
+    assert hv407.p_max_width == pytest.approx(1.40)
+    print(f"band widths n {hv407.n_max_width} um, p {hv407.p_max_width} um")
+
+
 def test_missing_file():
     with pytest.raises(TemplateError, match="absent.toml"):
         load_template(CASES / "absent.toml")
     print("missing file reported")
 
 
-def test_guide_table_matches_file(raw):
+def guide_section(title):
+    """Return the text of one section of the template guide."""
     text = GUIDE.read_text()
+    heading = rf"^{re.escape(title)}\n-+\n"
+    match = re.search(heading + r"(.*?)(?=^\S[^\n]*\n-+\n|\Z)", text, re.MULTILINE | re.DOTALL)
+    assert match, f"{GUIDE.name} has no section '{title}'"
+    return match.group(1)
 
-    # Collect the rows of the figure table
-    rows = re.findall(r"^\s+\* - ``([\w.]+)``\n\s+- (.+)$", text, re.MULTILINE)
+
+@pytest.mark.parametrize("name", ["lv272", "hv407"])
+def test_guide_table_matches_file(name):
+    path = ROOT / "templates" / f"{name}.toml"
+    with open(path, "rb") as stream:
+        raw = tomllib.load(stream)
+
+    # Collect the rows of the template's figure table
+    section = guide_section(f"{name} figures")
+    rows = re.findall(r"^\s+\* - ``([\w.]+)``\n\s+- (.+)$", section, re.MULTILINE)
     table = dict(rows)
     assert len(table) == len(rows), "a key appears twice in the table"
 
@@ -210,4 +236,4 @@ def test_guide_table_matches_file(raw):
             assert table[key] == f"``{value}``", key
         else:
             assert float(table[key]) == value, key
-    print(f"{GUIDE.name}: {len(table)} figures match {LV272.name}")
+    print(f"{GUIDE.name}: {len(table)} figures of section '{name} figures' match {path.name}")

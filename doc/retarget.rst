@@ -1,0 +1,250 @@
+Retargeter
+==========
+
+``obmove retarget`` moves a source cell of the lv272 row onto the hv407 row.
+It reads ``cells/lv/obm_lv__NAME.mag`` and writes
+``build/mag/hv/obm_hv__NAME.mag``, and it never writes the source. The
+thin-oxide devices become the PDK's thick-oxide devices, the cell is stretched
+to the taller row, and its shapes are compacted in x under the target rules.
+The export then turns the target ``.mag`` into GDS and LEF, as it does for
+the source cells.
+
+
+Running it
+----------
+
+You normally run the retargeter through make::
+
+    make retarget-hv    # build/mag/hv/*.mag
+    make export-hv      # build/gds/hv/*.gds and build/lef/hv/*.lef
+    make signoff-hv     # signoff run signoff/obm_hv.toml
+    make lef-hv         # copy the rebuilt LEF into lef/hv/
+
+``HV_CELLS`` in the Makefile lists the cells that are moved. To move one cell
+by hand, run::
+
+    build/venv/bin/python -m obmove.cli retarget --rules rules/lv272_to_hv407.toml \
+        --out-dir build/mag/hv --work-dir build/retarget cells/lv/obm_lv__inv_1.mag
+
+The run prints the result of each step. For inv_1 it prints, among other
+lines::
+
+    retarget obm_lv__inv_1: device map, 38 shapes, 2 devices
+    retarget obm_lv__inv_1: compaction graph of 78 nodes and 376 arcs
+      pin A on column x = 0.24 um
+      pin Y on column x = 1.68 um
+    retarget obm_lv__inv_1: source width 1.38 um, compacted 1.85 um rounded to 1.92 um, uncompacted 1.85 um rounded to 1.92 um
+    retarget obm_lv__inv_1: Magic full DRC count 4 on the lone cell (designer feedback, not sign-off)
+
+The Magic count is taken on the cell alone, without neighbours or taps, so it
+contains the latch-up and n-well tap errors of a lone cell and the n-well
+enclosure of p-diffusion at the cell sides, which a neighbour's n-well meets
+in a row. No test or CI gate reads it. Sign-off is ``signoff run
+signoff/obm_hv.toml``. Use ``--no-magic`` to skip the count.
+
+
+Rule table
+----------
+
+``rules/lv272_to_hv407.toml`` holds everything that the three steps take from
+the PDK. Each rule names the PDK rule it stands for.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Section
+     - Contents
+   * - ``source_template``, ``target_template``
+     - The two row templates.
+   * - ``source_prefix``, ``target_prefix``
+     - The cell name prefixes, ``obm_lv__`` and ``obm_hv__``.
+   * - ``[layers]``
+     - The target Magic layer of every source layer.
+   * - ``[[device]]``
+     - For each transistor layer, the source and target model, the band, the
+       target length and the least target width.
+   * - ``[groups]``
+     - Named sets of target layers that the rules below use.
+   * - ``[planes]``
+     - The layers that connect in each Magic plane.
+   * - ``[[width]]``, ``[[exact]]``
+     - Least width in x, with an optional least area, and exact width of
+       contacts.
+   * - ``[[spacing]]``
+     - Least spacing between two groups.
+   * - ``[[enclosure]]``
+     - Least enclosure in x of a contact by the shape it sits in.
+   * - ``[[overhang]]``
+     - Least extension of source and drain diffusion beyond a gate.
+   * - ``[[keepout]]``
+     - Least distance of a group from the cell sides. ``"template"`` takes the
+       value from the target template's ``keepout`` section.
+
+
+Step 1, device map
+------------------
+
+The run first maps every layer. A transistor layer whose model has no
+``[[device]]`` entry stops the run, and so does any layer that ``[layers]``
+does not name. Each gate rectangle is one device. Its W is its height and its
+L its width, because gates run vertically. The target W copies the source W
+with a floor of ``min_width`` (0.42 um), and L becomes ``length`` (0.50 um).
+A target W above the target band's height stops the run, because the first
+release draws no fingers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source layer and model
+     - Target layer and model
+     - Band limit on hv407
+   * - ``nmos``, ``sky130_fd_pr__nfet_01v8``
+     - ``mvnmos``, ``sky130_fd_pr__nfet_g5v0d10v5``
+     - 1.00 um
+   * - ``pmoshvt``, ``sky130_fd_pr__pfet_01v8_hvt``
+     - ``mvpmos``, ``sky130_fd_pr__pfet_g5v0d10v5``
+     - 1.40 um
+
+
+Step 2, re-stretch
+------------------
+
+The re-stretch maps y from the source row to the target row. It is a
+piecewise linear map through anchor lines that each template names, from the
+row bottom up: the row bottom, the top edge of the li1 rail, the n band's
+bottom and top, the n-well bottom, the p band's bottom and top, the bottom
+edge of the upper li1 rail and the row top. Below the row bottom and above the
+row top, y moves with the nearest anchor.
+
+Every device must start on its band's bottom. The map then adds one anchor
+for each device width, from the source band bottom plus the source W to the
+target band bottom plus the target W, so each diffusion keeps its edge on the
+band base and takes its target W. Where a device fills its source band, one
+source y has two targets. The map jumps there, and the y itself takes the
+lower target, so that the poly that ended on the old diffusion edge follows
+the new one.
+
+Contacts keep their size about their mapped centre, and a shape that met a
+contact's edge in y keeps meeting it. The run stops if the map would bring
+two anchor lines closer, because compaction in x cannot widen a gap in y.
+
+The rails, the rail contacts and the n-well are not stretched. They are drawn
+again from the target template once the width is known.
+
+
+Step 3, compaction in x
+-----------------------
+
+Every left and right edge of every shape is a node of a constraint graph,
+with two more nodes for the cell's sides. Each arc is a lower bound
+``x[head] - x[tail] >= weight``:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Arc
+     - Where it is drawn
+   * - keep-out
+     - From the left side to each shape, and from each shape to the right
+       side, by its group's keep-out.
+   * - width
+     - Gates take their target L exactly, contacts their size. A shape that
+       no shape of its group continues in x takes the least width, and for
+       li1 and met1 the width that meets the least area at its height.
+   * - connection
+     - For shapes that touch or overlap in one plane, every pair of their
+       edges keeps its source order, edges that coincide stay together, and
+       shapes that overlap in x keep an overlap of their source overlap up to
+       0.17 um.
+   * - spacing
+     - Between shapes of two groups that are not connected and face each
+       other in y closer than the rule. Where they are apart in y by g, the
+       arc is the rest of the euclidean distance, the square root of
+       d squared less g squared.
+   * - enclosure
+     - From a contact's host to the contact on both sides, by the rule's
+       value, or the source's enclosure up to ``source_up_to`` where the rule
+       asks for more in one direction only.
+   * - overhang
+     - From each gate to the far end of the diffusion beside it, or to the
+       next gate, by 0.25 um (poly.7).
+
+Longest paths from the left side, by Bellman-Ford, give the least x of every
+edge. A positive cycle means the constraints cannot all hold, and the run
+stops and lists each edge and arc on the cycle.
+
+Pins then take their columns, x = 0.24 + 0.48 k on hv407. In order of their
+least position, each pin takes the first column whose left edge, 0.085 um
+left of the column, lies at or right of the pin's least left edge, and that
+no pin facing it in y holds. The column then bounds the pin's left edge
+above and its right edge below, so the pin's li1 covers a 0.17 um strip about
+the column, and the graph is solved again. Only then is the right side
+rounded up to whole 0.48 um sites, and the rails, rail contacts and n-well
+are drawn across the width.
+
+The uncompacted width is solved from the same graph, with every edge also
+bound below by its source x and the right side by the source width. Each pin
+keeps its compacted column unless its source position lies further right, in
+which case it takes the first free column at or right of that position. Every
+bound of the uncompacted graph is then at least as high as in the compacted
+graph, so the compacted width can never exceed the uncompacted width.
+``tests/test_retarget.py`` holds this for every moved cell and for the cases
+in ``tests/cases/retarget/``.
+
+
+Stops
+-----
+
+A stop prints the cell and the reason and writes nothing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cause
+     - Message contains
+   * - A layer that ``[layers]`` does not name
+     - the layer and the position of its first shape
+   * - A transistor whose model has no ``[[device]]``
+     - the model and its Magic layer
+   * - A target W above the band
+     - the device, its W and the band limit
+   * - A device that does not start on its band's bottom
+     - the device and the band base
+   * - A gate drawn in several rectangles, or with horizontal poly
+     - the gate's position
+   * - Two shapes that overlap in x and are too close in y after the
+       re-stretch
+     - both shapes, their gap and the rule
+   * - A positive cycle
+     - every edge and arc on the cycle
+   * - An output path equal to the source
+     - the source path
+
+
+Limits
+------
+
+- The retargeter reads no sizing table yet. Its y map gives one target width
+  to each source width, so two devices of one source width cannot be sized
+  apart. This is row ``plan:retarget:sizing_widths`` of ``signoff/pending``.
+- Mirrored compaction of symmetric cells (pufbit_1, arb_1) is not built. This
+  is row ``plan:case:mirrored_halves``.
+- A poly end cap below an NMOS or above a PMOS is stretched with the space
+  around it, so it is longer on hv407 than the 0.13 um that poly.8 needs.
+  On inv_1 the end cap below the NMOS is 0.39 um and the one above the PMOS
+  is 0.65 um, because the PMOS of W = 1.00 um ends 0.40 um below the p band
+  top. The extra poly adds gate capacitance that the extracted netlist
+  contains.
+
+
+Planted fault
+-------------
+
+``tests/faults/drop_spacing_arc.patch`` makes the compaction leave out the
+li.3 spacing arcs. It is a ``[[fault]]`` of ``signoff/obm_hv.toml`` whose
+build runs ``make export-hv``, so the hv cells are retargeted again with the
+patched code, and drc must fail. The li.3 arc between the li1 of pin A and the
+li1 of the source contacts sets the width of inv_1, so the patched inv_1 is
+1.44 um wide instead of 1.92 um and its li1 shapes come closer than 0.17 um.

@@ -1,0 +1,207 @@
+"""One cell through the three retarget steps."""
+
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+from obmove import mag, magic
+from obmove.retarget import compact as compaction
+from obmove.retarget.devices import check_models, map_devices
+from obmove.retarget.layout import RetargetError, Shape, read_layout, write_layout
+from obmove.retarget.stretch import build_map, classify, restretch
+
+DRC_SCRIPT = """drc off
+load {path}
+select top cell
+drc style drc(full)
+drc on
+drc check
+drc catchup
+puts "obmove: magic drc count [drc list count total]"
+quit -noprompt
+"""
+
+
+@dataclass
+class RetargetResult:
+    name: str
+    path: Path
+    devices: int
+    graph_nodes: int
+    graph_arcs: int
+    source_width_um: float
+    width_um: float
+    raw_width_um: float
+    uncompacted_width_um: float
+    uncompacted_raw_width_um: float
+    magic_drc_count: int | None
+    seconds: float
+
+
+def report(message):
+    print(message, flush=True)
+
+
+def rebuild_row(layout, width, rules):
+    """Draw the target row's rails, rail contacts and n-well across the new width."""
+    template = rules.target
+    units = layout.units
+    height = layout.height
+    metal = units(template.rails.metal_width) // 2
+    li = units(template.rails.li_width) // 2
+    size = units(template.rails.contact_size)
+    pitch = units(template.rails.contact_pitch)
+    offset = units(template.rails.contact_offset)
+    kept = [shape for shape in layout.shapes if shape.role in ("shape", "rail_marker")]
+
+    # Add rails on both edges
+    added = []
+    for centre in (0, height):
+        added.append(("metal1", 0, centre - metal, width, centre + metal, "rail"))
+        added.append(("locali", 0, centre - li, width, centre + li, "rail"))
+        column = offset
+        while column < width:
+            added.append(("viali", column - size // 2, centre - size // 2,
+                          column + size // 2, centre + size // 2, "rail_contact"))
+            column += pitch
+
+    # Add the n-well across the cell
+    overhang = units(template.nwell.side_overhang)
+    added.append(("nwell", -overhang, units(template.nwell.bottom), width + overhang,
+                  units(template.nwell.top), "well"))
+    for layer, x1, y1, x2, y2, role in added:
+        kept.append(Shape(len(kept), layer, layer, x1, y1, x2, y2, mag.Rect(x1, y1, x2, y2), role))
+    if "nwell" not in layout.layer_order:
+        layout.layer_order.insert(0, "nwell")
+    layout.shapes = kept
+    return offset - size // 2, offset + size // 2
+
+
+def place(layout, result, rules, width):
+    """Move every shape and label to its solved x."""
+    positions = result.positions
+    half = layout.units(rules.target.rails.li_width) // 2
+    pin_columns = {pin.label.text: pin.column for pin in result.pins}
+    old = {shape.index: (shape.source.x1, shape.source.x2) for shape in layout.shapes}
+    for shape in layout.shapes:
+        if shape.role == "shape":
+            shape.x1 = positions[compaction.left(shape)]
+            shape.x2 = positions[compaction.right(shape)]
+    moved = [shape for shape in layout.shapes if shape.role == "shape"]
+    first_contact = rebuild_row(layout, width, rules)
+
+    # Put rail labels and markers on the first rail contact
+    for shape in layout.shapes:
+        if shape.role == "rail_marker":
+            shape.x1, shape.x2 = first_contact
+    for label in layout.labels:
+        rect = label.rect
+        on_rail = any(rect.y1 <= line <= rect.y2 for line in (0, layout.height))
+        if label.text in pin_columns:
+            rect.x1, rect.x2 = pin_columns[label.text] - half, pin_columns[label.text] + half
+        elif on_rail:
+            rect.x1, rect.x2 = first_contact
+
+            # Keep a well label inside its well, which may end on the rail's centre line
+            if label.layer == "nwell":
+                top = layout.units(rules.target.nwell.top)
+                shift = max(0, rect.y2 - top)
+                rect.y1, rect.y2 = rect.y1 - shift, rect.y2 - shift
+        else:
+            # Keep any other label at its offset on the shape that holds it
+            holders = [shape for shape in moved if shape.layer == label.layer
+                       and old[shape.index][0] <= rect.x1 and rect.x2 <= old[shape.index][1]]
+            if not holders:
+                raise RetargetError(f"{layout.name}: label {label.text} lies on no shape")
+            holder = holders[0]
+            size = rect.x2 - rect.x1
+            rect.x1 = min(holder.x1 + rect.x1 - old[holder.index][0], holder.x2 - size)
+            rect.x2 = rect.x1 + size
+
+
+def magic_drc_count(path, work_dir):
+    """Ask Magic for the full DRC count of a written cell; this is designer feedback."""
+    text, log_path = magic.run_magic(DRC_SCRIPT.format(path=Path(path).resolve()), work_dir,
+                                     f"{Path(path).stem}.drc")
+    return magic.parse_drc_count(text, log_path)
+
+
+def exact_layers(rules):
+    """Return the layers whose shapes keep an exact size."""
+    layers = set()
+    for rule in rules.of_kind("exact"):
+        layers |= rules.groups[rule.groups[0]]
+    return layers
+
+
+def map_and_stretch(source_path, rules):
+    """Run the device map and the re-stretch, and return the layout, devices and y map."""
+    layout = read_layout(source_path, rules.layers,
+                         lambda layers, name: check_models(layers, rules, name))
+    devices = map_devices(layout, rules)
+    classify(layout, rules)
+    ymap = build_map(layout, devices, rules)
+    restretch(layout, ymap, exact_layers(rules))
+    return layout, devices, ymap
+
+
+def retarget_cell(source_path, rules, out_dir, work_dir, run_magic=True):
+    """Move one source cell onto the target row and write it under out_dir."""
+    start = time.monotonic()
+    source_path = Path(source_path)
+    source_name = source_path.stem
+    name = rules.target_name(source_name)
+    out_path = Path(out_dir) / f"{name}.mag"
+    if out_path.resolve() == source_path.resolve():
+        raise RetargetError(f"{source_path}: the output would overwrite the source")
+
+    # Run the device map and the re-stretch
+    layout, devices, ymap = map_and_stretch(source_path, rules)
+    unit = layout.unit_um
+    source_width = layout.width
+    report(f"retarget {source_name}: device map, {len(layout.shapes)} shapes, {len(devices)} devices")
+    for device in devices:
+        report(f"  {device.describe(unit)}: W {device.source_width * unit:.2f} -> "
+               f"{device.target_width * unit:.2f} um, L {device.source_length * unit:.2f} -> "
+               f"{device.target_length * unit:.2f} um, {device.rule.target_model}")
+    report(f"retarget {source_name}: re-stretch, height {layout.height * unit:.2f} um, "
+           f"n band {rules.target.bands.n_bottom:.3f} to {rules.target.bands.n_top:.3f} um, "
+           f"p band {rules.target.bands.p_bottom:.3f} to {rules.target.bands.p_top:.3f} um, "
+           f"{len(ymap.anchors)} anchors")
+
+    # Compact in x
+    result = compaction.compact(layout, devices, rules)
+    report(f"retarget {source_name}: compaction graph of {len(result.graph.names)} nodes and "
+           f"{len(result.graph.arcs)} arcs")
+    for pin in result.pins:
+        report(f"  pin {pin.label.text} on column x = {pin.column * unit:.2f} um")
+    report(f"retarget {source_name}: source width {source_width * unit:.2f} um, compacted "
+           f"{result.raw_width * unit:.2f} um rounded to {result.width * unit:.2f} um, "
+           f"uncompacted {result.uncompacted_raw_width * unit:.2f} um rounded to "
+           f"{result.uncompacted_width * unit:.2f} um")
+
+    # Write the target cell
+    place(layout, result, rules, result.width)
+    properties = dict(layout.properties)
+    properties["FIXED_BBOX"] = f"0 0 {result.width} {layout.height}"
+    properties["LEFsite"] = rules.target.site.name
+    properties["generator"] = (f"obmove retarget --rules {rules.path} {source_path}; "
+                               "generated, do not edit")
+    out_path.parent.mkdir(parents=True, exist_ok=True)
+    write_layout(layout, out_path, name, properties)
+    report(f"retarget {source_name}: wrote {out_path}")
+
+    # Ask Magic for its DRC count as feedback
+    count = None
+    if run_magic:
+        try:
+            count = magic_drc_count(out_path, work_dir)
+        except magic.ExportError as error:
+            raise RetargetError(f"{name}: the Magic DRC count failed: {error}") from None
+        report(f"retarget {source_name}: Magic full DRC count {count} on the lone cell "
+               "(designer feedback, not sign-off)")
+    return RetargetResult(name, out_path, len(devices), len(result.graph.names),
+                          len(result.graph.arcs), source_width * unit, result.width * unit,
+                          result.raw_width * unit, result.uncompacted_width * unit,
+                          result.uncompacted_raw_width * unit, count,
+                          time.monotonic() - start)

@@ -1,0 +1,444 @@
+"""Compaction in x of the retargeter."""
+
+import math
+from dataclasses import dataclass, field
+
+from obmove.retarget.layout import RetargetError, overlap
+
+LEFT_SIDE = 0
+RIGHT_SIDE = 1
+
+
+class PositiveCycle(RetargetError):
+    """Constraints that no placement can meet."""
+
+
+@dataclass
+class Arc:
+    tail: int
+    head: int
+    weight: int
+    reason: str
+
+
+@dataclass
+class Graph:
+    """Difference constraints x[head] - x[tail] >= weight over shape edges."""
+    names: list[str] = field(default_factory=lambda: ["left side", "right side"])
+    arcs: list[Arc] = field(default_factory=list)
+
+    def arc(self, tail, head, weight, reason):
+        self.arcs.append(Arc(tail, head, weight, reason))
+
+    def equal(self, tail, head, weight, reason):
+        self.arc(tail, head, weight, reason)
+        self.arc(head, tail, -weight, reason)
+
+    def solve(self, extra=()):
+        """Return the least x of every node, from the left side at 0, by Bellman-Ford."""
+        arcs = self.arcs + list(extra)
+        count = len(self.names)
+        position = [-math.inf] * count
+        position[LEFT_SIDE] = 0
+        before = [None] * count
+
+        # Relax every arc until nothing moves, at most once per node
+        changed = None
+        for _ in range(count):
+            changed = None
+            for arc in arcs:
+                start = position[arc.tail]
+                if start != -math.inf and start + arc.weight > position[arc.head]:
+                    position[arc.head] = start + arc.weight
+                    before[arc.head] = arc
+                    changed = arc.head
+            if changed is None:
+                return position
+        raise PositiveCycle(self._cycle_message(changed, before))
+
+    def _cycle_message(self, node, before):
+        # Walk back far enough to land on the cycle, then go round it once
+        for _ in range(len(self.names)):
+            node = before[node].tail
+        cycle = []
+        current = node
+        while True:
+            arc = before[current]
+            cycle.append(arc)
+            current = arc.tail
+            if current == node:
+                break
+        steps = [f"{self.names[arc.tail]} -> {self.names[arc.head]} ({arc.reason})"
+                 for arc in reversed(cycle)]
+        return "positive cycle, the constraints cannot all hold: " + "; ".join(steps)
+
+
+@dataclass
+class Pin:
+    shape: object
+    label: object
+    column: int | None = None
+
+
+@dataclass
+class Compaction:
+    graph: Graph
+    pins: list[Pin]
+    positions: list[int]
+    raw_width: int
+    width: int
+    uncompacted_raw_width: int
+    uncompacted_width: int
+    uncompacted_columns: dict[str, int]
+
+
+def left(shape):
+    return 2 + 2 * shape.index
+
+
+def right(shape):
+    return 3 + 2 * shape.index
+
+
+def touching(a, b):
+    """Tell whether two source rects touch or overlap, corners included."""
+    return (overlap(a.source.x1, a.source.x2, b.source.x1, b.source.x2) >= 0
+            and overlap(a.y1, a.y2, b.y1, b.y2) >= 0)
+
+
+def in_groups(rules, name):
+    return rules.groups[name]
+
+
+class GraphBuilder:
+    """Build the constraint graph of one cell from the rule table."""
+
+    def __init__(self, layout, devices, rules):
+        self.layout = layout
+        self.rules = rules
+        self.units = layout.units
+        self.shapes = [shape for shape in layout.shapes if shape.role == "shape"]
+        self.gates = {device.shape.index: device for device in devices}
+        self.graph = Graph()
+        for shape in layout.shapes:
+            name = shape.describe(layout.unit_um)
+            self.graph.names += [f"{name} left edge", f"{name} right edge"]
+
+    def members(self, group):
+        layers = self.rules.groups[group]
+        return [shape for shape in self.shapes if shape.layer in layers]
+
+    def build(self):
+        self.add_keepouts()
+        self.add_widths()
+        self.add_connections()
+        self.add_spacings()
+        self.add_enclosures()
+        self.add_overhangs()
+        return self.graph
+
+    def add_keepouts(self):
+        """Keep each shape its group's distance from both cell sides."""
+        keepouts = {}
+        for rule in self.rules.of_kind("keepout"):
+            for layer in self.rules.groups[rule.groups[0]]:
+                keepouts[layer] = max(keepouts.get(layer, 0), self.units(rule.value))
+        for shape in self.shapes:
+            distance = keepouts.get(shape.layer, 0)
+            self.graph.arc(LEFT_SIDE, left(shape), distance, f"keep-out {distance * self.layout.unit_um:g} um")
+            self.graph.arc(right(shape), RIGHT_SIDE, distance, f"keep-out {distance * self.layout.unit_um:g} um")
+
+    def add_widths(self):
+        """Give each shape its exact or least width."""
+        exact = {}
+        for rule in self.rules.of_kind("exact"):
+            for layer in self.rules.groups[rule.groups[0]]:
+                exact[layer] = (self.units(rule.value), rule.rule)
+        least = {}
+        for rule in self.rules.of_kind("width"):
+            for layer in self.rules.groups[rule.groups[0]]:
+                least[layer] = rule
+
+        for shape in self.shapes:
+            # Set gates to the device length and contacts to their size
+            if shape.index in self.gates:
+                length = self.gates[shape.index].target_length
+                self.graph.equal(left(shape), right(shape), length, "gate length")
+                continue
+            if shape.layer in exact:
+                size, name = exact[shape.layer]
+                self.graph.equal(left(shape), right(shape), size, name)
+                continue
+
+            # Take the least width of a shape that nothing continues in x
+            source_width = shape.source.x2 - shape.source.x1
+            rule = least.get(shape.layer)
+            if rule is None:
+                self.graph.arc(left(shape), right(shape), min(source_width, 1), "positive width")
+                continue
+            value = self.units(rule.value)
+            if rule.area is not None:
+                area_units = rule.area / self.layout.unit_um ** 2
+                value = max(value, math.ceil(area_units / (shape.y2 - shape.y1) - 1e-9))
+            if self.continued_in_x(shape, rule):
+                value = min(value, source_width)
+            self.graph.arc(left(shape), right(shape), value, rule.rule)
+
+    def continued_in_x(self, shape, rule):
+        layers = self.rules.groups[rule.groups[0]]
+        for other in self.shapes:
+            if other is shape or other.layer not in layers:
+                continue
+            if overlap(shape.y1, shape.y2, other.y1, other.y2) > 0 and (
+                    other.source.x2 == shape.source.x1 or other.source.x1 == shape.source.x2):
+                return True
+        return False
+
+    def add_connections(self):
+        """Keep the edge order of shapes that touch in one plane, and their overlap."""
+        done = set()
+        for plane, layers in self.rules.planes.items():
+            members = [shape for shape in self.shapes if shape.layer in layers]
+            for first_index, a in enumerate(members):
+                for b in members[first_index + 1:]:
+                    pair = (min(a.index, b.index), max(a.index, b.index))
+                    if pair in done or not touching(a, b):
+                        continue
+                    x_overlap = overlap(a.source.x1, a.source.x2, b.source.x1, b.source.x2)
+                    y_overlap = overlap(a.y1, a.y2, b.y1, b.y2)
+                    if x_overlap == 0 and y_overlap == 0:
+                        continue  # corners only
+                    done.add(pair)
+                    self.keep_order(a, b, x_overlap, plane)
+
+    def keep_order(self, a, b, x_overlap, plane):
+        reason = f"{plane} connection"
+        for a_node, a_x in ((left(a), a.source.x1), (right(a), a.source.x2)):
+            for b_node, b_x in ((left(b), b.source.x1), (right(b), b.source.x2)):
+                if a_x == b_x:
+                    self.graph.equal(a_node, b_node, 0, reason)
+                elif a_x < b_x:
+                    self.graph.arc(a_node, b_node, 0, reason)
+                else:
+                    self.graph.arc(b_node, a_node, 0, reason)
+
+        # Keep shapes that overlap in x overlapping, by their source overlap up to a contact
+        if x_overlap > 0:
+            kept = min(x_overlap, self.units(0.17))
+            self.graph.arc(left(a), right(b), kept, reason)
+            self.graph.arc(left(b), right(a), kept, reason)
+
+    def components(self, layers):
+        """Label the connected pieces of the union of some layers."""
+        members = [shape for shape in self.shapes if shape.layer in layers]
+        parent = {shape.index: shape.index for shape in members}
+
+        def find(index):
+            while parent[index] != index:
+                parent[index] = parent[parent[index]]
+                index = parent[index]
+            return index
+
+        for first_index, a in enumerate(members):
+            for b in members[first_index + 1:]:
+                if touching(a, b):
+                    parent[find(a.index)] = find(b.index)
+        return {index: find(index) for index in parent}
+
+    def add_spacings(self):
+        """Keep shapes of two groups apart where they face each other in y."""
+        for rule in self.rules.of_kind("spacing"):
+            first, second = (self.rules.groups[name] for name in rule.groups)
+            distance = self.units(rule.value)
+            same = rule.groups[0] == rule.groups[1]
+            component = self.components(first) if same else {}
+            a_members = [shape for shape in self.shapes if shape.layer in first]
+            b_members = [shape for shape in self.shapes if shape.layer in second]
+            for a_position, a in enumerate(a_members):
+                for b in (a_members[a_position + 1:] if same else b_members):
+                    if a is b or touching(a, b):
+                        continue
+                    if same and component[a.index] == component[b.index]:
+                        continue
+                    self.space(a, b, distance, rule.rule)
+
+    def space(self, a, b, distance, name):
+        # Use the corner distance where the shapes are apart in y
+        gap = -overlap(a.y1, a.y2, b.y1, b.y2)
+        if gap >= distance:
+            return
+        needed = distance if gap <= 0 else math.ceil(math.sqrt(distance ** 2 - gap ** 2) - 1e-9)
+        if a.source.x2 <= b.source.x1:
+            self.graph.arc(right(a), left(b), needed, name)
+        elif b.source.x2 <= a.source.x1:
+            self.graph.arc(right(b), left(a), needed, name)
+        else:
+            unit_um = self.layout.unit_um
+            raise RetargetError(
+                f"{self.layout.name}: {a.describe(unit_um)} and {b.describe(unit_um)} overlap in x "
+                f"and are {gap * unit_um:.3f} um apart in y after the re-stretch, less than "
+                f"{distance * unit_um:.3f} um ({name}), which compaction in x cannot mend")
+
+    def add_enclosures(self):
+        """Keep each contact inside the shape that holds it."""
+        for rule in self.rules.of_kind("enclosure"):
+            outer_layers, inner_layers = (self.rules.groups[name] for name in rule.groups)
+            value = self.units(rule.value)
+            up_to = self.units(rule.source_up_to) if rule.source_up_to is not None else value
+            for inner in self.shapes:
+                if inner.layer not in inner_layers:
+                    continue
+                for outer in self.shapes:
+                    if outer is inner or outer.layer not in outer_layers:
+                        continue
+                    if not (outer.source.x1 <= inner.source.x1 and inner.source.x2 <= outer.source.x2
+                            and overlap(outer.y1, outer.y2, inner.y1, inner.y2) > 0):
+                        continue
+
+                    # Keep the source enclosure up to the rule, never less than the source
+                    left_needed = min(inner.source.x1 - outer.source.x1, max(value, up_to))
+                    right_needed = min(outer.source.x2 - inner.source.x2, max(value, up_to))
+                    self.graph.arc(left(outer), left(inner), left_needed, rule.rule)
+                    self.graph.arc(right(inner), right(outer), right_needed, rule.rule)
+
+    def add_overhangs(self):
+        """Keep source and drain diffusion beyond each gate."""
+        for rule in self.rules.of_kind("overhang"):
+            outer_layers, gate_layers = (self.rules.groups[name] for name in rule.groups)
+            diffusion = [shape for shape in self.shapes if shape.layer in outer_layers]
+            gates = [shape for shape in self.shapes if shape.layer in gate_layers]
+            for gate in gates:
+                for side in ("left", "right"):
+                    end_node, end_x = self.diffusion_end(gate, side, diffusion, gates)
+                    if end_node is None:
+                        raise RetargetError(
+                            f"{self.layout.name}: the gate {gate.describe(self.layout.unit_um)} "
+                            f"has no diffusion on its {side}")
+                    if side == "right":
+                        self.graph.arc(right(gate), end_node, self.units(rule.value), rule.rule)
+                    else:
+                        self.graph.arc(end_node, left(gate), self.units(rule.value), rule.rule)
+
+    def diffusion_end(self, gate, side, diffusion, gates):
+        """Walk the diffusion beside a gate to its far end or to the next gate."""
+        sign = 1 if side == "right" else -1
+        current = gate.source.x2 if side == "right" else gate.source.x1
+        end = None
+        while True:
+            # Stop at a gate that starts where the diffusion has reached
+            for other in gates:
+                if other is not gate and overlap(other.y1, other.y2, gate.y1, gate.y2) > 0:
+                    near = other.source.x1 if side == "right" else other.source.x2
+                    if near == current and end is not None:
+                        return (left(other) if side == "right" else right(other)), near
+
+            # Step to the diffusion that reaches furthest from here
+            reach = None
+            for shape in diffusion:
+                if overlap(shape.y1, shape.y2, gate.y1, gate.y2) <= 0:
+                    continue
+                low, high = shape.source.x1, shape.source.x2
+                if side == "right" and low <= current < high:
+                    if reach is None or high > reach[1]:
+                        reach = (right(shape), high)
+                if side == "left" and low < current <= high:
+                    if reach is None or low < reach[1]:
+                        reach = (left(shape), low)
+            if reach is None or sign * (reach[1] - current) <= 0:
+                return end if end is not None else (None, None)
+            end = reach
+            current = reach[1]
+
+
+def pin_shapes(layout, rules):
+    """Return each signal pin with the li1 shape that carries its label."""
+    pins = []
+    for label in layout.labels:
+        if label.port is None or label.layer != "locali":
+            continue
+        holders = [shape for shape in layout.shapes
+                   if shape.role == "shape" and shape.layer == "locali"
+                   and shape.source.x1 <= label.rect.x1 and label.rect.x2 <= shape.source.x2
+                   and shape.y1 <= label.rect.y1 and label.rect.y2 <= shape.y2]
+        if not holders:
+            raise RetargetError(f"{layout.name}: pin {label.text} lies on no li1 shape")
+        pins.append(Pin(min(holders, key=lambda shape: shape.source.x2 - shape.source.x1), label))
+    return pins
+
+
+def facing(a, b, spacing=0):
+    """Tell whether two pins overlap in y or come closer in y than the spacing."""
+    return overlap(a.shape.y1, a.shape.y2, b.shape.y1, b.shape.y2) > -spacing
+
+
+def assign_columns(pins, positions, template, layout, floor=None, spacing=0):
+    """Give each pin the first free column at or right of its least position, left to right.
+
+    Pins that face each other, or come closer in y than the li1 spacing, never
+    share a column, since the spacing arc between them could not hold.
+    """
+    offset = layout.units(template.pins.column_offset)
+    pitch = layout.units(template.pins.column_pitch)
+    half = layout.units(template.rails.li_width) // 2
+    order = sorted(pins, key=lambda pin: (positions[left(pin.shape)], pin.shape.y1))
+    taken = []
+    for pin in order:
+        least = positions[left(pin.shape)] + half
+        if floor is not None:
+            least = max(least, floor[pin.label.text])
+        column = offset + max(0, math.ceil((least - offset) / pitch)) * pitch
+        while any(other.column == column and facing(pin, other, spacing) for other in taken):
+            column += pitch
+        pin.column = column
+        taken.append(pin)
+
+
+def column_arcs(pins, layout, template):
+    """Hold each pin's li1 over its column, as a bound on both of its edges."""
+    half = layout.units(template.rails.li_width) // 2
+    arcs = []
+    for pin in pins:
+        reason = f"pin {pin.label.text} on column x = {pin.column * layout.unit_um:.2f} um"
+        arcs.append(Arc(LEFT_SIDE, right(pin.shape), pin.column + half, reason))
+        arcs.append(Arc(left(pin.shape), LEFT_SIDE, -(pin.column - half), reason))
+    return arcs
+
+
+def round_up(width, site):
+    return max(1, math.ceil(width / site)) * site
+
+
+def compact(layout, devices, rules, graph=None):
+    """Solve the least x of every edge, place pins, and find both widths."""
+    template = rules.target
+    graph = graph or GraphBuilder(layout, devices, rules).build()
+    site = layout.units(template.site.width)
+    pins = pin_shapes(layout, rules)
+    pin_layers = {"locali"}
+    spacing = max([layout.units(rule.value) for rule in rules.of_kind("spacing")
+                   if all(pin_layers <= rules.groups[name] for name in rule.groups)], default=0)
+
+    # Solve, give pins their columns, and solve again
+    first = graph.solve()
+    assign_columns(pins, first, template, layout, spacing=spacing)
+    positions = graph.solve(column_arcs(pins, layout, template))
+    raw_width = positions[RIGHT_SIDE]
+
+    # Bound every edge below by its source position for the uncompacted width
+    shapes = [shape for shape in layout.shapes if shape.role == "shape"]
+    source_arcs = []
+    for shape in shapes:
+        source_arcs.append(Arc(LEFT_SIDE, left(shape), shape.source.x1, "source position"))
+        source_arcs.append(Arc(LEFT_SIDE, right(shape), shape.source.x2, "source position"))
+    source_arcs.append(Arc(LEFT_SIDE, RIGHT_SIDE, layout.width, "source width"))
+
+    # Keep each pin's column unless its source position lies further right
+    compacted_columns = {pin.label.text: pin.column for pin in pins}
+    unbound = graph.solve(source_arcs)
+    uncompacted_pins = [Pin(pin.shape, pin.label) for pin in pins]
+    assign_columns(uncompacted_pins, unbound, template, layout, floor=compacted_columns,
+                   spacing=spacing)
+    uncompacted = graph.solve(source_arcs + column_arcs(uncompacted_pins, layout, template))
+    return Compaction(graph, pins, positions, raw_width, round_up(raw_width, site),
+                      uncompacted[RIGHT_SIDE], round_up(uncompacted[RIGHT_SIDE], site),
+                      {pin.label.text: pin.column for pin in uncompacted_pins})

@@ -1,0 +1,102 @@
+"""Retarget test cases."""
+
+import copy
+import sys
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parents[2]
+sys.path.insert(0, str(ROOT))
+
+from obmove import mag  # noqa: E402
+
+SOURCE = ROOT / "cells" / "lv" / "obm_lv__inv_1.mag"
+
+# Phases of the pin pair against the 0.48 um column pitch, in internal units of 5 nm
+PHASES = [0, 16, 32, 48, 64, 80]
+
+
+def inverter():
+    return mag.read_mag(SOURCE)
+
+
+def with_generator(cell, what):
+    cell.properties["generator"] = f"tests/cases/retarget/make_cases.py; {what}"
+    return cell
+
+
+def unknown_layer():
+    """Add a met2 shape, which the layer map lacks."""
+    cell = inverter()
+    cell.layers["metal2"] = [mag.Rect(40, 200, 100, 260)]
+    return with_generator(cell, "inv_1 with a metal2 shape")
+
+
+def unmapped_model():
+    """Draw the PMOS as a standard-threshold pfet_01v8, which the device map lacks."""
+    cell = inverter()
+    cell.layers = {("pmos" if layer == "pmoshvt" else layer): rects
+                   for layer, rects in cell.layers.items()}
+    return with_generator(cell, "inv_1 with a pfet_01v8 PMOS")
+
+
+def wide_nmos():
+    """Widen the NMOS to W = 1.20 um, past the hv407 n band (design review R3)."""
+    cell = inverter()
+    for layer in ("nmos", "ndiff"):
+        for rect in cell.layers[layer]:
+            rect.y2 = rect.y1 + 240
+    return with_generator(cell, "inv_1 with an NMOS of W = 1.20 um")
+
+
+def contact_on_gate():
+    """Put a poly contact edge to edge on the NMOS gate's poly, which no width can meet."""
+    cell = inverter()
+    cell.layers["polycont"].append(mag.Rect(157, 177, 187, 204))
+    return with_generator(cell, "inv_1 with a poly contact on the gate poly")
+
+
+def facing_pins(phase):
+    """Draw two li1 pins that face each other, shifted by phase internal units."""
+    cell = inverter()
+    keep = {"nwell", "pwell", "metal1"}
+    cell.layers = {layer: rects for layer, rects in cell.layers.items() if layer in keep}
+    cell.layers["locali"] = [mag.Rect(0, -17, 276, 17), mag.Rect(0, 527, 276, 561),
+                             mag.Rect(30 + phase, 200, 64 + phase, 300),
+                             mag.Rect(98 + phase, 200, 132 + phase, 300)]
+    cell.layers["viali"] = [mag.Rect(x, y, x + 34, y + 34) for y in (-17, 527) for x in (29, 121, 213)]
+    cell.layers = {layer: cell.layers[layer] for layer in ("nwell", "pwell", "locali", "viali", "metal1")}
+    rails = [label for label in cell.labels if label.layer != "locali"]
+    pins = []
+    for text, x in (("A", 30 + phase), ("B", 98 + phase)):
+        pin = copy.deepcopy(next(label for label in cell.labels if label.text == "A"))
+        pin.rect = mag.Rect(x, 233, x + 34, 267)
+        pin.text = text
+        pins.append(pin)
+    pins[1].port.number = 6
+    cell.labels = pins[:1] + rails + pins[1:]
+    return with_generator(cell, f"two facing li1 pins at phase {phase * 0.005:.2f} um")
+
+
+def cases():
+    """Return every case by file name."""
+    result = {
+        "obm_lv__unknown_layer.mag": unknown_layer(),
+        "obm_lv__unmapped_model.mag": unmapped_model(),
+        "obm_lv__wide_nmos.mag": wide_nmos(),
+        "obm_lv__contact_on_gate.mag": contact_on_gate(),
+    }
+    for phase in PHASES:
+        result[f"obm_lv__facing_pins_{phase * 5:03d}.mag"] = facing_pins(phase)
+    return result
+
+
+def main():
+    for name, cell in cases().items():
+        cell.name = name[:-4]
+        mag.write_mag(cell, HERE / name)
+        print(f"make_cases: wrote {name}")
+
+
+if __name__ == "__main__":
+    main()

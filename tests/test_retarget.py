@@ -1,0 +1,144 @@
+"""Retargeter tests on whole cells."""
+
+import hashlib
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+from obmove import mag
+from obmove.retarget import RetargetError, load_rules, retarget_cell
+from obmove.retarget import compact as compaction
+from obmove.retarget.cell import map_and_stretch
+
+ROOT = Path(__file__).resolve().parent.parent
+RULES = ROOT / "rules" / "lv272_to_hv407.toml"
+CASES = ROOT / "tests" / "cases" / "retarget"
+SOURCE_CELLS = ["inv_1", "tie", "tap"]
+FACING = sorted(path.name for path in CASES.glob("obm_lv__facing_pins_*.mag"))
+
+# List each bad case with the words its message must contain
+FAILING = [
+    ("obm_lv__unknown_layer.mag", ["obm_lv__unknown_layer", "layer metal2", "x = 0.200 um",
+                                   "not in the layer map"]),
+    ("obm_lv__unmapped_model.mag", ["sky130_fd_pr__pfet_01v8", "Magic layer pmos",
+                                    "not in the device map"]),
+    ("obm_lv__wide_nmos.mag", ["NMOS sky130_fd_pr__nfet_01v8", "W = 1.20 um",
+                               "past the 1.00 um n band of hv407"]),
+    ("obm_lv__contact_on_gate.mag", ["positive cycle", "polycont (0.785 0.885 0.935 1.020)",
+                                     "nmos (0.785 0.235 0.935 0.885)", "gate length", "licon.1"]),
+]
+
+
+@pytest.fixture(scope="module")
+def rules():
+    return load_rules(RULES, ROOT)
+
+
+def digest(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def test_cases_match_their_generator(tmp_path):
+    print("check: tests/cases/retarget matches make_cases.py")
+    spec = importlib.util.spec_from_file_location("make_cases", CASES / "make_cases.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    for name, cell in module.cases().items():
+        cell.name = name[:-4]
+        mag.write_mag(cell, tmp_path / name)
+        assert (tmp_path / name).read_text() == (CASES / name).read_text(), name
+        print(f"  {name} matches")
+
+
+@pytest.mark.parametrize("name", SOURCE_CELLS)
+def test_source_cell_moves(tmp_path, rules, name):
+    source = ROOT / "cells" / "lv" / f"obm_lv__{name}.mag"
+    before = digest(source)
+    print(f"check: obm_lv__{name} retargets without touching its source")
+    result = retarget_cell(source, rules, tmp_path, tmp_path / "work", run_magic=False)
+
+    # Check the source and the written cell
+    assert digest(source) == before
+    cell = mag.read_mag(result.path)
+    assert cell.properties["LEFsite"] == "obm_hv"
+    width, height = (int(word) for word in cell.properties["FIXED_BBOX"].split()[2:])
+    assert height * 0.005 == pytest.approx(4.07)
+    assert (width * 0.005 / 0.48) == pytest.approx(round(width * 0.005 / 0.48))
+    assert "obmove retarget" in cell.properties["generator"]
+
+    # Check every gate is 0.50 um long and keeps its source width
+    source_cell = mag.read_mag(source)
+    for source_layer, target_layer in (("nmos", "mvnmos"), ("pmoshvt", "mvpmos")):
+        source_widths = sorted(rect.y2 - rect.y1 for rect in source_cell.layers.get(source_layer, []))
+        gates = cell.layers.get(target_layer, [])
+        assert sorted(rect.y2 - rect.y1 for rect in gates) == [max(84, w) for w in source_widths]
+        assert all(rect.x2 - rect.x1 == 100 for rect in gates)
+    print(f"  {result.name}: {result.width_um:.2f} um wide, uncompacted {result.uncompacted_width_um:.2f} um")
+
+
+@pytest.mark.parametrize("name", SOURCE_CELLS)
+def test_compacted_never_wider_on_cells(rules, name):
+    print(f"check: compacted width of obm_lv__{name} is at most its uncompacted width")
+    layout, devices, _ = map_and_stretch(ROOT / "cells" / "lv" / f"obm_lv__{name}.mag", rules)
+    result = compaction.compact(layout, devices, rules)
+    print(f"  raw {result.raw_width} <= {result.uncompacted_raw_width}, "
+          f"rounded {result.width} <= {result.uncompacted_width} internal units")
+    assert result.raw_width <= result.uncompacted_raw_width
+    assert result.width <= result.uncompacted_width
+
+
+@pytest.mark.parametrize("name", FACING)
+def test_facing_pins(rules, name):
+    print(f"check: {name} puts facing pins on separate columns and stays within its width bound")
+    layout, devices, _ = map_and_stretch(CASES / name, rules)
+    result = compaction.compact(layout, devices, rules)
+
+    # Check columns, in the compacted and the uncompacted solution
+    columns = {pin.label.text: pin.column for pin in result.pins}
+    assert len(set(columns.values())) == 2
+    assert len(set(result.uncompacted_columns.values())) == 2
+    for text in columns:
+        assert result.uncompacted_columns[text] >= columns[text]
+
+    # Check each pin covers its column
+    half = 17
+    for pin in result.pins:
+        assert result.positions[compaction.left(pin.shape)] <= pin.column - half
+        assert result.positions[compaction.right(pin.shape)] >= pin.column + half
+    print(f"  columns {columns}, uncompacted {result.uncompacted_columns}, widths "
+          f"{result.width} <= {result.uncompacted_width}")
+    assert result.raw_width <= result.uncompacted_raw_width
+    assert result.width <= result.uncompacted_width
+
+
+@pytest.mark.parametrize("name, words", FAILING, ids=[case[0] for case in FAILING])
+def test_bad_input_stops_and_writes_nothing(tmp_path, rules, name, words):
+    print(f"check: {name} stops")
+    out_dir = tmp_path / "out"
+    with pytest.raises(RetargetError) as caught:
+        retarget_cell(CASES / name, rules, out_dir, tmp_path / "work", run_magic=False)
+    message = str(caught.value)
+    print(f"  message: {message}")
+    for word in words:
+        assert word in message
+    assert not out_dir.exists() or not any(out_dir.iterdir())
+
+
+def test_output_over_source_stops(tmp_path, rules):
+    print("check: an output path equal to the source stops")
+    source = tmp_path / "obm_lv__inv_1.mag"
+    source.write_text((ROOT / "cells" / "lv" / "obm_lv__inv_1.mag").read_text())
+    rules.target_prefix, saved = rules.source_prefix, rules.target_prefix
+    try:
+        with pytest.raises(RetargetError, match="overwrite the source"):
+            retarget_cell(source, rules, tmp_path, tmp_path / "work", run_magic=False)
+    finally:
+        rules.target_prefix = saved
+    assert source.read_text() == (ROOT / "cells" / "lv" / "obm_lv__inv_1.mag").read_text()
+
+
+def test_missing_source_stops(tmp_path, rules):
+    print("check: a missing source cell stops")
+    with pytest.raises(RetargetError, match="cannot read"):
+        retarget_cell(tmp_path / "obm_lv__absent.mag", rules, tmp_path, tmp_path, run_magic=False)

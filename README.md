@@ -7,7 +7,7 @@ The repository holds the tool and two libraries built with it.
 | Library | Row template | Site | Supply | State |
 |---|---|---|---|---|
 | `obm_lv`, the source cells | `templates/lv272.toml` | the PDK's `unithd`, 0.46 um | 1.80 V | inv_1, tie, tap, tgff_1 and pufbit_1 drawn and in layout sign-off |
-| `obm_hv`, the product | `templates/hv407.toml` | `obm_hv`, 0.48 um | 5.00 V | not built yet |
+| `obm_hv`, the product | `templates/hv407.toml` | `obm_hv`, 0.48 um, in `lef/obm_hv_site.lef` | 5.00 V | inv_1, tie and tap retargeted and in layout sign-off |
 
 The plan of every cell, view and check that is not built yet stands in `signoff/pending`.
 
@@ -35,10 +35,13 @@ Run these commands from the repository's root.
 | Command | What it does |
 |---|---|
 | `make` | builds every view that exists and signs it off |
-| `make check` | the test command: unit tests, then the sign-off of `obm_lv`, then the pending list |
+| `make check` | the test command: unit tests, then the sign-off of `obm_lv`, then that of `obm_hv`, then the pending list |
 | `make draw-lv` | runs the drawing scripts `cells/lv/draw_*.py`, which overwrite the `.mag` files they draw |
 | `make signoff-lv` | exports the `obm_lv` cells to `build/gds/lv/` and `build/lef/lv/` and runs `signoff run signoff/obm_lv.toml` |
 | `make lef-lv` | copies the rebuilt LEF into the committed `lef/lv/` |
+| `make retarget-hv` | moves the source cells named in `HV_CELLS` onto the hv407 row, into `build/mag/hv/` |
+| `make signoff-hv` | retargets and exports the `obm_hv` cells to `build/gds/hv/` and `build/lef/hv/` and runs `signoff run signoff/obm_hv.toml` |
+| `make lef-hv` | copies the rebuilt LEF into the committed `lef/hv/` |
 | `make unit` | the unit tests alone |
 | `make pending` | prints `signoff/pending` |
 
@@ -62,14 +65,19 @@ You draw a source cell in Magic on the lv272 row and save it as `cells/lv/obm_lv
 
 The export writes the GDS with Magic and then widens the implants, the NPC and the HVTP band to the cell sides with KLayout. The signed-off layout of a cell is its GDS in `build/gds/lv/`, not the `.mag`.
 
+## Moving a cell to the 5 V row
+
+`obmove retarget --rules rules/lv272_to_hv407.toml cells/lv/obm_lv__NAME.mag` writes `build/mag/hv/obm_hv__NAME.mag`. It maps the devices to the thick-oxide models, stretches the cell to the 4.07 um row and compacts it in x under the target rules, and it never writes the source. `doc/retarget.rst` describes the three steps, the rule table and the messages. You write the hv schematic `cells/hv/obm_hv__NAME.spice` by hand with the widths that the rule table gives, and add the cell to `HV_CELLS` in the Makefile and to `signoff/obm_hv.toml`.
+
 ## Repository
 
 | Path | Contents |
 |---|---|
-| `obmove/` | the package: `mag.py`, `template.py`, `magic.py`, `cli.py`, `tcl/` |
+| `obmove/` | the package: `mag.py`, `template.py`, `magic.py`, `retarget/`, `cli.py`, `tcl/` |
 | `cells/lv/` | source layouts, their drawing scripts, schematics and Verilog models |
-| `templates/` | row templates |
-| `lef/lv/` | committed LEF views, rebuilt and compared by `signoff` |
+| `cells/hv/` | target schematics and Verilog models; the target layouts are built |
+| `templates/`, `rules/` | row templates and the retarget rule table |
+| `lef/lv/`, `lef/hv/` | committed LEF views, rebuilt and compared by `signoff`, and the `obm_hv` site |
 | `signoff/` | sign-off configurations and the pending list |
 | `tests/` | unit tests, `cases/` (the project's own inputs), `fixtures/` (files taken from elsewhere), `faults/` (planted test bugs) |
-| `doc/` | templates, cells, results and the design review |
+| `doc/` | templates, the retargeter, cells, results and the design review |
