@@ -8,9 +8,10 @@ that produced it.
 CI time
 -------
 
-The command ``taskset -c 0,1 make check`` ran on a clean clone of main with an
-empty HOME, so it used two cores and built its Python environment from
-nothing. The times are those that ``make check`` prints for each stage.
+The command ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` ran on a clean
+clone of main, so it used two cores and built its Python environment from
+nothing. The times are those that ``make check`` prints for each stage,
+rounded to tenths of a minute.
 
 .. list-table::
    :header-rows: 1
@@ -19,18 +20,23 @@ nothing. The times are those that ``make check`` prints for each stage.
      - What it runs
      - Time
    * - unit
-     - Python environment set-up, then ``pytest`` (120 tests)
+     - Python environment set-up, then ``pytest`` (187 tests)
      - 0.7 min
    * - obm_lv
      - export of five cells, then ``signoff run signoff/obm_lv.toml`` with
        its faults check
+     - 0.4 min
+   * - obm_hv
+     - retarget and export of three cells, then ``signoff run
+       signoff/obm_hv.toml`` with its faults check, which retargets the
+       cells again from the patched compactor
      - 0.5 min
    * - pending
      - prints ``signoff/pending``
      - 0.0 min
    * - Whole run
-     - ``make check``
-     - 1.1 min
+     - ``.ci/run``, which calls ``make check``
+     - 1.6 min
 
 The CI budget is 60 minutes on two cores.
 
