@@ -95,9 +95,11 @@ Findings of the review
      - degrades
      - Corners are named as the PDK names them, and full mode writes only
        under ``build/full/``.
-     - Open. The corners of ``signoff/obm_lv.toml`` are named so, but no
-       test rejects two corners with one name yet, and ``make full`` is not
-       built.
+     - ``tests/test_char.py``: ``obmove char`` reads its corners from the
+       sign-off configuration and refuses two corners with one name, in both
+       orders of their other fields. The corners of ``signoff/obm_lv.toml``
+       and ``signoff/obm_hv.toml`` are named as the PDK names them. Open for
+       ``make full``, which is not built.
    * - R10
      - Timing-driven placement removes buffers and resizes the matched
        chains.
@@ -109,8 +111,12 @@ Findings of the review
      - One ngspice process per table point needs about 4.5 hours on 2 cores.
      - blocks
      - One ngspice session per cell and corner, stepping with ``alter``.
-     - Open. Characterisation is not built. ``doc/results.rst`` records the
-       CI time of what exists.
+     - ``obmove char`` runs one ngspice session for each bench of a cell at
+       a corner, fed through a pipe, and changes its sources with ``alter``.
+       Copies of the cell, one for each load, share a transient, and a setup
+       or hold search runs 8 copies and a reference in one transient. The
+       char_lv stage of ``taskset -c 0,1 make check`` in
+       ``doc/results.rst`` gives the time.
    * - R12
      - 1000 dies in one session need about 22 GB.
      - degrades

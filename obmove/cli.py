@@ -55,6 +55,20 @@ def retarget_command(arguments):
     return 0
 
 
+def char_command(arguments):
+    """Characterise cells at every corner of a sign-off configuration."""
+    from obmove.char.common import CharError
+    from obmove.char.run import Paths, characterise_library
+    paths = Paths(Path(arguments.config), Path(arguments.cells), Path(arguments.netlists),
+                  Path(arguments.lefs), Path(arguments.runs), Path(arguments.out), arguments.library)
+    try:
+        characterise_library(paths, arguments.names, jobs=arguments.jobs)
+    except CharError as error:
+        print(f"char: FAILED: {error}", flush=True)
+        return 1
+    return 0
+
+
 def main(argv=None):
     """Run an obmove command."""
     parser = argparse.ArgumentParser(prog="obmove", description=__doc__)
@@ -77,6 +91,19 @@ def main(argv=None):
     move.add_argument("--no-magic", action="store_true", help="skip the Magic DRC count")
     move.add_argument("cells", nargs="+", help="source .mag files")
     move.set_defaults(run=retarget_command)
+
+    # Characterise
+    char = commands.add_parser("char", help="characterise cells into Liberty")
+    char.add_argument("--config", required=True, help="sign-off configuration whose corners to use")
+    char.add_argument("--cells", required=True, help="cells.toml with each cell's logic")
+    char.add_argument("--netlists", default="build/extracted", help="folder of signoff extract netlists")
+    char.add_argument("--lefs", required=True, help="folder of the cells' LEF")
+    char.add_argument("--runs", default="build/char", help="folder for the ngspice runs")
+    char.add_argument("--out", required=True, help="folder for the Liberty files")
+    char.add_argument("--library", required=True, help="library name, such as obm_lv")
+    char.add_argument("-j", "--jobs", type=int, default=1, help="ngspice runs at once")
+    char.add_argument("names", nargs="+", help="cells to characterise, in Liberty order")
+    char.set_defaults(run=char_command)
 
     arguments = parser.parse_args(argv)
     return arguments.run(arguments)

@@ -1,0 +1,201 @@
+"""tgff_1 beside the PDK's dfxtp_1."""
+
+import argparse
+import concurrent.futures
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from liberty.parser import parse_liberty  # noqa: E402
+
+from obmove.char import flop  # noqa: E402
+from obmove.char.common import CellSpec, CharError, read_corners, subckt_ports  # noqa: E402
+from obmove.char.ngspice import SimulationError  # noqa: E402
+
+# Compare at one grid point of the PDK's dfxtp_1 tables at tt, so that no interpolation enters
+SLEW_NS = 0.0531329
+LOAD_PF = 0.0034345500
+PDK_CORNER = "tt_025C_1v80"
+
+# Let the bench's dfxtp_1 clock-to-Q differ from the PDK's table by at most this share; the
+# PDK characterised its own extraction with its own tools, and a factor of 2 or a swapped
+# edge lies far outside
+PDK_TOLERANCE = 0.20
+
+CELLS = {
+    "obm_lv__tgff_1": {"area_um2": 11.96 * 2.72},
+    "sky130_fd_sc_hd__dfxtp_1": {"area_um2": 7.36 * 2.72},
+}
+
+
+def verdict(measured, reference):
+    """Return the ratio of a bench figure to the PDK's and whether it lies within the tolerance."""
+    if reference <= 0 or measured <= 0:
+        raise CharError(f"a clock-to-Q of {measured} ps against {reference} ps cannot be compared")
+    ratio = measured / reference
+    return ratio, abs(ratio - 1) <= PDK_TOLERANCE
+
+
+def spec_of(name):
+    return CellSpec(name, "flop", ["CLK", "D"], {"Q": "IQ"}, "CLK", "D", "Q")
+
+
+def measure_cell(name, corner, netlists, runs):
+    """Run the characteriser's flop benches at one slew and one load."""
+    spec = spec_of(name)
+    netlist = (netlists / f"{name}.spice").resolve()
+    ports = subckt_ports(netlist, name)
+    run_dir = runs / corner.name / name
+    figures = {}
+
+    # Clock-to-Q and the energies of each event
+    bench = flop.FlopBench(spec, corner, netlist, ports, run_dir, "arcs", 1, [LOAD_PF])
+    try:
+        row = flop.run_arc_row(bench, SLEW_NS, [LOAD_PF])
+    finally:
+        bench.close()
+    figures["clk_to_q_rise_ps"] = row["q_rise_delay"][0] * 1000
+    figures["clk_to_q_fall_ps"] = row["q_fall_delay"][0] * 1000
+
+    # Energy per cycle, with D held, and with D and Q toggling every cycle
+    energy = {key[len("energy_"):]: values[0] for key, values in row.items() if key.startswith("energy_")}
+    figures["energy_d_held_fj"] = (energy["clk_rise_no_change"] + energy["clk_fall_after"]) * 1000
+    toggling = (energy["d_rise_clk_low"] + energy["q_rise"] + energy["clk_fall_high_d"]
+                + energy["d_fall_clk_low"] + energy["q_fall"] + energy["clk_fall_after"]) / 2
+    figures["energy_d_toggling_fj"] = toggling * 1000
+
+    # Setup and hold, the larger of the two data edges
+    search = flop.FlopBench(spec, corner, netlist, ports, run_dir, "search", flop.SEARCH_COPIES + 1)
+    try:
+        for kind in ("setup", "hold"):
+            values = [flop.constraint_search(search, kind, edge, SLEW_NS, SLEW_NS) for edge in ("rise", "fall")]
+            figures[f"{kind}_ps"] = max(values) * 1000
+    finally:
+        search.close()
+
+    # Pin capacitance and leakage, averaged over the eight states
+    states = [(c, d, q) for c in (0, 1) for d in (0, 1) for q in (0, 1)]
+    pins = flop.FlopBench(spec, corner, netlist, ports, run_dir, "pins", len(states) + 3)
+    try:
+        leakage, capacitance = flop.pin_quantities(pins, spec, corner.vdd, states)
+    finally:
+        pins.close()
+    figures["clk_capacitance_ff"] = sum(capacitance["clk"]) / 2 * 1000
+    figures["d_capacitance_ff"] = max(sum(capacitance["d_clk_low"]), sum(capacitance["d_clk_high"])) / 2 * 1000
+    figures["leakage_nw"] = sum(leakage) / len(leakage)
+    figures["area_um2"] = CELLS[name]["area_um2"]
+    return figures
+
+
+def pdk_clock_to_q(lib_path, corner):
+    """Return the PDK's dfxtp_1 clock-to-Q rise and fall in ps at the comparison point."""
+    library = parse_liberty(Path(lib_path).read_text())
+    cell = library.get_group("cell", "sky130_fd_sc_hd__dfxtp_1")
+    pin = cell.get_group("pin", "Q")
+    timing = pin.get_groups("timing")[0]
+    result = {}
+    for table_name, key in (("cell_rise", "rise"), ("cell_fall", "fall")):
+        table = timing.get_group(table_name)
+        slews = [float(value) for value in table.get_array("index_1")[0]]
+        loads = [float(value) for value in table.get_array("index_2")[0]]
+        values = table.get_array("values")
+        row = min(range(len(slews)), key=lambda index: abs(slews[index] - SLEW_NS))
+        column = min(range(len(loads)), key=lambda index: abs(loads[index] - LOAD_PF))
+        if abs(slews[row] - SLEW_NS) > 1e-6 or abs(loads[column] - LOAD_PF) > 1e-6:
+            raise CharError(f"{lib_path}: no grid point at slew {SLEW_NS} ns and load {LOAD_PF} pF")
+        result[key] = float(values[row][column]) * 1000
+    return result
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--config", default="signoff/obm_lv.toml")
+    parser.add_argument("--netlists", default="build/extracted")
+    parser.add_argument("--runs", default="build/flop_comparison")
+    parser.add_argument("--table", default="build/flop_comparison/table.rst")
+    parser.add_argument("-j", "--jobs", type=int, default=len(os.sched_getaffinity(0)), help="ngspice runs at once")
+    arguments = parser.parse_args()
+    corners = read_corners(arguments.config)
+    pdk_libs = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib"
+
+    # Measure both cells at every corner, one job a core
+    results = {}
+    jobs = {}
+    with concurrent.futures.ProcessPoolExecutor(max_workers=arguments.jobs) as pool:
+        for corner in corners:
+            for name in CELLS:
+                print(f"flop_comparison: {name} at {corner.name} starts", flush=True)
+                jobs[pool.submit(measure_cell, name, corner, Path(arguments.netlists),
+                                 Path(arguments.runs))] = (name, corner.name)
+        for job in concurrent.futures.as_completed(jobs):
+            try:
+                results[jobs[job]] = job.result()
+            except (CharError, SimulationError) as error:
+                print(f"flop_comparison: FAILED: {error}", flush=True)
+                return 1
+            print(f"flop_comparison: {jobs[job][0]} at {jobs[job][1]} done", flush=True)
+
+    misses = 0
+    compared = False
+    for corner in corners:
+        # Hold the bench against the PDK's own table at the one stated point
+        if corner.name != PDK_CORNER:
+            continue
+        lib_path = pdk_libs / f"sky130_fd_sc_hd__{corner.name}.lib"
+        try:
+            pdk = pdk_clock_to_q(lib_path, corner)
+        except (CharError, OSError) as error:
+            print(f"flop_comparison: FAILED: {error}", flush=True)
+            return 1
+        compared = True
+        bench = results[("sky130_fd_sc_hd__dfxtp_1", corner.name)]
+        for edge in ("rise", "fall"):
+            measured = bench[f"clk_to_q_{edge}_ps"]
+            ratio, passed = verdict(measured, pdk[edge])
+            misses += not passed
+            print(f"flop_comparison: {corner.name} dfxtp_1 clock-to-Q {edge}: bench {measured:.1f} ps, "
+                  f"PDK Liberty {pdk[edge]:.1f} ps, ratio {ratio:.3f}, limit {PDK_TOLERANCE:.0%}: "
+                  f"{'PASS' if passed else 'MISS'}", flush=True)
+
+    # Fail where the configuration lacks the corner of the PDK comparison
+    if not compared:
+        print(f"flop_comparison: FAILED: no corner {PDK_CORNER}, so the bench was not held against the PDK",
+              flush=True)
+        return 1
+
+    # Write the table of figures
+    rows = [("Area", "um2", "area_um2", "{:.2f}"),
+            ("Clock-to-Q rise", "ps", "clk_to_q_rise_ps", "{:.1f}"),
+            ("Clock-to-Q fall", "ps", "clk_to_q_fall_ps", "{:.1f}"),
+            ("Setup", "ps", "setup_ps", "{:.1f}"),
+            ("Hold", "ps", "hold_ps", "{:.1f}"),
+            ("CLK capacitance", "fF", "clk_capacitance_ff", "{:.2f}"),
+            ("D capacitance", "fF", "d_capacitance_ff", "{:.2f}"),
+            ("Energy per cycle, D held", "fJ", "energy_d_held_fj", "{:.1f}"),
+            ("Energy per cycle, D toggling", "fJ", "energy_d_toggling_fj", "{:.1f}"),
+            ("Leakage, mean of 8 states", "nW", "leakage_nw", "{:.4f}")]
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Figure", "     - Unit"]
+    for corner in corners:
+        for name in CELLS:
+            lines.append(f"     - {name.replace('sky130_fd_sc_hd__', 'hd ').replace('obm_lv__', '')}, {corner.name}")
+    for label, unit, key, form in rows:
+        lines += [f"   * - {label}", f"     - {unit}"]
+        for corner in corners:
+            for name in CELLS:
+                lines.append(f"     - {form.format(results[(name, corner.name)][key])}")
+    table = Path(arguments.table)
+    table.parent.mkdir(parents=True, exist_ok=True)
+    table.write_text("\n".join(lines) + "\n")
+    print("\n".join(lines), flush=True)
+    print(f"flop_comparison: wrote {table}", flush=True)
+    if misses:
+        print(f"flop_comparison: {misses} misses against the PDK's Liberty", flush=True)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,148 @@
+Characterisation
+================
+
+``obmove char`` simulates each cell of a library at each corner of its
+sign-off configuration and writes one Liberty file per corner. It simulates
+the netlist that ``signoff extract`` writes, so the tables describe the very
+netlist that ``signoff`` re-simulates, with the PDK's ``libs.tech/combined``
+models.
+
+
+Running it
+----------
+
+You normally run it through make::
+
+    make char-lv    # build/lib/lv/obm_lv__CORNER.lib
+    make lib-lv     # copy them into lib/lv/ and regenerate the Verilog specify blocks
+
+``make char-lv`` first runs ``signoff extract signoff/obm_lv.toml`` on the
+cells and on the PDK's ``sky130_fd_sc_hd__dfxtp_1``, then::
+
+    build/venv/bin/python -m obmove.cli char --config signoff/obm_lv.toml \
+        --cells cells/lv/cells.toml --lefs lef/lv --out build/lib/lv \
+        --runs build/char/lv --library obm_lv -j 2 obm_lv__inv_1 obm_lv__tie ...
+
+The corners come from the ``[[corner]]`` tables of the configuration, by name,
+process, supply and temperature. Two corners with one name stop the run,
+because their Liberty files would overwrite each other. ``cells/lv/cells.toml``
+gives each cell's logic: its kind, its inputs and the Liberty function of each
+output. The area comes from the SIZE of the cell's LEF.
+
+Each cell at each corner is one job, and ``-j`` sets how many jobs run at
+once. Every ngspice process runs with one thread in its own folder under
+``build/char/``. The run prints each cell and corner as it starts and ends.
+A failed or unreadable simulation stops that cell with its deck and log
+named, and the run then fails without writing any Liberty file.
+
+``signoff/obm_lv.toml`` names the committed files in its corners and compares
+them with the rebuilt ones in ``[[rebuilt]]``, so CI characterises again on
+every run.
+
+
+Sessions
+--------
+
+Loading the PDK's models takes several seconds, so each bench is one ngspice
+session, fed commands through a pipe. The session changes its sources with
+``alter`` between analyses, and runs ``destroy all`` after each one. A bench
+holds several copies of the cell, one for each output load, each with its own
+supply, so that one transient gives every load of a slew and the energy of
+each copy apart.
+
+
+Conventions
+-----------
+
+The Liberty header states these conventions.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - Delay threshold
+     - 50 % of the supply, on input and output
+   * - Slew thresholds
+     - 20 % and 80 % of the supply
+   * - Input waveform
+     - a straight ramp from rail to rail, whose 20 % to 80 % time is the
+       table's slew
+   * - Units
+     - ns, V, mA, kOhm, nW and pF, with energy in pJ
+   * - Supply and temperature
+     - those of the corner, in ``operating_conditions``
+
+Energy is the charge drawn from the copy's supply in a window around the
+edge, times the supply, less the leakage of the state before the edge over
+the window. Where the output rises, the energy that the supply put on the
+load is also taken off, computed from the load's own swing within the
+window.
+
+
+What it writes
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Kind
+     - Contents
+   * - combinational
+     - Delay and slew tables over input slew and output load for every
+       input, the worst over the side states that let the output follow the
+       input, rise and fall internal energy, input rise and fall capacitance
+       at a slew of 0.1 ns, and leakage for every input state.
+   * - tie
+     - Its outputs with their constant functions, and its leakage.
+   * - tap
+     - Its area and its VGND and VPWR rails, as a physical-only cell.
+   * - flop
+     - Clock-to-Q delay and slew over CLK slew and Q load, setup and hold
+       over D slew and CLK slew for both D edges, the least CLK pulse width
+       high and low over CLK slew, internal energy of Q, CLK and D, the CLK
+       and D capacitance, and leakage in each of the eight CLK, D and Q
+       states.
+   * - pufbit
+     - Its pins with their directions and the RST capacitance. Q has no
+       function and no arc, because its value after RST falls is set by
+       mismatch.
+
+The delay grid is the PDK's hd index for a drive of 1, slews from 0.01 to
+1.5 ns and loads from 0.0005 to 0.181 pF. Between each two slews the run
+simulates the geometric midpoint, and adds it to the table where linear
+interpolation misses it by more than 5 % and 2 ps in any delay or slew.
+
+Pin capacitance is charge over swing: the charge that the driving source
+delivers during a full ramp, divided by the supply. The D capacitance of a
+flop is the larger of the values with CLK low and with CLK high.
+
+
+Setup, hold and pulse width
+---------------------------
+
+A search places one copy of the flop at each of 8 offsets of the D edge
+against the CLK edge, and a ninth copy at a long offset as the reference, in
+one transient. A copy passes when Q reaches the new level and its clock-to-Q
+is within 10 % of the reference's. The search keeps the interval between the
+last failing and the first passing offset, and tries 8 offsets strictly
+inside it in the next transient, until the interval is 1 ps wide. The result
+is the least offset above which every copy passed. A search that has not
+closed after 12 transients fails, and so does one whose first transient does
+not fail at its low end and pass at its high end. A fast CLK pulse first
+captures the old level, so that every copy starts from a known Q.
+
+Setup is the time from the D edge's 50 % point to the CLK edge's, and hold
+the time from the CLK edge to the D edge. The least pulse width is searched
+in the same way on the width between the 50 % points of the pulse. A pulse
+narrower than its ramps is a triangle with the table's slope.
+
+
+Speed
+-----
+
+Each search starts within 0.1 ns of the result of the last grid point and
+falls back to the whole range where that interval does not hold the
+boundary. On this machine one corner of tgff_1 takes about five minutes,
+most of it in the 42 searches, and the other cells well under a minute each.

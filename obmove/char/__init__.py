@@ -1,0 +1,1 @@
+"""Characterisation of standard cells into Liberty."""

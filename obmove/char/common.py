@@ -1,0 +1,136 @@
+"""Corners, cells and netlists for characterisation."""
+
+import os
+import re
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+KINDS = ("combinational", "tie", "tap", "flop", "pufbit")
+POWER_PORTS = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
+
+
+class CharError(Exception):
+    """Characterisation that cannot run or whose result cannot be trusted."""
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+
+@dataclass
+class CellSpec:
+    name: str
+    kind: str
+    inputs: list[str]
+    outputs: dict[str, str]
+    clock: str | None = None
+    data: str | None = None
+    output: str | None = None
+
+
+def read_corners(config_path):
+    """Return the corners of a signoff configuration, refusing two with one name."""
+    try:
+        with open(config_path, "rb") as stream:
+            data = tomllib.load(stream)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CharError(f"{config_path}: cannot read: {error}") from None
+    corners = []
+    for index, entry in enumerate(data.get("corner", []), start=1):
+        missing = [key for key in ("name", "process", "vdd", "temp") if key not in entry]
+        if missing:
+            raise CharError(f"{config_path}: corner {index} has no {', '.join(missing)}")
+        try:
+            corners.append(Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"])))
+        except (TypeError, ValueError):
+            raise CharError(f"{config_path}: corner {index} has a vdd or temp that is no number") from None
+    if not corners:
+        raise CharError(f"{config_path}: no [[corner]]")
+
+    # Refuse two corners with one name, since their Liberty files would overwrite each other
+    names = [corner.name for corner in corners]
+    for name in names:
+        if names.count(name) > 1:
+            raise CharError(f"{config_path}: two corners are named {name}")
+    return corners
+
+
+def read_cells(path):
+    """Return the logic of each cell from a cells.toml file."""
+    try:
+        with open(path, "rb") as stream:
+            data = tomllib.load(stream)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CharError(f"{path}: cannot read: {error}") from None
+    cells = {}
+    for name, entry in data.items():
+        kind = entry.get("kind")
+        if kind not in KINDS:
+            raise CharError(f"{path}: {name} has kind {kind!r}, not one of {', '.join(KINDS)}")
+        cells[name] = CellSpec(name, kind, list(entry.get("inputs", [])), dict(entry.get("outputs", {})),
+                               entry.get("clock"), entry.get("data"), entry.get("output"))
+        if kind == "flop" and not all((entry.get("clock"), entry.get("data"), entry.get("output"))):
+            raise CharError(f"{path}: flop {name} needs clock, data and output")
+    return cells
+
+
+def subckt_ports(netlist_path, cell):
+    """Return the port order of a cell's subcircuit in its extracted netlist."""
+    try:
+        text = Path(netlist_path).read_text()
+    except OSError as error:
+        raise CharError(f"{netlist_path}: cannot read the extracted netlist: {error}") from None
+    # Join continuation lines, which Magic writes once a port list grows long
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    for line in lines:
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
+            return [word for word in words[2:] if "=" not in word]
+    raise CharError(f"{netlist_path}: no .subckt {cell}")
+
+
+def lef_area(lef_path, cell):
+    """Return a cell's area in um2 from the SIZE line of its LEF."""
+    try:
+        text = Path(lef_path).read_text()
+    except OSError as error:
+        raise CharError(f"{lef_path}: cannot read: {error}") from None
+    match = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", text, re.MULTILINE)
+    if not match:
+        raise CharError(f"{lef_path}: no SIZE line for {cell}")
+    return round(float(match.group(1)) * float(match.group(2)), 6)
+
+
+def model_lines(corner):
+    """Return the deck lines that load the PDK's models at a corner."""
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise CharError("PDK_ROOT is not set")
+    library = Path(pdk_root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not library.is_file():
+        raise CharError(f"no model library at {library}")
+    return [f".lib {library} {corner.process}", f".temp {corner.temp:g}",
+            ".option method=gear reltol=1e-4"]
+
+
+def instance(name, cell, ports, connections, supply="vdd"):
+    """Return an instance line, with power ports on the supply and ground."""
+    nodes = []
+    for port in ports:
+        if port in connections:
+            nodes.append(connections[port])
+        elif port in POWER_PORTS:
+            nodes.append(supply if POWER_PORTS[port] == "vdd" else "0")
+        else:
+            raise CharError(f"{cell}: port {port} has no connection in the bench")
+    return f"x{name} {' '.join(nodes)} {cell}"

@@ -1,0 +1,129 @@
+"""ngspice session driven through a pipe."""
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+# Read "name = value" lines, as meas and print write them
+VALUE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
+ERROR_WORDS = ("error", "failed", "singular", "timestep too small", "aborted", "no such vector")
+
+
+class SimulationError(Exception):
+    """A simulation that failed or printed what cannot be read."""
+
+
+class Session:
+    """One ngspice process on one deck, fed commands through its standard input."""
+
+    def __init__(self, deck_text, run_dir, name="deck"):
+        if shutil.which("ngspice") is None:
+            raise SimulationError("ngspice is not on PATH")
+        self.run_dir = Path(run_dir)
+        self.run_dir.mkdir(parents=True, exist_ok=True)
+        self.deck = self.run_dir / f"{name}.sp"
+        self.deck.write_text(deck_text)
+        self.log_path = self.run_dir / f"{name}.log"
+        self.log = open(self.log_path, "w")
+        self.count = 0
+
+        # Start with one thread and no user start-up files
+        environment = dict(os.environ, OMP_NUM_THREADS="1")
+        self.process = subprocess.Popen(
+            ["ngspice", "-p", "-n", str(self.deck.resolve())], cwd=self.run_dir,
+            stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+            text=True, env=environment, bufsize=1)
+        try:
+            self.run(["set num_threads=1", "option klu"])
+        except SimulationError:
+            self.close()
+            raise
+
+    def fail(self, message):
+        raise SimulationError(f"{message}; deck {self.deck}, log {self.log_path}")
+
+    def run(self, commands, check=True, may_fail=()):
+        """Send commands and return the text printed until they are done."""
+        self.count += 1
+        marker = f"OBMOVE_DONE_{self.count}"
+        text = "\n".join(commands) + f"\necho {marker}\n"
+        self.log.write(f"*** commands {self.count}\n{text}")
+        try:
+            self.process.stdin.write(text)
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            self.fail("ngspice stopped before the commands were sent")
+
+        # Read until the marker, which a dead process never prints
+        lines = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.log.flush()
+                self.fail(f"ngspice ended during commands {self.count}")
+            self.log.write(line)
+            if line.strip() == marker:
+                break
+            lines.append(line)
+        self.log.flush()
+        output = "".join(lines)
+        if check:
+            self.check_errors(output, may_fail)
+        return output
+
+    def check_errors(self, output, may_fail=()):
+        allowed = {name.lower() for name in may_fail}
+        for line in output.splitlines():
+            lower = line.lower()
+            if lower.startswith("ngspice") and "->" in lower:
+                continue
+
+            # Pass over the failed measures that a search expects
+            words = set(re.findall(r"[\w.]+", lower))
+            if "measure" in lower or lower.strip().startswith("meas"):
+                if words & allowed:
+                    continue
+            if any(word in lower for word in ERROR_WORDS):
+                self.fail(f"ngspice reported '{line.strip()}'")
+
+    def measure(self, commands, names, may_fail=()):
+        """Run commands and return the named values they print.
+
+        A name missing from the output stops the cell, unless may_fail lists it,
+        in which case its value is None.
+        """
+        output = self.run(commands, may_fail=may_fail)
+        values = parse_values(output)
+        missing = [name for name in names if name.lower() not in values and name not in may_fail]
+        if missing:
+            self.fail(f"no value printed for {', '.join(missing)}")
+        return {name: values.get(name.lower()) for name in names}
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.flush()
+                self.process.wait(timeout=60)
+            except (BrokenPipeError, subprocess.TimeoutExpired):
+                self.process.kill()
+                self.process.wait()
+        self.log.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        self.close()
+
+
+def parse_values(output):
+    """Return the name = value pairs of ngspice output, by lower-case name."""
+    values = {}
+    for line in output.splitlines():
+        match = VALUE_LINE.match(line)
+        if match:
+            values[match.group(1).lower()] = float(match.group(2))
+    return values
