@@ -223,6 +223,19 @@ sign-off, and while the first cells were moved onto the hv407 row.
        other implant past a side still stops the export.
      - ``tests/test_magic.py`` and the drc and abutment checks of
        ``signoff run signoff/obm_hv.toml``.
+   * - B9
+     - Leakage read from a transient 5 to 7 ns after the last edge was 100 to
+       200 times the DC value in seven of the eight states of tgff_1, for
+       example 10.2 nW against 54 pW in !CLK&!D&Q at tt. A node between two
+       transistors that are both off settles only through leakage and still
+       draws nA. The arcs check of ``signoff run signoff/obm_lv.toml`` failed
+       on it.
+     - degrades
+     - ``obmove char`` lets each flop state settle for 10 us and reads the
+       leakage over its last microsecond. Combinational cells take an
+       operating point for each input state.
+     - The arcs check of ``signoff run signoff/obm_lv.toml``, leakage items
+       of tgff_1 at both corners.
 
 
 Cases of the second review

@@ -20,23 +20,29 @@ rounded to tenths of a minute.
      - What it runs
      - Time
    * - unit
-     - Python environment set-up, then ``pytest`` (187 tests)
-     - 0.7 min
+     - Python environment set-up, then ``pytest`` (312 tests)
+     - 1.4 min
+   * - char_lv
+     - export of five cells, ``signoff extract`` of those and the PDK's
+       dfxtp_1, then ``obmove char`` of the five cells at two corners
+     - 7.5 min
    * - obm_lv
-     - export of five cells, then ``signoff run signoff/obm_lv.toml`` with
-       its faults check
+     - ``signoff run signoff/obm_lv.toml`` with its faults check
      - 0.4 min
    * - obm_hv
      - retarget and export of three cells, then ``signoff run
        signoff/obm_hv.toml`` with its faults check, which retargets the
        cells again from the patched compactor
      - 0.5 min
+   * - benches
+     - ``benches/clk_capacitance.py`` and ``benches/flop_comparison.py``
+     - 1.6 min
    * - pending
      - prints ``signoff/pending``
      - 0.0 min
    * - Whole run
      - ``.ci/run``, which calls ``make check``
-     - 1.6 min
+     - 11.4 min
 
 The CI budget is 60 minutes on two cores.
 
@@ -144,6 +150,169 @@ bounds of the uncompacted graph add at most 0.01 um. In the tie, the PMOS gate's
 poly in y and must keep 0.21 um from it (poly.2), which puts the PMOS right
 of the NMOS and makes the cell 5 sites wide.
 
+
+Characterisation of the source cells
+------------------------------------
+
+``make char-lv`` (``obmove char`` on ``signoff/obm_lv.toml``) writes
+``lib/lv/obm_lv__tt_025C_1v80.lib`` and ``lib/lv/obm_lv__ss_100C_1v60.lib``.
+``signoff run signoff/obm_lv.toml`` then passes liberty for every cell and
+arcs for inv_1, tie, tap and tgff_1 at both corners, and rebuilt compares
+both files with a fresh characterisation. pufbit_1 has its pins and RST
+capacitance but no arc, and its arcs item is pending until its reset-release
+bench exists.
+
+The arcs check re-simulated, among others, these tgff_1 figures at
+tt_025C_1v80. Each passed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Liberty
+     - signoff's ngspice
+   * - Clock-to-Q rise at CLK slew 122.5 ps, load 1.335 fF
+     - 372.2 ps
+     - 372.1 ps
+   * - Q rise slew at the same point
+     - 38.48 ps
+     - 38.26 ps
+   * - Setup of D rise at CLK slew 10 ps, D slew 500 ps
+     - 200.2 ps
+     - works at 210.7 ps, disturbed at 140.2 ps
+   * - Hold of D fall at CLK slew 10 ps, D slew 500 ps
+     - -218 ps
+     - works at -207.1 ps, disturbed at -283.5 ps
+   * - Least CLK pulse high at CLK slew 10 ps
+     - 192.4 ps
+     - works at 202.8 ps, disturbed at 134.7 ps
+   * - CLK capacitance
+     - 1.904 fF
+     - 1.905 to 1.906 fF
+
+
+CLK capacitance cross-check
+---------------------------
+
+``benches/clk_capacitance.py``, run by ``make benches``, measures the CLK
+capacitance of tgff_1 with an AC analysis at 1 MHz on 181 bias points of CLK
+across the swing, integrates C(V) over the swing and divides by the supply.
+It shares no code or method with ``obmove char``, which integrates the
+current of a ramped source. The Liberty value must lie within 10 % of the AC
+figure. A swapped D pin measures at most 0.77 of the CLK figure, so 10 %
+catches it with margin. At tt the AC figure is also held within 35 % of a hand
+calculation from the gate area of the first clock-buffer stage (Xmn8 and
+Xmp8, with Cox and the overlap capacitance of the PDK's model bins) plus the
+extracted wiring of the CLK net.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Liberty
+     - AC
+     - Ratio
+     - Hand calculation
+   * - tt_025C_1v80
+     - 1.904 fF
+     - 1.918 fF
+     - 0.993
+     - 2.022 fF
+   * - ss_100C_1v60
+     - 1.861 fF
+     - 1.839 fF
+     - 1.012
+     -
+
+
+tgff_1 beside the PDK's dfxtp_1
+-------------------------------
+
+``benches/flop_comparison.py``, run by ``make benches``, runs the
+characteriser's flop benches on the netlists that ``signoff extract`` writes
+for ``obm_lv__tgff_1`` and for the PDK's ``sky130_fd_sc_hd__dfxtp_1``. Delays
+and energies are taken at CLK and D slews of 0.0531 ns and a Q load of
+0.00343 pF, a grid point of the PDK's dfxtp_1 tables. Setup and hold are the
+larger of the two D edges at the same slews. Energy per cycle is the internal
+energy from the supply, less leakage and less the energy put on the load.
+With D held, a cycle is one rising and one falling CLK edge that leave Q
+unchanged. With D toggling, a cycle holds one D edge, one rising CLK edge that
+moves Q and one falling CLK edge, averaged over Q rising and Q falling.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Unit
+     - tgff_1, tt_025C_1v80
+     - hd dfxtp_1, tt_025C_1v80
+     - tgff_1, ss_100C_1v60
+     - hd dfxtp_1, ss_100C_1v60
+   * - Area
+     - um2
+     - 32.53
+     - 20.02
+     - 32.53
+     - 20.02
+   * - Clock-to-Q rise
+     - ps
+     - 364.7
+     - 312.0
+     - 620.5
+     - 507.8
+   * - Clock-to-Q fall
+     - ps
+     - 383.8
+     - 318.9
+     - 626.8
+     - 528.5
+   * - Setup
+     - ps
+     - 205.1
+     - 116.0
+     - 392.5
+     - 213.3
+   * - Hold
+     - ps
+     - -36.8
+     - -34.4
+     - -51.2
+     - -53.2
+   * - CLK capacitance
+     - fF
+     - 1.90
+     - 2.03
+     - 1.86
+     - 1.99
+   * - D capacitance
+     - fF
+     - 1.48
+     - 1.83
+     - 1.43
+     - 1.78
+   * - Energy per cycle, D held
+     - fJ
+     - 48.7
+     - 42.6
+     - 39.1
+     - 33.9
+   * - Energy per cycle, D toggling
+     - fJ
+     - 86.2
+     - 78.7
+     - 65.8
+     - 61.6
+   * - Leakage, mean of 8 states
+     - nW
+     - 0.0540
+     - 0.0610
+     - 0.0652
+     - 0.0629
+
+At tt_025C_1v80 the bench's dfxtp_1 clock-to-Q is 312.0 ps rising and
+318.9 ps falling, against 307.0 ps and 297.2 ps in the PDK's own
+``sky130_fd_sc_hd__tt_025C_1v80.lib`` at the same grid point, ratios of
+1.016 and 1.073. The bench fails where the ratio is off by more than 20 %.
 
 Flip-flop area against the PDK
 ------------------------------
