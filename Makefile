@@ -14,13 +14,13 @@ LV_CHAR_CELLS := obm_lv__inv_1 obm_lv__tie obm_lv__tap obm_lv__tgff_1 obm_lv__pu
 JOBS ?= $(shell nproc)
 
 # Cells that are moved onto the hv407 row so far
-HV_CELLS := inv_1 tie tap
+HV_CELLS := inv_1 tie tap tgff_1 pufbit_1
 HV_RULES := rules/lv272_to_hv407.toml
 HV_MAG := $(HV_CELLS:%=build/mag/hv/obm_hv__%.mag)
 HV_GDS := $(HV_CELLS:%=build/gds/hv/obm_hv__%.gds)
 RETARGET_CODE := $(wildcard obmove/retarget/*.py) obmove/mag.py obmove/template.py templates/lv272.toml templates/hv407.toml
 
-.PHONY: all check unit draw-lv export-lv extract-lv char-lv lib-lv signoff-lv lef-lv retarget-hv export-hv signoff-hv lef-hv benches pending clean
+.PHONY: all check unit draw-lv export-lv extract-lv char-lv lib-lv signoff-lv lef-lv retarget-hv export-hv extract-hv char-hv lib-hv signoff-hv lef-hv benches pending clean
 
 # Build what exists and sign it off
 all: signoff-lv signoff-hv
@@ -96,14 +96,44 @@ lef-hv: export-hv
 	mkdir -p lef/hv
 	cp build/lef/hv/*.lef lef/hv/
 
+# Extract and characterise the target cells at every corner of their sign-off
+HV_CHAR_CELLS := $(HV_CELLS:%=obm_hv__%)
+HV_EXTRACTED := build/extracted/hv.stamp
+$(HV_EXTRACTED): $(HV_GDS) signoff/obm_hv.toml
+	signoff extract signoff/obm_hv.toml $(HV_CHAR_CELLS)
+	touch $@
+
+extract-hv: $(HV_EXTRACTED)
+
+HV_LIBS := build/lib/hv/hv.stamp
+$(HV_LIBS): $(HV_EXTRACTED) cells/hv/cells.toml $(CHAR_CODE) $(wildcard lef/hv/*.lef) $(VENV)/.installed
+	$(OBMOVE) char --config signoff/obm_hv.toml --cells cells/hv/cells.toml --lefs lef/hv \
+		--out build/lib/hv --runs build/char/hv --library obm_hv -j $(JOBS) $(HV_CHAR_CELLS)
+	touch $@
+
+char-hv: $(HV_LIBS)
+
+# Copy the rebuilt Liberty into the committed views and regenerate the specify blocks
+lib-hv: char-hv
+	mkdir -p lib/hv
+	cp build/lib/hv/*.lib lib/hv/
+	$(VENV_PYTHON) cells/lv/write_specify.py --lib lib/hv/obm_hv__tt_025C_5v00.lib cells/hv/obm_hv__inv_1.v cells/hv/obm_hv__tgff_1.v
+	$(VENV_PYTHON) benches/tgff_limits.py --schematic cells/hv/obm_hv__tgff_1.spice --lib lib/hv/obm_hv__tt_025C_5v00.lib --out sizing/tgff_1.toml
+
 # Sign off the target library
-signoff-hv: export-hv
+signoff-hv: char-hv
 	signoff run signoff/obm_hv.toml
 
-# Run the project's own benches of the source library
-benches: extract-lv
+# Run the project's own benches
+benches: extract-lv extract-hv
+	$(VENV_PYTHON) benches/pufbit_nodes.py --netlist obm_lv=build/extracted/obm_lv__pufbit_1.spice=1.80 \
+		--netlist obm_hv=build/extracted/obm_hv__pufbit_1.spice=5.00 --listed-miss obm_lv --listed-miss obm_hv
 	$(VENV_PYTHON) benches/clk_capacitance.py --config signoff/obm_lv.toml --lib-dir lib/lv
 	$(VENV_PYTHON) benches/flop_comparison.py --config signoff/obm_lv.toml -j $(JOBS)
+	$(VENV_PYTHON) benches/clk_capacitance.py --config signoff/obm_hv.toml --lib-dir lib/hv --cell obm_hv__tgff_1 \
+		--out build/clk_capacitance/hv
+	$(VENV_PYTHON) benches/flop_comparison.py --config signoff/obm_hv.toml --cells obm_hv__tgff_1 --pdk-corner none \
+		--table build/flop_comparison/hv.rst -j $(JOBS)
 
 # Print the pending list
 pending:
@@ -122,6 +152,7 @@ check:
 	$(call stage,unit,unit)
 	$(call stage,char_lv,char-lv)
 	$(call stage,obm_lv,signoff-lv)
+	$(call stage,char_hv,char-hv)
 	$(call stage,obm_hv,signoff-hv)
 	$(call stage,benches,benches)
 	$(call stage,pending,pending)

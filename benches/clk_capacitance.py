@@ -1,17 +1,27 @@
-"""CLK capacitance check of obm_lv__tgff_1."""
+"""CLK capacitance check of a flip-flop."""
 
 # This testbench checks the CLK capacitance that the Liberty files give for
-# obm_lv__tgff_1 against an AC small-signal analysis in ngspice, and the AC
-# figure at tt against a hand calculation from the schematic and the PDK's
-# model file. It shares no code or method with obmove char, which integrates
-# the charge that a ramped source delivers.
+# a flip-flop, obm_lv__tgff_1 unless --cell names another, against an AC
+# small-signal analysis in ngspice, and the AC figure at tt against a hand
+# calculation from the schematic and the PDK's model file. It shares no code
+# or method with obmove char, which integrates the charge that a ramped
+# source delivers.
 #
 # Run it from the repository root after signoff extract has written the
 # extracted netlist:
 #
-#     build/venv/bin/python benches/clk_capacitance.py --lib-dir lib/lv
+#     build/venv/bin/python benches/clk_capacitance.py --config signoff/obm_lv.toml --lib-dir lib/lv
 #
-# It exits 0 only when every figure it compares is within tolerance.
+# For the 5 V library, name the cell and its configuration:
+#
+#     build/venv/bin/python benches/clk_capacitance.py --config signoff/obm_hv.toml \
+#         --lib-dir lib/hv --cell obm_hv__tgff_1
+#
+# The Liberty file of a corner is LIBRARY__CORNER.lib in --lib-dir, where
+# LIBRARY is the part of the cell name before the double underscore. The cell
+# must be listed in the [library] table of the configuration. It exits 0 only
+# when every figure it compares is within tolerance. The figures quoted below
+# are those of obm_lv__tgff_1.
 #
 # A small-signal capacitance is dQ/dV at one bias. Charge over swing is the
 # mean of dQ/dV over the whole swing, so the testbench integrates C(V) over
@@ -34,14 +44,15 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-LIBRARY = "obm_lv"
-CELL = "obm_lv__tgff_1"
+DEFAULT_CELL = "obm_lv__tgff_1"
 PIN = "CLK"
 PORTS = ("CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q")
 
 # Sample the swing densely, because the Miller peak is about 0.1 V wide.
-# At tt the swing average was 1.657 fF with 5 points, 1.896 fF with 37,
-# 1.921 fF with 73, 1.918 fF with 181 and 1.906 fF with 361.
+# At tt the swing average of obm_lv__tgff_1 was 1.657 fF with 5 points,
+# 1.896 fF with 37, 1.921 fF with 73, 1.918 fF with 181 and 1.906 fF with
+# 361. That of obm_hv__tgff_1 was 2.780 fF with 91, 2.775 fF with 181 and
+# 2.765 fF with 361.
 BIAS_POINTS = 181
 
 # Use a low frequency where the admittance is capacitive
@@ -53,21 +64,30 @@ CAPACITIVE_LIMIT = 0.1
 # Liberty against AC. Both figures are the charge between two settled states
 # divided by vdd, so they should differ only by numerical error. The swing
 # average moved by 1 % between 73, 181 and 361 points, and the Liberty
-# values were 0.993 of it at tt and 1.012 at ss. This deck with D driven instead of CLK gave 1.37 fF
-# with CLK high and 1.48 fF with CLK low at tt, so a swapped CLK and D pin
-# reads 0.77 of the CLK figure or less. A tolerance of 10 % fails that swap
-# and a factor of 2 with margin, and passes the numerical error.
+# values of obm_lv__tgff_1 were 0.993 of it at tt and 1.012 at ss, those of
+# obm_hv__tgff_1 0.997 at tt and 0.998 at ss. This deck with D driven
+# instead of CLK gave 1.37 fF with CLK high and 1.48 fF with CLK low at tt
+# for obm_lv__tgff_1, so a swapped CLK and D pin reads 0.77 of the CLK
+# figure or less. A tolerance of 10 % fails that swap and a factor of 2 with
+# margin, and passes the numerical error.
 LIBERTY_TOLERANCE = 0.10
 
 # Hand figure against AC at tt. The gate capacitance of a MOSFET varies with
 # bias. The off device of the stage sits in depletion and gives less than
 # W L Cox, while the Miller effect doubles the coupling to clkb over a full
 # swing, and the hand figure counts neither. It is a rough check. It takes
-# toxe, cgso and cgdo from the bins nshort_model.48 and phighvt_model.40 of
-# continuous/models_fet.spice and leaves out the fringe term cf, which adds
-# less than 0.02 fF. At tt it gave 2.02 fF, 1.05 of the AC figure. A factor
-# of 2 is at least 50 % off, past the 35 % tolerance.
+# epsrox, toxe, cgso and cgdo from the bins of continuous/models_fet.spice
+# that hold each device, nshort_model.48 and phighvt_model.40 for
+# obm_lv__tgff_1, nhv_model.56 and phv_model.49 for obm_hv__tgff_1. It leaves
+# out the fringe term cf, which adds less than 0.02 fF in all four. At tt it
+# gave 2.02 fF for obm_lv__tgff_1, 1.05 of the AC figure, and 2.76 fF for
+# obm_hv__tgff_1, 0.995 of it. A factor of 2 is at least 50 % off, past the
+# 35 % tolerance.
 HAND_TOLERANCE = 0.35
+
+# Stop where a bin lacks one of these, because BSIM4 would derive cgso and
+# cgdo from other parameters and a default toxe is not the PDK's oxide
+HAND_PARAMETERS = ("epsrox", "toxe", "cgso", "cgdo")
 
 # Scale Liberty capacitance units to farads
 CAPACITANCE_UNITS = {"ff": 1e-15, "pf": 1e-12, "nf": 1e-9}
@@ -76,9 +96,11 @@ CAPACITANCE_UNITS = {"ff": 1e-15, "pf": 1e-12, "nf": 1e-9}
 SPICE_SUFFIXES = (("meg", 1e6), ("t", 1e12), ("g", 1e9), ("k", 1e3), ("m", 1e-3),
                   ("u", 1e-6), ("n", 1e-9), ("p", 1e-12), ("f", 1e-15), ("a", 1e-18))
 
-# Evaluate the model expressions at tt, where the oxide equals its nominal
-# thickness (parameters_fet_tt.spice sets sw_tox_lv_corner to 4.148e-09)
-TT_PARAMETERS = {"sw_func_tox_lv_ratio": 1.0}
+# Evaluate the model expressions at tt, where both oxides equal their nominal
+# thickness. parameters_fet_tt.spice sets sw_tox_lv_corner to 4.148e-09 and
+# sw_tox_hv_corner to 1.16e-08, which models_global.spice gives as
+# sw_tox_lv_nom and sw_tox_hv_nom.
+TT_PARAMETERS = {"sw_func_tox_lv_ratio": 1.0, "sw_func_tox_hv_ratio": 1.0}
 
 VACUUM_PERMITTIVITY = 8.8541878128e-12
 
@@ -117,6 +139,7 @@ class ModelParameters:
     toxe: float  # m
     cgso: float  # F/m
     cgdo: float  # F/m
+    source: Path = None  # file that holds the bin
 
 
 def read_corners(config):
@@ -136,6 +159,34 @@ def read_corners(config):
     if not corners:
         raise CheckError(f"{path}: no [[corner]] tables")
     return corners
+
+
+def library_name(cell):
+    """Return the library of a cell, the part of its name before the double underscore."""
+    library, separator, name = cell.partition("__")
+    if not separator or not library or not name:
+        raise CheckError(f"cell name {cell!r} is not LIBRARY__NAME")
+    return library
+
+
+def liberty_path(lib_dir, cell, corner_name):
+    """Return the Liberty file of a cell's library at one corner."""
+    return Path(lib_dir) / f"{library_name(cell)}__{corner_name}.lib"
+
+
+def library_schematic(config, cell):
+    """Return the schematic that a configuration names for a cell, or None."""
+    path = Path(config)
+    if not path.is_file():
+        raise CheckError(f"no configuration {path}")
+    with open(path, "rb") as handle:
+        library = tomllib.load(handle).get("library", {})
+
+    # Refuse a cell of another library, whose corners would not fit
+    if cell not in library.get("cells", []):
+        raise CheckError(f"{path}: {cell} is not in the cells of its [library] table")
+    pattern = library.get("schematic")
+    return Path(pattern.format(cell=cell)) if pattern else None
 
 
 def spice_number(text):
@@ -182,18 +233,18 @@ def subckt_body(path, cell):
     raise CheckError(f"{path}: no complete .subckt {cell}")
 
 
-def write_deck(corner, netlist, ports, pdk_root):
+def write_deck(corner, netlist, ports, pdk_root, cell=DEFAULT_CELL):
     """Return the ngspice deck that sweeps the CLK bias and runs one AC point at each."""
     library = Path(pdk_root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    lines = [f"* {PIN} capacitance of {CELL} at {corner.name}",
+    lines = [f"* {PIN} capacitance of {cell} at {corner.name}",
              f".lib {library} {corner.process}",
              f".temp {corner.temp:g}",
              f".include {Path(netlist).resolve()}"]
 
     # Connect the cell in the port order of its subckt line
     if sorted(ports) != sorted(PORTS):
-        raise CheckError(f"{netlist}: subckt {CELL} has ports {' '.join(ports)}, not {' '.join(PORTS)}")
-    lines.append(f"Xcell {' '.join(port.lower() for port in ports)} {CELL}")
+        raise CheckError(f"{netlist}: subckt {cell} has ports {' '.join(ports)}, not {' '.join(PORTS)}")
+    lines.append(f"Xcell {' '.join(port.lower() for port in ports)} {cell}")
 
     # Hold the supplies and D, and bias CLK with a 1 V AC source
     lines += [f"Vvpwr vpwr 0 {corner.vdd:g}", f"Vvpb vpb 0 {corner.vdd:g}",
@@ -287,7 +338,7 @@ def name_of(value):
     return str(getattr(value, "value", value)).strip('"')
 
 
-def liberty_capacitance(path, cell=CELL, pin=PIN):
+def liberty_capacitance(path, cell=DEFAULT_CELL, pin=PIN):
     """Return the capacitance of one pin of one cell in a Liberty file, in farads."""
     path = Path(path)
     if not path.is_file():
@@ -326,7 +377,7 @@ def compare(reference, measured, tolerance):
     return ratio, abs(ratio - 1) <= tolerance
 
 
-def clock_devices(schematic, cell=CELL, pin=PIN):
+def clock_devices(schematic, cell=DEFAULT_CELL, pin=PIN):
     """Return the MOSFETs of a schematic whose gate is on the pin."""
     _, body = subckt_body(schematic, cell)
     devices = []
@@ -369,16 +420,42 @@ def model_value(text, name):
     return value
 
 
+def model_lines(models, parents=()):
+    """Return the lines of a model file and of the files it includes, each with its file."""
+    path = Path(models)
+    if not path.is_file():
+        raise CheckError(f"no model file {path}")
+    if path.resolve() in parents:
+        raise CheckError(f"{path} includes itself")
+    parents = parents + (path.resolve(),)
+    lines = []
+    for line in spice_lines(path.read_text()):
+        words = line.split()
+        keyword = words[0].lower()
+
+        # Follow an include from the folder of its file, as ngspice does
+        if keyword in (".include", ".inc"):
+            if len(words) < 2:
+                raise CheckError(f"{path}: {line!r} names no file")
+            target = Path(words[1].strip("'\""))
+            lines += model_lines(target if target.is_absolute() else path.parent / target, parents)
+
+        # Stop at a library section, because the hand figure would have to choose a corner
+        elif keyword == ".lib":
+            raise CheckError(f"{path}: {line!r} is a library section, which the hand calculation does not read")
+        else:
+            lines.append((path, line))
+    return lines
+
+
 def model_parameters(models, device):
-    """Return toxe, cgso and cgdo of the model bin that holds a device."""
-    lines = spice_lines(Path(models).read_text()) if Path(models).is_file() else None
-    if lines is None:
-        raise CheckError(f"no model file {models}")
+    """Return epsrox, toxe, cgso and cgdo of the model bin that holds a device."""
+    lines = model_lines(models)
 
     # Find the BSIM model that the PDK's FET subckt instantiates
     base = None
     inside = False
-    for line in lines:
+    for _, line in lines:
         words = line.split()
         if words[0].lower() == ".subckt":
             inside = len(words) > 1 and words[1] == device.model
@@ -392,21 +469,25 @@ def model_parameters(models, device):
 
     # Pick the bin whose L and W ranges hold the device, in metres
     length, width = device.length * 1e-6, device.width * 1e-6
-    for line in lines:
+    for source, line in lines:
         words = line.split()
-        if words[0].lower() != ".model" or not words[1].startswith(base + "."):
+        if words[0].lower() != ".model" or len(words) < 2 or not words[1].startswith(base + "."):
             continue
         values = dict((key.lower(), value) for key, value in
                       re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|'[^']*'|\S+)", line))
+        for name in ("lmin", "lmax", "wmin", "wmax"):
+            if name not in values:
+                raise CheckError(f"{source}: bin {words[1]} has no {name}")
         low = model_value(values["lmin"], "lmin"), model_value(values["wmin"], "wmin")
         high = model_value(values["lmax"], "lmax"), model_value(values["wmax"], "wmax")
         margin = 1e-12
         if low[0] - margin <= length < high[0] - margin and low[1] - margin <= width < high[1] - margin:
-            return ModelParameters(device.model, words[1],
-                                   model_value(values.get("epsrox", "3.9"), "epsrox"),
-                                   model_value(values["toxe"], "toxe"),
-                                   model_value(values["cgso"], "cgso"),
-                                   model_value(values["cgdo"], "cgdo"))
+            missing = [name for name in HAND_PARAMETERS if name not in values]
+            if missing:
+                raise CheckError(f"{source}: bin {words[1]} of {device.model} has no {' '.join(missing)}, "
+                                 f"and the hand calculation takes no default for it")
+            epsrox, toxe, cgso, cgdo = (model_value(values[name], name) for name in HAND_PARAMETERS)
+            return ModelParameters(device.model, words[1], epsrox, toxe, cgso, cgdo, Path(source))
     raise CheckError(f"{models}: no bin of {base} holds W = {device.width} um, L = {device.length} um")
 
 
@@ -417,7 +498,7 @@ def gate_capacitance(device, parameters):
     return device.multiplier * (width * length * oxide + width * (parameters.cgso + parameters.cgdo))
 
 
-def wiring_capacitance(netlist, cell=CELL, pin=PIN):
+def wiring_capacitance(netlist, cell=DEFAULT_CELL, pin=PIN):
     """Return the sum of the capacitors of an extracted netlist that touch the pin."""
     _, body = subckt_body(netlist, cell)
     total, count = 0.0, 0
@@ -432,30 +513,31 @@ def wiring_capacitance(netlist, cell=CELL, pin=PIN):
     return total, count
 
 
-def hand_figure(schematic, netlist, models, log=print):
+def hand_figure(schematic, netlist, models, cell=DEFAULT_CELL, log=print):
     """Return the hand-calculated CLK capacitance at tt, printing each term."""
     total = 0.0
-    for device in clock_devices(schematic):
+    for device in clock_devices(schematic, cell):
         parameters = model_parameters(models, device)
         capacitance = gate_capacitance(device, parameters)
         total += capacitance
         oxide = parameters.epsrox * VACUUM_PERMITTIVITY / parameters.toxe
         log(f"  hand: {device.name} {device.model} W = {device.width:g} um L = {device.length:g} um, "
-            f"bin {parameters.bin_name}, toxe = {parameters.toxe:.4g} m "
+            f"bin {parameters.bin_name} of {parameters.source}, epsrox = {parameters.epsrox:g}, "
+            f"toxe = {parameters.toxe:.4g} m "
             f"(Cox = {oxide * 1e3:.3f} fF/um2), cgso = {parameters.cgso:.4g} F/m, "
             f"cgdo = {parameters.cgdo:.4g} F/m, C = {capacitance * 1e15:.3f} fF")
-    wiring, count = wiring_capacitance(netlist)
+    wiring, count = wiring_capacitance(netlist, cell)
     log(f"  hand: wiring of {PIN} from {count} extracted capacitors = {wiring * 1e15:.3f} fF")
     return total + wiring
 
 
-def measure_corner(corner, netlist, ports, pdk_root, out, log=print):
+def measure_corner(corner, netlist, ports, pdk_root, out, cell=DEFAULT_CELL, log=print):
     """Return the swing average and the rail values of C at one corner."""
     run_dir = Path(out) / corner.name
     biases = bias_levels(corner.vdd)
     log(f"{corner.name}: ngspice AC at {FREQUENCY / 1e6:g} MHz on {len(biases)} {PIN} bias points "
         f"from 0 to {corner.vdd:g} V in {run_dir}")
-    output = run_ngspice(write_deck(corner, netlist, ports, pdk_root), run_dir)
+    output = run_ngspice(write_deck(corner, netlist, ports, pdk_root, cell), run_dir)
     capacitances = parse_capacitances(output, biases)
 
     # Keep C(V) for inspection
@@ -478,49 +560,58 @@ def verdict(passed):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=f"Check the {PIN} capacitance of {CELL} by AC analysis")
+    parser = argparse.ArgumentParser(description=f"Check the {PIN} capacitance of a flip-flop by AC analysis")
     parser.add_argument("--config", default="signoff/obm_lv.toml", help="sign-off configuration with [[corner]] tables")
-    parser.add_argument("--lib-dir", default="lib/lv", help="folder of the Liberty files")
-    parser.add_argument("--netlist", default=f"build/extracted/{CELL}.spice", help="extracted netlist")
-    parser.add_argument("--schematic", default=f"cells/lv/{CELL}.spice", help="schematic netlist")
+    parser.add_argument("--lib-dir", default="lib/lv", help="folder of the Liberty files LIBRARY__CORNER.lib")
+    parser.add_argument("--cell", default=DEFAULT_CELL, help="flip-flop to check, named LIBRARY__NAME")
+    parser.add_argument("--netlist", help="extracted netlist, build/extracted/CELL.spice unless given")
+    parser.add_argument("--schematic", help="schematic netlist, the configuration's [library] schematic unless given")
     parser.add_argument("--out", default="build/clk_capacitance", help="build folder of the ngspice runs")
     arguments = parser.parse_args(argv)
+    cell = arguments.cell
+    netlist = arguments.netlist or f"build/extracted/{cell}.spice"
 
     failures = []
     print("Note: a small-signal capacitance at a rail is not the same quantity as charge over swing.")
     print(f"This check compares the swing average of C(V) over {BIAS_POINTS} bias points instead.")
 
-    # Read the corners and the extracted netlist
+    # Read the corners, the schematic name and the extracted netlist
     try:
+        library_name(cell)
         corners = read_corners(arguments.config)
-        ports, _ = subckt_body(arguments.netlist, CELL)
+        configured = library_schematic(arguments.config, cell)
+        schematic = arguments.schematic or configured
+        if schematic is None:
+            raise CheckError(f"{arguments.config}: no [library] schematic, give --schematic")
+        ports, _ = subckt_body(netlist, cell)
         pdk_root = os.environ.get("PDK_ROOT")
         if not pdk_root:
             raise CheckError("PDK_ROOT is not set")
     except CheckError as error:
         print(f"FAIL: {error}")
         return 1
-    print(f"Read {len(corners)} corners from {arguments.config}, ports {' '.join(ports)} from {arguments.netlist}")
+    print(f"Checking {PIN} of {cell} at {len(corners)} corners of {arguments.config}")
+    print(f"Read ports {' '.join(ports)} from {netlist}")
 
     # Measure each corner and read its Liberty value
     rows = []
     measured = {}
     for corner in corners:
         try:
-            measured[corner.name] = measure_corner(corner, arguments.netlist, ports, pdk_root, arguments.out)
+            measured[corner.name] = measure_corner(corner, netlist, ports, pdk_root, arguments.out, cell)
         except CheckError as error:
             failures.append(f"{corner.name}: {error}")
             print(f"FAIL: {corner.name}: {error}")
             continue
-        liberty_path = Path(arguments.lib_dir) / f"{LIBRARY}__{corner.name}.lib"
+        liberty_file = liberty_path(arguments.lib_dir, cell, corner.name)
         try:
-            liberty = liberty_capacitance(liberty_path)
+            liberty = liberty_capacitance(liberty_file, cell)
         except CheckError as error:
             failures.append(f"{corner.name}: {error}")
             print(f"FAIL: {corner.name}: {error}")
             rows.append((corner.name, None, measured[corner.name], None, "FAIL"))
             continue
-        print(f"{corner.name}: Liberty {PIN} capacitance = {liberty * 1e15:.3f} fF from {liberty_path}")
+        print(f"{corner.name}: Liberty {PIN} capacitance = {liberty * 1e15:.3f} fF from {liberty_file}")
         ratio, passed = compare(measured[corner.name], liberty, LIBERTY_TOLERANCE)
         if not passed:
             failures.append(f"{corner.name}: Liberty is {ratio:.3f} times the AC figure")
@@ -534,9 +625,9 @@ def main(argv=None):
         print("FAIL: no tt corner for the hand calculation")
     elif typical[0].name in measured:
         models = Path(pdk_root) / "sky130A" / "libs.tech" / "combined" / "continuous" / "models_fet.spice"
-        print(f"{typical[0].name}: hand calculation from {arguments.schematic} and {models}")
+        print(f"{typical[0].name}: hand calculation from {schematic} and {models}")
         try:
-            hand = hand_figure(arguments.schematic, arguments.netlist, models)
+            hand = hand_figure(schematic, netlist, models, cell)
             ratio, passed = compare(measured[typical[0].name], hand, HAND_TOLERANCE)
             if not passed:
                 failures.append(f"{typical[0].name}: hand figure is {ratio:.3f} times the AC figure")

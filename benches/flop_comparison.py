@@ -3,6 +3,7 @@
 import argparse
 import concurrent.futures
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -25,10 +26,13 @@ PDK_CORNER = "tt_025C_1v80"
 # edge lies far outside
 PDK_TOLERANCE = 0.20
 
-CELLS = {
-    "obm_lv__tgff_1": {"area_um2": 11.96 * 2.72},
-    "sky130_fd_sc_hd__dfxtp_1": {"area_um2": 7.36 * 2.72},
+# Take each cell's area from its LEF
+LEFS = {
+    "obm_lv__tgff_1": "lef/lv/obm_lv__tgff_1.lef",
+    "obm_hv__tgff_1": "lef/hv/obm_hv__tgff_1.lef",
+    "sky130_fd_sc_hd__dfxtp_1": "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef",
 }
+CELLS = ["obm_lv__tgff_1", "sky130_fd_sc_hd__dfxtp_1"]
 
 
 def verdict(measured, reference):
@@ -37,6 +41,19 @@ def verdict(measured, reference):
         raise CharError(f"a clock-to-Q of {measured} ps against {reference} ps cannot be compared")
     ratio = measured / reference
     return ratio, abs(ratio - 1) <= PDK_TOLERANCE
+
+
+def cell_area(name):
+    """Return a cell's area in um2 from the SIZE of its macro in its LEF."""
+    path = Path(os.path.expandvars(LEFS[name]))
+    text = path.read_text()
+    start = text.find(f"MACRO {name}")
+    if start < 0:
+        raise CharError(f"{path}: no MACRO {name}")
+    match = re.search(r"SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", text[start:])
+    if not match:
+        raise CharError(f"{path}: no SIZE for {name}")
+    return round(float(match.group(1)) * float(match.group(2)), 6)
 
 
 def spec_of(name):
@@ -86,7 +103,7 @@ def measure_cell(name, corner, netlists, runs):
     figures["clk_capacitance_ff"] = sum(capacitance["clk"]) / 2 * 1000
     figures["d_capacitance_ff"] = max(sum(capacitance["d_clk_low"]), sum(capacitance["d_clk_high"])) / 2 * 1000
     figures["leakage_nw"] = sum(leakage) / len(leakage)
-    figures["area_um2"] = CELLS[name]["area_um2"]
+    figures["area_um2"] = cell_area(name)
     return figures
 
 
@@ -116,6 +133,9 @@ def main():
     parser.add_argument("--netlists", default="build/extracted")
     parser.add_argument("--runs", default="build/flop_comparison")
     parser.add_argument("--table", default="build/flop_comparison/table.rst")
+    parser.add_argument("--cells", nargs="+", default=CELLS, choices=sorted(LEFS), help="flops to compare")
+    parser.add_argument("--pdk-corner", default=PDK_CORNER,
+                        help="corner of the check against the PDK's dfxtp_1 table, or none where no kit cell is run")
     parser.add_argument("-j", "--jobs", type=int, default=len(os.sched_getaffinity(0)), help="ngspice runs at once")
     arguments = parser.parse_args()
     corners = read_corners(arguments.config)
@@ -126,7 +146,7 @@ def main():
     jobs = {}
     with concurrent.futures.ProcessPoolExecutor(max_workers=arguments.jobs) as pool:
         for corner in corners:
-            for name in CELLS:
+            for name in arguments.cells:
                 print(f"flop_comparison: {name} at {corner.name} starts", flush=True)
                 jobs[pool.submit(measure_cell, name, corner, Path(arguments.netlists),
                                  Path(arguments.runs))] = (name, corner.name)
@@ -142,7 +162,7 @@ def main():
     compared = False
     for corner in corners:
         # Hold the bench against the PDK's own table at the one stated point
-        if corner.name != PDK_CORNER:
+        if corner.name != arguments.pdk_corner or "sky130_fd_sc_hd__dfxtp_1" not in arguments.cells:
             continue
         lib_path = pdk_libs / f"sky130_fd_sc_hd__{corner.name}.lib"
         try:
@@ -161,9 +181,9 @@ def main():
                   f"{'PASS' if passed else 'MISS'}", flush=True)
 
     # Fail where the configuration lacks the corner of the PDK comparison
-    if not compared:
-        print(f"flop_comparison: FAILED: no corner {PDK_CORNER}, so the bench was not held against the PDK",
-              flush=True)
+    if not compared and arguments.pdk_corner != "none":
+        print(f"flop_comparison: FAILED: no corner {arguments.pdk_corner} with the PDK's dfxtp_1, so the bench "
+              "was not held against the PDK", flush=True)
         return 1
 
     # Write the table of figures
@@ -179,12 +199,12 @@ def main():
             ("Leakage, mean of 8 states", "nW", "leakage_nw", "{:.4f}")]
     lines = [".. list-table::", "   :header-rows: 1", "", "   * - Figure", "     - Unit"]
     for corner in corners:
-        for name in CELLS:
+        for name in arguments.cells:
             lines.append(f"     - {name.replace('sky130_fd_sc_hd__', 'hd ').replace('obm_lv__', '')}, {corner.name}")
     for label, unit, key, form in rows:
         lines += [f"   * - {label}", f"     - {unit}"]
         for corner in corners:
-            for name in CELLS:
+            for name in arguments.cells:
                 lines.append(f"     - {form.format(results[(name, corner.name)][key])}")
     table = Path(arguments.table)
     table.parent.mkdir(parents=True, exist_ok=True)

@@ -454,8 +454,8 @@ inv_1, tie and tap are drawn by hand in their ``.mag`` files.
 Target cells
 ------------
 
-inv_1, tie and tap of ``obm_hv`` are moved from their source cells onto the
-hv407 row. Their layout is ``build/mag/hv/obm_hv__NAME.mag``, which the
+inv_1, tie, tap, tgff_1 and pufbit_1 of ``obm_hv`` are moved from their
+source cells onto the hv407 row. Their layout is ``build/mag/hv/obm_hv__NAME.mag``, which the
 retargeter writes and which is not committed. Their schematics take the
 widths that the rule table gives, the source W with a floor of 0.42 um, and
 L = 0.50 um. The ports and their directions are those of the source cells.
@@ -479,6 +479,14 @@ L = 0.50 um. The ports and their directions are those of the source cells.
      - 0.96 um
      - 2
      -
+   * - ``obm_hv__tgff_1``
+     - 16.32 um
+     - 34
+     - CLK 3, D 6, Q 31
+   * - ``obm_hv__pufbit_1``
+     - 9.12 um
+     - 19
+     - Q 0, RST 8
 
 .. list-table::
    :header-rows: 1
@@ -514,6 +522,59 @@ L = 0.50 um. The ports and their directions are those of the source cells.
      - 0.50
      - LO, HI, VGND
 
+The devices of hv tgff_1 and pufbit_1 keep the ids and widths of their
+source cells, at L = 0.50 um, with the models of the table above.
+``cells/hv/obm_hv__tgff_1.spice`` and ``cells/hv/obm_hv__pufbit_1.spice``
+list them.
+
 The hv tap is two sites wide. Its n-tap keeps 0.33 um from each side, because
 the hv407 n-well ends at the cell sides and must overlap an MV n-tap by that
 much (diff/tap.19), and its p-tap keeps the template's 0.22 um.
+
+
+Latch nodes of pufbit_1
+-----------------------
+
+When RST falls, rstb rises, and both move by the full supply. Each latch node
+takes a step of the swing times its share of capacitance to those two nets.
+Any difference between the steps of a and b is an offset that has one sign on
+every die, and it biases the bit. ``benches/pufbit_nodes.py`` reads the
+capacitors of the netlist that ``signoff extract`` writes, sums those on a
+and on b, and those between each node and rstb or RST, and computes the
+difference of the two steps. It divides by the wiring capacitance alone, not
+by the whole node capacitance with the gates and junctions, which are equal
+on both nodes, so it overstates the offset.
+
+The bound is 1.5 mV, one tenth of the 15 mV mismatch sigma that the plan
+takes for the latch. At a tenth of a sigma the share of dies that read 1
+moves by about 4 points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Library
+     - a
+     - a to rstb and RST
+     - b
+     - b to rstb and RST
+     - Coupled offset
+     - Result
+   * - ``obm_lv``
+     - 2.038 fF
+     - 0.824 fF
+     - 2.028 fF
+     - 0.845 fF
+     - 22.4 mV at 1.80 V
+     - miss
+   * - ``obm_hv``
+     - 2.555 fF
+     - 0.855 fF
+     - 2.705 fF
+     - 1.041 fF
+     - 250 mV at 5.00 V
+     - miss
+
+Both libraries miss the bound, and the miss stands in ``signoff/pending`` as
+``plan:case:pufbit_1_node_balance`` (finding B10 of
+``doc/design_review.rst``). ``make benches`` prints these figures and fails
+only if a library misses without that listing.

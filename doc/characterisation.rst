@@ -15,6 +15,8 @@ You normally run it through make::
 
     make char-lv    # build/lib/lv/obm_lv__CORNER.lib
     make lib-lv     # copy them into lib/lv/ and regenerate the Verilog specify blocks
+    make char-hv    # the same for obm_hv, into build/lib/hv/
+    make lib-hv     # lib/hv/, the specify blocks of cells/hv/ and sizing/tgff_1.toml
 
 ``make char-lv`` first runs ``signoff extract signoff/obm_lv.toml`` on the
 cells and on the PDK's ``sky130_fd_sc_hd__dfxtp_1``, then::
@@ -135,7 +137,8 @@ captures the old level, so that every copy starts from a known Q.
 
 Setup is the time from the D edge's 50 % point to the CLK edge's, and hold
 the time from the CLK edge to the D edge. The least pulse width is searched
-in the same way on the width between the 50 % points of the pulse. A pulse
+in the same way on the width between the 50 % points of the pulse, once with
+Q rising and once with Q falling, and the table takes the larger. A pulse
 narrower than its ramps is a triangle with the table's slope.
 
 

@@ -236,6 +236,26 @@ sign-off, and while the first cells were moved onto the hv407 row.
        operating point for each input state.
      - The arcs check of ``signoff run signoff/obm_lv.toml``, leakage items
        of tgff_1 at both corners.
+   * - B10
+     - The wiring of a and b couples unequally to rstb and RST, which switch
+       when RST falls. By ``benches/pufbit_nodes.py`` the coupled step
+       differs by 22.4 mV in obm_lv and 250 mV in obm_hv, against a bound of
+       1.5 mV. In hv407 the re-stretch also moves the met1 tracks of a,
+       rstb and b, which lie 0.37 um apart on lv272, to unequal distances.
+     - blocks
+     - Open, and listed in ``signoff/pending``. The tracks of a and b must
+       lie at equal distances from rstb in the source, and the re-stretch
+       must keep a pair of tracks equally spaced about a track between them.
+     - ``make benches``, the pufbit_nodes lines.
+   * - B11
+     - Longest paths give each edge its least x, so a met1 wire whose left
+       end only its vias bound stretched to the cell side. In hv pufbit_1
+       both node wires ran from x = 0.07 um to 9.05 um.
+     - degrades
+     - A last step minimises the total shape width by a linear programme
+       with the width fixed.
+     - The met1 of hv pufbit_1 and tgff_1 in ``build/mag/hv/``, and the drc,
+       lvs and abutment checks of ``signoff run signoff/obm_hv.toml``.
 
 
 Cases of the second review
@@ -263,9 +283,13 @@ is built yet, so each stands as a rule for that part and as a row of
      - Compact one half of pufbit_1 and arb_1 and mirror it about a fixed
        axis. Place pins and output buffers outside the pair, with a matching
        dummy load on the other node.
-     - The source cell obm_lv__pufbit_1 is drawn as a mirror but for the
-       crossing of a and b (B5). The retargeter's mirrored step is not built
-       yet. Row ``plan:case:mirrored_halves``.
+     - Built. The rule table marks pufbit_1 symmetric about x = 3.91 um,
+       and ``obmove retarget`` compacts its left half and writes the right
+       half as the mirror, with the wiring of a and b kept as x-mirrored
+       pairs (B5). ``tests/test_retarget.py`` covers an exact mirror case, a
+       case one grid step off that stops, and the mirror of hv pufbit_1. The
+       node bench ``benches/pufbit_nodes.py`` still finds the coupling of a
+       and b to rstb unequal in both libraries (B10).
    * - 2
      - The arb_1 bench finds the balance point but bounds only the
        resolution time there, so a cell balanced at a 100 ps lead grants the

@@ -92,8 +92,8 @@ corner.
      - 9.22 fF
 
 
-Target cells in sign-off
-------------------------
+First target cells
+------------------
 
 ``signoff run signoff/obm_hv.toml`` ends in SIGNOFF OPEN. The drc, abutment,
 lvs, pex, lef, original, logic, rebuilt and faults checks pass for inv_1, tie
@@ -103,7 +103,7 @@ on the obm_hv site. The faults check catches the dropped li.3 spacing arc
 inv_1 is 1.44 um wide and its li1 shapes come closer than 0.17 um, which
 both the KLayout deck and Magic report as li.3, and the narrower cell also
 leaves n-well and HVI gaps in the rows that ``signoff`` places by the
-committed LEF. The open items are liberty, arcs and routed.
+committed LEF.
 
 The widths come from ``make retarget-hv`` (``obmove retarget --rules
 rules/lv272_to_hv407.toml``), which prints the solved width of the compacted
@@ -149,6 +149,151 @@ width already lie right of their source positions, and the source-position
 bounds of the uncompacted graph add at most 0.01 um. In the tie, the PMOS gate's poly pad lies beside the NMOS gate's
 poly in y and must keep 0.21 um from it (poly.2), which puts the PMOS right
 of the NMOS and makes the cell 5 sites wide.
+
+
+Central cells of the target library
+-----------------------------------
+
+``signoff run signoff/obm_hv.toml`` ends in SIGNOFF OPEN. The drc, abutment,
+lvs, pex, lef, original, rebuilt and faults checks pass for all five central
+cells of ``obm_hv``, and abutment covers every pair and flip of them on the
+obm_hv site. liberty passes for every cell, and arcs for inv_1, tie, tap and
+tgff_1 at tt_025C_5v00 and ss_100C_4v50. The faults check catches the dropped
+li.3 spacing arc in drc and the cut reset net of pufbit_1, built from the cut
+source, in lvs. logic and arcs of pufbit_1 wait for its reset-release bench,
+and routed waits for the block.
+
+The widths come from ``make retarget-hv``, which prints the solved widths and
+the time each cell took, without the Magic DRC count that follows. Area comes
+from ``signoff run signoff/obm_hv.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Source width
+     - Uncompacted, sites
+     - Compacted, sites
+     - Area
+     - Retarget time
+   * - ``obm_hv__inv_1``
+     - 1.38 um
+     - 4
+     - 4
+     - 7.8144 um2
+     - under 0.1 s
+   * - ``obm_hv__tie``
+     - 1.38 um
+     - 5
+     - 5
+     - 9.768 um2
+     - under 0.1 s
+   * - ``obm_hv__tap``
+     - 0.46 um
+     - 2
+     - 2
+     - 3.9072 um2
+     - under 0.1 s
+   * - ``obm_hv__tgff_1``
+     - 11.96 um
+     - 34
+     - 34
+     - 66.4224 um2
+     - 0.4 s
+   * - ``obm_hv__pufbit_1``
+     - 7.82 um
+     - 20
+     - 19
+     - 37.1184 um2
+     - 0.1 s
+
+pufbit_1 is compacted as one half and its mirror. Its uncompacted width is
+9.30 um before rounding and its compacted width 9.09 um.
+
+The published size of sky130_fd_sc_hvl's dfxtp_1 is 12.00 um by 4.07 um,
+48.84 um2. hv tgff_1 is 66.4224 um2, 1.36 times as large. The hvl library is
+not installed here, so only its size is compared, not its timing.
+
+The figures of hv tgff_1 below come from ``benches/flop_comparison.py
+--config signoff/obm_hv.toml --cells obm_hv__tgff_1 --pdk-corner none``, run
+by ``make benches``, with the same slews, load and definitions as the
+comparison of the source flop below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Unit
+     - obm_hv__tgff_1, tt_025C_5v00
+     - obm_hv__tgff_1, ss_100C_4v50
+   * - Area
+     - um2
+     - 66.42
+     - 66.42
+   * - Clock-to-Q rise
+     - ps
+     - 472.5
+     - 655.2
+   * - Clock-to-Q fall
+     - ps
+     - 513.5
+     - 709.0
+   * - Setup
+     - ps
+     - 170.9
+     - 264.3
+   * - Hold
+     - ps
+     - -11.1
+     - -25.5
+   * - CLK capacitance
+     - fF
+     - 2.77
+     - 2.73
+   * - D capacitance
+     - fF
+     - 2.12
+     - 2.09
+   * - Energy per cycle, D held
+     - fJ
+     - 503.9
+     - 401.1
+   * - Energy per cycle, D toggling
+     - fJ
+     - 920.1
+     - 703.1
+   * - Leakage, mean of 8 states
+     - nW
+     - 0.4290
+     - 1.2664
+
+``benches/clk_capacitance.py --config signoff/obm_hv.toml --lib-dir lib/hv
+--cell obm_hv__tgff_1``, run by ``make benches``, checks the CLK capacitance of
+hv tgff_1 in the same way as that of the source flop.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Liberty
+     - AC
+     - Ratio
+     - Hand calculation
+   * - tt_025C_5v00
+     - 2.767 fF
+     - 2.775 fF
+     - 0.997
+     - 2.761 fF
+   * - ss_100C_4v50
+     - 2.725 fF
+     - 2.730 fF
+     - 0.998
+     -
+
+``sizing/tgff_1.toml``, written by ``benches/tgff_limits.py`` in ``make
+lib-hv``, holds the two limits of the sizing loop: the channel area of the
+copied-width hv tgff_1, 5.885 um2 over its 24 devices, and its CLK
+capacitance at tt_025C_5v00, 2.767 fF.
 
 
 Characterisation of the source cells

@@ -30,11 +30,11 @@ The run prints the result of each step. For inv_1 it prints, among other
 lines::
 
     retarget obm_lv__inv_1: device map, 38 shapes, 2 devices
-    retarget obm_lv__inv_1: compaction graph of 78 nodes and 376 arcs
+    retarget obm_lv__inv_1: compaction graph of 78 nodes and 304 arcs
       pin A on column x = 0.24 um
       pin Y on column x = 1.68 um
     retarget obm_lv__inv_1: source width 1.38 um, compacted 1.85 um rounded to 1.92 um, uncompacted 1.85 um rounded to 1.92 um
-    retarget obm_lv__inv_1: Magic full DRC count 4 on the lone cell (designer feedback, not sign-off)
+    retarget obm_lv__inv_1: Magic full DRC count 3 on the lone cell (designer feedback, not sign-off)
 
 The Magic count is taken on the cell alone, without neighbours or taps, so it
 contains the latch-up and n-well tap errors of a lone cell and the n-well
@@ -175,6 +175,11 @@ Longest paths from the left side, by Bellman-Ford, give the least x of every
 edge. A positive cycle means the constraints cannot all hold, and the run
 stops and lists each edge and arc on the cycle.
 
+A contact keeps its size while the shape around it may grow, as a gate's poly
+grows from 0.15 to 0.50 um around a poly contact that was wider than it. The
+connection arcs of a contact therefore keep only its edges that coincide with
+another shape's, and the enclosure rules place it inside its host.
+
 Pins then take their columns, x = 0.24 + 0.48 k on hv407. In order of their
 least position, each pin takes the first column whose left edge, 0.085 um
 left of the column, lies at or right of the pin's least left edge, and that
@@ -184,6 +189,14 @@ the column, and the graph is solved again. Only then is the right side
 rounded up to whole 0.48 um sites, and the rails, rail contacts and n-well
 are drawn across the width.
 
+Least positions stretch a wire whose far end nothing holds, such as a met1
+wire whose left end is bounded only by its vias, all the way to the cell
+side. A last step therefore solves a linear programme (scipy's HiGHS) over the
+same arcs with the right side fixed at the rounded width, which minimises the
+total width of all shapes and then pulls every edge a little to the left. The
+arcs form a difference system, so the optimum lies on whole grid units, and
+the run checks every arc on the result.
+
 The uncompacted width is solved from the same graph, with every edge also
 bound below by its source x and the right side by the source width. Each pin
 keeps its compacted column unless its source position lies further right, in
@@ -192,6 +205,35 @@ bound of the uncompacted graph is then at least as high as in the compacted
 graph, so the compacted width can never exceed the uncompacted width.
 ``tests/test_retarget.py`` holds this for every moved cell and for the cases
 in ``tests/cases/retarget/``.
+
+
+Symmetric cells
+---------------
+
+``[symmetric]`` in the rule table names the cells whose two halves must stay
+equal, with the axis in source x. pufbit_1 is listed with its axis at
+x = 3.91 um. For such a cell the retargeter first pairs every shape with its
+mirror image about the axis. An image at the same height is the symmetric
+part. The wiring of the two latch nodes, which must cross the axis, mirrors in
+x only, at two heights (finding B5), and those shapes are paired too. A shape
+without an image stops the run and is named.
+
+The compaction then works on the left half in mirror space. It holds the
+left shapes, the left pieces of shapes that cross the axis, and, for each
+shape of the right half whose image lies at another height, a stand-in at
+that height tied to its image's edges. The axis is the right side of this
+half. A shape that meets the axis ends on it, and any other keeps half of the
+largest spacing that its layer takes part in within the cell, so that it
+keeps the full spacing from any image. The axis is rounded up to a multiple
+of 0.24 um, so the cell is whole sites wide and each mirrored pin lies on a
+column. The right half is written as the mirror of the left, and a crossing
+shape runs from its own left edge to the mirror of its partner's.
+
+``tests/test_retarget.py`` retargets ``tests/cases/retarget/obm_lv__mirror_pair.mag``,
+an inverter and its mirror image, and checks that every shape of the result
+has its image, and that the same case one grid step off symmetric stops. It
+also checks that hv pufbit_1 mirrors about its centre but for the wiring of
+the two nodes.
 
 
 Stops
@@ -229,8 +271,13 @@ Limits
 - The retargeter reads no sizing table yet. Its y map gives one target width
   to each source width, so two devices of one source width cannot be sized
   apart. This is row ``plan:retarget:sizing_widths`` of ``signoff/pending``.
-- Mirrored compaction of symmetric cells (pufbit_1, arb_1) is not built. This
-  is row ``plan:case:mirrored_halves``.
+- A shape that spans the top of a band in which a device fills the source
+  band is stretched across the jump of the y map. In hv tgff_1 a met1 track of
+  0.23 um crosses the n band top and becomes 0.58 um tall.
+- The re-stretch does not keep met1 tracks evenly spaced. In pufbit_1 the
+  tracks of a, rstb and b lie 0.37 um apart on lv272 and at unequal distances
+  on hv407, so a and b couple unequally to rstb. The bench of the latch nodes
+  (``doc/cells.rst``) lists this as a miss.
 - A poly end cap below an NMOS or above a PMOS is stretched with the space
   around it, so it is longer on hv407 than the 0.13 um that poly.8 needs.
   On inv_1 the end cap below the NMOS is 0.39 um and the one above the PMOS

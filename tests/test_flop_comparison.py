@@ -61,3 +61,13 @@ def test_garbled_pdk_table(tmp_path):
     path.write_text('library ("empty") {\n}\n')
     with pytest.raises(Exception):
         bench.pdk_clock_to_q(path, None)
+
+
+def test_cell_area_from_lef(monkeypatch, tmp_path):
+    print("check: areas come from the LEF, and a LEF without the macro stops")
+    assert bench.cell_area("sky130_fd_sc_hd__dfxtp_1") == pytest.approx(7.36 * 2.72)
+    empty = tmp_path / "empty.lef"
+    empty.write_text("VERSION 5.7 ;\nEND LIBRARY\n")
+    monkeypatch.setitem(bench.LEFS, "obm_lv__tgff_1", str(empty))
+    with pytest.raises(CharError, match="no MACRO"):
+        bench.cell_area("obm_lv__tgff_1")

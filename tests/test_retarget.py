@@ -9,12 +9,12 @@ import pytest
 from obmove import mag
 from obmove.retarget import RetargetError, load_rules, retarget_cell
 from obmove.retarget import compact as compaction
-from obmove.retarget.cell import map_and_stretch
+from obmove.retarget.cell import compact_cell, map_and_stretch
 
 ROOT = Path(__file__).resolve().parent.parent
 RULES = ROOT / "rules" / "lv272_to_hv407.toml"
 CASES = ROOT / "tests" / "cases" / "retarget"
-SOURCE_CELLS = ["inv_1", "tie", "tap"]
+SOURCE_CELLS = ["inv_1", "tie", "tap", "tgff_1", "pufbit_1"]
 FACING = sorted(path.name for path in CASES.glob("obm_lv__facing_pins_*.mag"))
 
 # List each bad case with the words its message must contain
@@ -81,7 +81,7 @@ def test_source_cell_moves(tmp_path, rules, name):
 def test_compacted_never_wider_on_cells(rules, name):
     print(f"check: compacted width of obm_lv__{name} is at most its uncompacted width")
     layout, devices, _ = map_and_stretch(ROOT / "cells" / "lv" / f"obm_lv__{name}.mag", rules)
-    result = compaction.compact(layout, devices, rules)
+    result, _, _ = compact_cell(layout, devices, rules, f"obm_lv__{name}")
     print(f"  raw {result.raw_width} <= {result.uncompacted_raw_width}, "
           f"rounded {result.width} <= {result.uncompacted_width} internal units")
     assert result.raw_width <= result.uncompacted_raw_width
@@ -142,3 +142,52 @@ def test_missing_source_stops(tmp_path, rules):
     print("check: a missing source cell stops")
     with pytest.raises(RetargetError, match="cannot read"):
         retarget_cell(tmp_path / "obm_lv__absent.mag", rules, tmp_path, tmp_path, run_magic=False)
+
+
+def mirror_misses(path):
+    """Return the mask rects of a cell that have no mirror image about its centre."""
+    cell = mag.read_mag(path)
+    width = int(cell.properties["FIXED_BBOX"].split()[2])
+    rects = {(layer, rect.x1, rect.y1, rect.x2, rect.y2) for layer, rects in cell.layers.items()
+             for rect in rects if layer != "pwell"}
+    return sorted(rect for rect in rects if (rect[0], width - rect[3], rect[2], width - rect[1], rect[4]) not in rects)
+
+
+def test_mirror_pair_comes_out_mirrored(tmp_path, rules):
+    print("check: a symmetric case comes out as an exact mirror about its centre")
+    rules.symmetric["obm_lv__mirror_pair"] = 1.38
+    try:
+        result = retarget_cell(CASES / "obm_lv__mirror_pair.mag", rules, tmp_path, tmp_path / "work",
+                               run_magic=False)
+    finally:
+        del rules.symmetric["obm_lv__mirror_pair"]
+    misses = mirror_misses(result.path)
+    print(f"  {result.width_um:.2f} um wide, {len(misses)} rects without a mirror image")
+    assert misses == []
+    assert result.width_um <= result.uncompacted_width_um
+
+
+def test_mirror_one_step_off_stops(tmp_path, rules):
+    print("check: a case one grid step off symmetric stops, naming the shape")
+    rules.symmetric["obm_lv__mirror_pair_off"] = 1.38
+    try:
+        with pytest.raises(RetargetError) as caught:
+            retarget_cell(CASES / "obm_lv__mirror_pair_off.mag", rules, tmp_path, tmp_path / "work",
+                          run_magic=False)
+    finally:
+        del rules.symmetric["obm_lv__mirror_pair_off"]
+    print(f"  message: {caught.value}")
+    assert "no mirror image" in str(caught.value)
+    assert "nmos (0.785 0.235 0.935 0.885)" in str(caught.value)
+    assert not any(tmp_path.glob("*.mag"))
+
+
+def test_pufbit_halves_mirror(tmp_path, rules):
+    print("check: hv pufbit_1 mirrors about its centre but for the wiring of a and b")
+    source = ROOT / "cells" / "lv" / "obm_lv__pufbit_1.mag"
+    result = retarget_cell(source, rules, tmp_path, tmp_path / "work", run_magic=False)
+    misses = mirror_misses(result.path)
+    layers = sorted({rect[0] for rect in misses})
+    print(f"  {len(misses)} rects without a mirror image, on {layers}")
+    assert layers == ["locali", "metal1", "viali"]
+    assert len(misses) == len(mirror_misses(source))

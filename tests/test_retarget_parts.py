@@ -398,3 +398,38 @@ def test_round_up_to_sites():
     for width, expected in ((0, 96), (1, 96), (96, 96), (97, 192), (480, 480)):
         assert round_up(width, site) == expected
     print("widths rounded up to whole sites, at least one")
+
+
+def test_tighten_shortens_a_free_wire():
+    print("check: the wire-length step keeps every arc and the width, and shortens a wire nothing stretches")
+    from obmove.retarget.compact import Graph, LEFT_SIDE, RIGHT_SIDE
+    from obmove.retarget.layout import Shape
+    from obmove import mag
+
+    # Hold a wire's right end at a via 60 to 70 units in, and leave its left end free
+    graph = Graph()
+    graph.names += ["wire left", "wire right"]
+    wire = Shape(0, "metal1", "metal1", 0, 0, 10, 10, mag.Rect(0, 0, 10, 10))
+    graph.arc(LEFT_SIDE, 2, 0, "keep-out")
+    graph.arc(2, 3, 10, "width")
+    graph.arc(LEFT_SIDE, 3, 70, "reaches the via")
+    graph.arc(3, RIGHT_SIDE, 0, "keep-out")
+    least = graph.solve()
+    tight = graph.tighten([], 80, [wire])
+    print(f"  least wire {least[2]} to {least[3]}, tightened {tight[2]} to {tight[3]}, width {tight[RIGHT_SIDE]}")
+    assert (least[2], least[3]) == (0, 70)
+    assert (tight[2], tight[3], tight[RIGHT_SIDE]) == (60, 70, 80)
+    for arc in graph.arcs:
+        assert tight[arc.head] - tight[arc.tail] >= arc.weight
+
+
+def test_tighten_refuses_a_width_too_small():
+    print("check: the wire-length step stops where the width cannot hold the arcs")
+    from obmove.retarget.compact import Graph, LEFT_SIDE, RIGHT_SIDE
+    graph = Graph()
+    graph.names += ["wire left", "wire right"]
+    graph.arc(LEFT_SIDE, 2, 0, "keep-out")
+    graph.arc(2, 3, 100, "width")
+    graph.arc(3, RIGHT_SIDE, 0, "keep-out")
+    with pytest.raises(RetargetError, match="no placement"):
+        graph.tighten([], 50, [])

@@ -32,7 +32,7 @@ module obm_lv__tgff_1 (
         // Least high pulse of CLK at CLK slew 0.01 ns
         $width(posedge CLK, 0.192);
         // Least low pulse of CLK at CLK slew 0.01 ns
-        $width(negedge CLK, 0.236);
+        $width(negedge CLK, 0.379);
     endspecify
     // end of generated specify
 

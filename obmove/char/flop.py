@@ -326,27 +326,37 @@ def constraint_search(bench, kind, data_edge, data_slew, clock_slew, hint=None, 
 
 
 def pulse_width_search(bench, level, clock_slew, log=None):
-    """Find the least CLK pulse width, high or low, at which the flop still captures."""
+    """Find the least CLK pulse width, high or low, at which the flop still captures either level of D.
+
+    The search runs once with Q rising and once with Q falling, and the width
+    is the larger of the two.
+    """
+    return max(pulse_width_search_one(bench, level, clock_slew, captured, log) for captured in (1, 0))
+
+
+def pulse_width_search_one(bench, level, clock_slew, captured, log=None):
+    """Find the least CLK pulse width at which the flop captures one level of D."""
     vdd = bench.vdd
     ramp = clock_slew / SLEW_SPAN
     start = 1.5 + ramp
     long_width = 1.5 + ramp
+    old = (1 - captured) * vdd
+    new = captured * vdd
+    edge = "rise" if captured else "fall"
 
     def waves(widths):
         clocks, datas = [], []
         for width in widths:
             if level == "high":
-                # Capture 0, set D high, then test a high pulse of the given width
+                # Capture the old level, set D to the new one, then test a high pulse of the given width
                 clock = Wave(0.0).ramp(0.2, FAST_RAMP_NS, vdd).ramp(0.7, FAST_RAMP_NS, 0.0)
                 clock.pulse(start, ramp, width, vdd)
-                data = Wave(0.0).ramp(1.0, FAST_RAMP_NS, vdd)
             else:
-                # Capture 0 and hold CLK high, set D high, then test a low pulse of the given width
+                # Capture the old level and hold CLK high, then test a low pulse of the given width
                 clock = Wave(0.0).ramp(0.2, FAST_RAMP_NS, vdd)
                 clock.pulse(start, ramp, width, 0.0)
-                data = Wave(0.0).ramp(1.0, FAST_RAMP_NS, vdd)
             clocks.append(clock)
-            datas.append(data)
+            datas.append(Wave(old).ramp(1.0, FAST_RAMP_NS, new))
         return clocks, datas
 
     # Time the test from the clock edge that should move Q
@@ -354,14 +364,10 @@ def pulse_width_search(bench, level, clock_slew, log=None):
         all_widths = widths + [long_width]
         clocks, datas = waves(all_widths)
         stop = start + long_width + 2 * ramp + 1.5
-        trials = []
-        references = []
-        for index, width in enumerate(all_widths):
-            edge_middle = start + ramp / 2 if level == "high" else start + ramp / 2 + width
-            references.append(edge_middle)
+        references = [start + ramp / 2 + (0 if level == "high" else width) for width in all_widths]
         measures, names, may_fail = [], [], []
         for index in range(len(all_widths)):
-            measures += [f"meas tran t{index} when v(q{index})={vdd / 2} td=1.1n rise=1",
+            measures += [f"meas tran t{index} when v(q{index})={vdd / 2} td=1.1n {edge}=1",
                          f"meas tran f{index} find v(q{index}) at={stop - 0.02}n"]
             names.append(f"f{index}")
             may_fail.append(f"t{index}")
@@ -369,16 +375,16 @@ def pulse_width_search(bench, level, clock_slew, log=None):
         delays = []
         for index in range(len(all_widths)):
             crossing = values.get(f"t{index}")
-            settled = abs(values[f"f{index}"] - vdd) < 0.1 * vdd
+            settled = abs(values[f"f{index}"] - new) < 0.1 * vdd
             delays.append(crossing * 1e9 - references[index] if crossing is not None and settled else None)
         reference = delays[-1]
         if reference is None:
             bench.session.fail(f"the reference {level} pulse of {long_width:.3f} ns did not capture")
-        for width, delay in zip(widths, delays):
-            trials.append(Trial(width, delay is not None and delay <= reference * (1 + DEGRADE), delay))
-        return trials
+        return [Trial(width, delay is not None and delay <= reference * (1 + DEGRADE), delay)
+                for width, delay in zip(widths, delays)]
 
-    return bisect(run_widths, 0.0, long_width - 0.1, f"{level} pulse at CLK {clock_slew} ns", log)
+    return bisect(run_widths, 0.0, long_width - 0.1, f"{level} pulse capturing {captured} at CLK {clock_slew} ns",
+                  log)
 
 
 def pin_quantities(bench, spec, vdd, states):

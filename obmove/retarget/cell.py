@@ -8,6 +8,7 @@ from obmove import mag, magic
 from obmove.retarget import compact as compaction
 from obmove.retarget.devices import check_models, map_devices
 from obmove.retarget.layout import RetargetError, Shape, read_layout, write_layout
+from obmove.retarget.mirror import compact_mirrored
 from obmove.retarget.stretch import build_map, classify, restretch
 
 DRC_SCRIPT = """drc off
@@ -77,16 +78,13 @@ def rebuild_row(layout, width, rules):
     return offset - size // 2, offset + size // 2
 
 
-def place(layout, result, rules, width):
+def place(layout, final, label_columns, rules, width):
     """Move every shape and label to its solved x."""
-    positions = result.positions
     half = layout.units(rules.target.rails.li_width) // 2
-    pin_columns = {pin.label.text: pin.column for pin in result.pins}
     old = {shape.index: (shape.source.x1, shape.source.x2) for shape in layout.shapes}
     for shape in layout.shapes:
         if shape.role == "shape":
-            shape.x1 = positions[compaction.left(shape)]
-            shape.x2 = positions[compaction.right(shape)]
+            shape.x1, shape.x2 = final[shape.index]
     moved = [shape for shape in layout.shapes if shape.role == "shape"]
     first_contact = rebuild_row(layout, width, rules)
 
@@ -97,8 +95,9 @@ def place(layout, result, rules, width):
     for label in layout.labels:
         rect = label.rect
         on_rail = any(rect.y1 <= line <= rect.y2 for line in (0, layout.height))
-        if label.text in pin_columns:
-            rect.x1, rect.x2 = pin_columns[label.text] - half, pin_columns[label.text] + half
+        if id(label) in label_columns:
+            column = label_columns[id(label)]
+            rect.x1, rect.x2 = column - half, column + half
         elif on_rail:
             rect.x1, rect.x2 = first_contact
 
@@ -145,6 +144,20 @@ def map_and_stretch(source_path, rules):
     return layout, devices, ymap
 
 
+def compact_cell(layout, devices, rules, source_name):
+    """Compact a cell in x, a symmetric one as one half and its mirror.
+
+    Return the compaction, each shape's final x and each pin label's column.
+    """
+    if source_name in rules.symmetric:
+        result = compact_mirrored(layout, devices, rules, rules.symmetric[source_name])
+        return result, result.final, result.label_columns
+    result = compaction.compact(layout, devices, rules)
+    final = {shape.index: (result.positions[compaction.left(shape)], result.positions[compaction.right(shape)])
+             for shape in layout.shapes if shape.role == "shape"}
+    return result, final, {id(pin.label): pin.column for pin in result.pins}
+
+
 def retarget_cell(source_path, rules, out_dir, work_dir, run_magic=True):
     """Move one source cell onto the target row and write it under out_dir."""
     start = time.monotonic()
@@ -169,8 +182,11 @@ def retarget_cell(source_path, rules, out_dir, work_dir, run_magic=True):
            f"p band {rules.target.bands.p_bottom:.3f} to {rules.target.bands.p_top:.3f} um, "
            f"{len(ymap.anchors)} anchors")
 
-    # Compact in x
-    result = compaction.compact(layout, devices, rules)
+    # Compact in x, a symmetric cell as one half and its mirror
+    result, final, label_columns = compact_cell(layout, devices, rules, source_name)
+    if source_name in rules.symmetric:
+        report(f"retarget {source_name}: mirrored about x = {rules.symmetric[source_name]:.3f} um in the "
+               f"source and {result.axis * unit:.3f} um in the target")
     report(f"retarget {source_name}: compaction graph of {len(result.graph.names)} nodes and "
            f"{len(result.graph.arcs)} arcs")
     for pin in result.pins:
@@ -181,7 +197,7 @@ def retarget_cell(source_path, rules, out_dir, work_dir, run_magic=True):
            f"{result.uncompacted_width * unit:.2f} um")
 
     # Write the target cell
-    place(layout, result, rules, result.width)
+    place(layout, final, label_columns, rules, result.width)
     properties = dict(layout.properties)
     properties["FIXED_BBOX"] = f"0 0 {result.width} {layout.height}"
     properties["LEFsite"] = rules.target.site.name
@@ -189,7 +205,7 @@ def retarget_cell(source_path, rules, out_dir, work_dir, run_magic=True):
                                "generated, do not edit")
     out_path.parent.mkdir(parents=True, exist_ok=True)
     write_layout(layout, out_path, name, properties)
-    report(f"retarget {source_name}: wrote {out_path}")
+    report(f"retarget {source_name}: wrote {out_path} after {time.monotonic() - start:.1f} s")
 
     # Ask Magic for its DRC count as feedback
     count = None

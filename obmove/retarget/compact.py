@@ -3,6 +3,9 @@
 import math
 from dataclasses import dataclass, field
 
+import scipy.optimize
+import scipy.sparse
+
 from obmove.retarget.layout import RetargetError, overlap
 
 LEFT_SIDE = 0
@@ -55,6 +58,43 @@ class Graph:
             if changed is None:
                 return position
         raise PositiveCycle(self._cycle_message(changed, before))
+
+    def tighten(self, extra, width, shapes):
+        """Return positions that meet every arc with the right side at width and the least total shape width.
+
+        Longest paths give every edge its least x, which stretches a wire's far
+        end as far as nothing stops it. A linear programme with the same arcs
+        and the right side fixed keeps the width and shortens the shapes. The
+        arcs form a difference system, so the optimum lies on whole units.
+        """
+        arcs = self.arcs + list(extra)
+        count = len(self.names)
+        rows, columns, values = [], [], []
+        bounds_rhs = []
+        for row, arc in enumerate(arcs):
+            rows += [row, row]
+            columns += [arc.head, arc.tail]
+            values += [-1.0, 1.0]
+            bounds_rhs.append(-arc.weight)
+        matrix = scipy.sparse.csr_matrix((values, (rows, columns)), shape=(len(arcs), count))
+
+        # Weigh each shape's width, and pull every edge a little to the left
+        cost = [1.0 / (4 * count)] * count
+        for shape in shapes:
+            cost[2 + 2 * shape.index] -= 1.0
+            cost[3 + 2 * shape.index] += 1.0
+        bounds = [(0, width)] * count
+        bounds[LEFT_SIDE] = (0, 0)
+        bounds[RIGHT_SIDE] = (width, width)
+        result = scipy.optimize.linprog(cost, A_ub=matrix, b_ub=bounds_rhs, bounds=bounds, method="highs")
+        if result.status != 0:
+            raise RetargetError(f"the wire-length step found no placement at width {width}: {result.message}")
+        positions = [round(value) for value in result.x]
+        for arc in arcs:
+            if positions[arc.head] - positions[arc.tail] < arc.weight:
+                raise RetargetError(f"the wire-length step broke {self.names[arc.tail]} -> "
+                                    f"{self.names[arc.head]} ({arc.reason})")
+        return positions
 
     def _cycle_message(self, node, before):
         # Walk back far enough to land on the cycle, then go round it once
@@ -113,12 +153,17 @@ def in_groups(rules, name):
 class GraphBuilder:
     """Build the constraint graph of one cell from the rule table."""
 
-    def __init__(self, layout, devices, rules):
+    def __init__(self, layout, devices, rules, right_keepouts=None, at_right=()):
         self.layout = layout
+        self.right_keepouts = right_keepouts
+        self.at_right = set(at_right)
         self.rules = rules
         self.units = layout.units
         self.shapes = [shape for shape in layout.shapes if shape.role == "shape"]
         self.gates = {device.shape.index: device for device in devices}
+        self.exact_layers = set()
+        for rule in rules.of_kind("exact"):
+            self.exact_layers |= rules.groups[rule.groups[0]]
         self.graph = Graph()
         for shape in layout.shapes:
             name = shape.describe(layout.unit_um)
@@ -146,6 +191,13 @@ class GraphBuilder:
         for shape in self.shapes:
             distance = keepouts.get(shape.layer, 0)
             self.graph.arc(LEFT_SIDE, left(shape), distance, f"keep-out {distance * self.layout.unit_um:g} um")
+
+            # End a shape that crosses a mirror axis on it, and keep others their distance
+            if shape.index in self.at_right:
+                self.graph.equal(right(shape), RIGHT_SIDE, 0, "ends on the axis")
+                continue
+            if self.right_keepouts is not None:
+                distance = max(distance, self.right_keepouts.get(shape.layer, 0))
             self.graph.arc(right(shape), RIGHT_SIDE, distance, f"keep-out {distance * self.layout.unit_um:g} um")
 
     def add_widths(self):
@@ -213,10 +265,16 @@ class GraphBuilder:
 
     def keep_order(self, a, b, x_overlap, plane):
         reason = f"{plane} connection"
+
+        # Keep only coincident edges of a contact, since a contact keeps its size while the
+        # shape around it may grow past it; the enclosure rules place it inside its host
+        contact = a.layer in self.exact_layers or b.layer in self.exact_layers
         for a_node, a_x in ((left(a), a.source.x1), (right(a), a.source.x2)):
             for b_node, b_x in ((left(b), b.source.x1), (right(b), b.source.x2)):
                 if a_x == b_x:
                     self.graph.equal(a_node, b_node, 0, reason)
+                elif contact:
+                    continue
                 elif a_x < b_x:
                     self.graph.arc(a_node, b_node, 0, reason)
                 else:
@@ -423,9 +481,10 @@ def compact(layout, devices, rules, graph=None):
     assign_columns(pins, first, template, layout, spacing=spacing)
     positions = graph.solve(column_arcs(pins, layout, template))
     raw_width = positions[RIGHT_SIDE]
+    shapes = [shape for shape in layout.shapes if shape.role == "shape"]
+    positions = graph.tighten(column_arcs(pins, layout, template), round_up(raw_width, site), shapes)
 
     # Bound every edge below by its source position for the uncompacted width
-    shapes = [shape for shape in layout.shapes if shape.role == "shape"]
     source_arcs = []
     for shape in shapes:
         source_arcs.append(Arc(LEFT_SIDE, left(shape), shape.source.x1, "source position"))

@@ -8,7 +8,7 @@ from obmove.template import GRID_UM, Template, TemplateError, load_template
 
 TOP_KEYS = {"source_template", "target_template", "source_prefix", "target_prefix", "layers",
             "device", "groups", "planes", "width", "exact", "spacing", "enclosure", "overhang",
-            "keepout"}
+            "keepout", "symmetric"}
 DEVICE_KEYS = {"source_layer", "source_model", "target_layer", "target_model", "band", "length",
                "min_width"}
 ENTRY_KEYS = {
@@ -58,6 +58,7 @@ class RuleTable:
     groups: dict[str, frozenset[str]]
     planes: dict[str, frozenset[str]]
     rules: list[Rule] = field(default_factory=list)
+    symmetric: dict[str, float] = field(default_factory=dict)
 
     def of_kind(self, kind):
         """Return the rules of one kind in file order."""
@@ -164,7 +165,7 @@ def load_rules(path, root=None):
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise RulesError(f"{path}: cannot read rule table: {error}") from None
     _check_keys(path, "", data, TOP_KEYS - {"width", "exact", "spacing", "enclosure", "overhang",
-                                            "keepout"}, TOP_KEYS)
+                                            "keepout", "symmetric"}, TOP_KEYS)
 
     # Load the two templates
     try:
@@ -204,9 +205,16 @@ def load_rules(path, root=None):
     planes = {name: _layer_list(path, f"[planes] {name}", value, known)
               for name, value in data["planes"].items()}
 
+    # Read the symmetric cells and their axes
+    symmetric = data.get("symmetric", {})
+    if not isinstance(symmetric, dict):
+        _fail(path, "[symmetric] must map cell names to axes")
+    symmetric = {name: _length(path, f"[symmetric] {name}", value, allow_zero=False)
+                 for name, value in symmetric.items()}
+
     # Read the rules
     table = RuleTable(path, source, target, data["source_prefix"], data["target_prefix"],
-                      dict(layers), devices, groups, planes)
+                      dict(layers), devices, groups, planes, symmetric=symmetric)
     for kind in ENTRY_KEYS:
         entries = data.get(kind, [])
         if not isinstance(entries, list):

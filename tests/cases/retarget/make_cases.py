@@ -78,6 +78,45 @@ def facing_pins(phase):
     return with_generator(cell, f"two facing li1 pins at phase {phase * 0.005:.2f} um")
 
 
+def mirror_pair(shift=0):
+    """Draw inv_1 and its mirror image side by side, one shape of the right half moved by shift units."""
+    cell = inverter()
+    width = 276
+    for layer, rects in list(cell.layers.items()):
+        mirrored = []
+        for rect in rects:
+            if layer in ("nwell", "metal1") or (layer in ("locali",) and rect.x2 - rect.x1 == width):
+                # Widen the wells and rails across both halves
+                mirrored.append(mag.Rect(rect.x1, rect.y1, rect.x2 + width, rect.y2))
+                continue
+            if layer == "viali" and (rect.y1 < 0 or rect.y2 > 544):
+                mirrored += [rect, mag.Rect(rect.x1 + width, rect.y1, rect.x2 + width, rect.y2)]
+                continue
+            if layer == "pwell":
+                mirrored.append(rect)
+                continue
+            mirrored += [rect, mag.Rect(2 * width - rect.x2, rect.y1, 2 * width - rect.x1, rect.y2)]
+        cell.layers[layer] = mirrored
+    if shift:
+        gate = cell.layers["nmos"][-1]
+        gate.x1 += shift
+        gate.x2 += shift
+
+    # Label the right inverter's pins as the mirror of the left's
+    extra = []
+    for label in cell.labels:
+        if label.layer == "locali":
+            twin = copy.deepcopy(label)
+            twin.rect = mag.Rect(2 * width - label.rect.x2, label.rect.y1, 2 * width - label.rect.x1, label.rect.y2)
+            twin.text = {"A": "B", "Y": "Z"}[label.text]
+            twin.port.number += 6
+            extra.append(twin)
+    cell.labels += extra
+    cell.properties["FIXED_BBOX"] = f"0 0 {2 * width} 544"
+    what = "inv_1 and its mirror image" + (f", one gate moved by {shift} internal unit" if shift else "")
+    return with_generator(cell, what)
+
+
 def cases():
     """Return every case by file name."""
     result = {
@@ -88,6 +127,8 @@ def cases():
     }
     for phase in PHASES:
         result[f"obm_lv__facing_pins_{phase * 5:03d}.mag"] = facing_pins(phase)
+    result["obm_lv__mirror_pair.mag"] = mirror_pair()
+    result["obm_lv__mirror_pair_off.mag"] = mirror_pair(shift=1)
     return result
 
 

@@ -7,7 +7,7 @@ The repository holds the tool and two libraries built with it.
 | Library | Row template | Site | Supply | State |
 |---|---|---|---|---|
 | `obm_lv`, the source cells | `templates/lv272.toml` | the PDK's `unithd`, 0.46 um | 1.80 V | inv_1, tie, tap, tgff_1 and pufbit_1 drawn and in layout sign-off, with Liberty at tt and ss |
-| `obm_hv`, the product | `templates/hv407.toml` | `obm_hv`, 0.48 um, in `lef/obm_hv_site.lef` | 5.00 V | inv_1, tie and tap retargeted and in layout sign-off |
+| `obm_hv`, the product | `templates/hv407.toml` | `obm_hv`, 0.48 um, in `lef/obm_hv_site.lef` | 5.00 V | inv_1, tie, tap, tgff_1 and pufbit_1 retargeted and in layout sign-off, with Liberty at tt and ss |
 
 The plan of every cell, view and check that is not built yet stands in `signoff/pending`.
 
@@ -36,15 +36,16 @@ Run these commands from the repository's root.
 | Command | What it does |
 |---|---|
 | `make` | builds every view that exists and signs it off |
-| `make check` | the test command: unit tests, the characterisation of `obm_lv`, the sign-off of `obm_lv` and of `obm_hv`, the benches, then the pending list |
+| `make check` | the test command: unit tests, the characterisation and sign-off of `obm_lv` and of `obm_hv`, the benches, then the pending list |
 | `make draw-lv` | runs the drawing scripts `cells/lv/draw_*.py`, which overwrite the `.mag` files they draw |
 | `make signoff-lv` | exports and characterises the `obm_lv` cells and runs `signoff run signoff/obm_lv.toml` |
 | `make lef-lv` | copies the rebuilt LEF into the committed `lef/lv/` |
 | `make char-lv` | extracts the `obm_lv` cells with `signoff extract` and characterises them with `obmove char` into `build/lib/lv/` |
 | `make lib-lv` | copies the rebuilt Liberty into the committed `lib/lv/` and regenerates the `specify` blocks of the Verilog models |
-| `make benches` | the CLK capacitance cross-check of tgff_1 and the comparison of tgff_1 with the PDK's dfxtp_1 |
+| `make benches` | the latch node balance of pufbit_1, the CLK capacitance cross-check of tgff_1 in both libraries, and the comparison of tgff_1 with the PDK's dfxtp_1 |
 | `make retarget-hv` | moves the source cells named in `HV_CELLS` onto the hv407 row, into `build/mag/hv/` |
-| `make signoff-hv` | retargets and exports the `obm_hv` cells to `build/gds/hv/` and `build/lef/hv/` and runs `signoff run signoff/obm_hv.toml` |
+| `make signoff-hv` | retargets, exports and characterises the `obm_hv` cells and runs `signoff run signoff/obm_hv.toml` |
+| `make lib-hv` | copies the rebuilt `obm_hv` Liberty into `lib/hv/`, regenerates the `specify` blocks and writes `sizing/tgff_1.toml` |
 | `make lef-hv` | copies the rebuilt LEF into the committed `lef/hv/` |
 | `make unit` | the unit tests alone |
 | `make pending` | prints `signoff/pending` |
@@ -82,8 +83,9 @@ The export writes the GDS with Magic and then widens the implants, the NPC and t
 | `cells/hv/` | target schematics and Verilog models; the target layouts are built |
 | `templates/`, `rules/` | row templates and the retarget rule table |
 | `lef/lv/`, `lef/hv/` | committed LEF views, rebuilt and compared by `signoff`, and the `obm_hv` site |
-| `lib/lv/` | committed Liberty of `obm_lv` at tt_025C_1v80 and ss_100C_1v60, written by `obmove char` |
-| `benches/` | the project's own benches: `clk_capacitance.py` and `flop_comparison.py` |
+| `lib/lv/`, `lib/hv/` | committed Liberty of `obm_lv` at tt_025C_1v80 and ss_100C_1v60 and of `obm_hv` at tt_025C_5v00 and ss_100C_4v50, written by `obmove char` |
+| `sizing/` | the limits of the sizing loop, `tgff_1.toml`, written by `benches/tgff_limits.py` |
+| `benches/` | the project's own benches: `clk_capacitance.py`, `flop_comparison.py`, `pufbit_nodes.py` and `tgff_limits.py` |
 | `signoff/` | sign-off configurations and the pending list |
 | `tests/` | unit tests, `cases/` (the project's own inputs), `fixtures/` (files taken from elsewhere), `faults/` (planted test bugs) |
 | `doc/` | templates, the retargeter, characterisation, cells, results and the design review |
