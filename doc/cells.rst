@@ -576,5 +576,7 @@ moves by about 4 points.
 
 Both libraries miss the bound, and the miss stands in ``signoff/pending`` as
 ``plan:case:pufbit_1_node_balance`` (finding B10 of
-``doc/design_review.rst``). ``make benches`` prints these figures and fails
-only if a library misses without that listing.
+``doc/design_review.rst``). ``make benches`` prints these figures. It names
+both libraries as listed misses with ``--listed-miss``, so it fails on a
+garbled or missing netlist, on a miss that is not listed, and on a listed
+library that passes, whose pending row must then go.

@@ -20,29 +20,33 @@ rounded to tenths of a minute.
      - What it runs
      - Time
    * - unit
-     - Python environment set-up, then ``pytest`` (312 tests)
+     - Python environment set-up, then ``pytest`` (360 tests)
      - 1.4 min
    * - char_lv
      - export of five cells, ``signoff extract`` of those and the PDK's
        dfxtp_1, then ``obmove char`` of the five cells at two corners
-     - 7.5 min
+     - 7.4 min
    * - obm_lv
      - ``signoff run signoff/obm_lv.toml`` with its faults check
-     - 0.4 min
+     - 0.3 min
+   * - char_hv
+     - retarget and export of five cells, ``signoff extract``, then
+       ``obmove char`` of the five cells at two corners
+     - 7.2 min
    * - obm_hv
-     - retarget and export of three cells, then ``signoff run
-       signoff/obm_hv.toml`` with its faults check, which retargets the
-       cells again from the patched compactor
-     - 0.5 min
+     - ``signoff run signoff/obm_hv.toml`` with its two faults, each of
+       which retargets the cells again from a patched copy
+     - 1.0 min
    * - benches
-     - ``benches/clk_capacitance.py`` and ``benches/flop_comparison.py``
-     - 1.6 min
+     - ``benches/pufbit_nodes.py``, ``benches/clk_capacitance.py`` and
+       ``benches/flop_comparison.py`` on both libraries
+     - 2.8 min
    * - pending
      - prints ``signoff/pending``
      - 0.0 min
    * - Whole run
      - ``.ci/run``, which calls ``make check``
-     - 11.4 min
+     - 20.0 min
 
 The CI budget is 60 minutes on two cores.
 
