@@ -147,5 +147,7 @@ Speed
 
 Each search starts within 0.1 ns of the result of the last grid point and
 falls back to the whole range where that interval does not hold the
-boundary. On this machine one corner of tgff_1 takes about five minutes,
-most of it in the 42 searches, and the other cells well under a minute each.
+boundary. A flop takes 48 searches at each corner: setup and hold for both D
+edges at 9 pairs of slews, and the high and low pulse width for both levels
+of D at 3 slews. In ``make lib-lv`` on three cores, tgff_1 took 366 s at
+tt_025C_1v80, and the other cells under 30 s each.
