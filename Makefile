@@ -1,5 +1,8 @@
 # obmove build and sign-off
 
+# Delete the target of a recipe that fails, so that the next run does not take it as built
+.DELETE_ON_ERROR:
+
 PYTHON ?= python3.11
 VENV := build/venv
 VENV_PYTHON := $(VENV)/bin/python

@@ -33,13 +33,67 @@ output. The area comes from the SIZE of the cell's LEF.
 
 Each cell at each corner is one job, and ``-j`` sets how many jobs run at
 once. Every ngspice process runs with one thread in its own folder under
-``build/char/``. The run prints each cell and corner as it starts and ends.
-A failed or unreadable simulation stops that cell with its deck and log
-named, and the run then fails without writing any Liberty file.
+``build/char/``.
+
+Before the first simulation, the run checks what it needs. It refuses a
+``-j`` below 1. It creates the ``--out`` and ``--runs`` folders and writes
+and removes a small file in each. It reads the extracted netlist and the LEF
+of every named cell, and refuses a netlist whose ``.subckt`` of the cell has
+no ``.ends``, since such a netlist was cut short. Each of these stops the run
+at once with the option or the file named, so a wrong folder or a missing
+input does not fail only after minutes of simulation.
+
+A failed or unreadable simulation stops that cell. The message names the
+deck, each netlist that the deck includes and the log, and quotes the first
+error line that ngspice printed, which for a netlist it cannot load comes
+before the first command. The run then fails without writing any Liberty
+file.
 
 ``signoff/obm_lv.toml`` names the committed files in its corners and compares
 them with the rebuilt ones in ``[[rebuilt]]``, so CI characterises again on
 every run.
+
+
+Progress
+--------
+
+The run prints one line for each cell and corner as it starts and ends, and
+one for each step in between. Every line starts with ``char``, the cell and
+the corner, so that you can tell apart the lines of jobs that run at once.
+These lines come from a run of ``obm_lv__inv_1`` with ``-j 2``::
+
+    char obm_lv__inv_1 tt_025C_1v80: start
+    char obm_lv__inv_1 tt_025C_1v80: A to Y, side none, slew 0.0531329 ns, 7 loads, 2.6 s
+    char obm_lv__inv_1 ss_100C_1v60: A to Y, side none, slew 0.122474 ns, 7 loads, 1.1 s
+    char obm_lv__inv_1 tt_025C_1v80: A to Y, side none, slew 0.987985 ns (midpoint, kept), 7 loads, 0.7 s
+    char obm_lv__inv_1 tt_025C_1v80: A: 8 slews by 7 loads, 1 side states
+    char obm_lv__inv_1 tt_025C_1v80: leakage of 2 input states, 8.7 s
+    char obm_lv__inv_1 tt_025C_1v80: done in 43 s
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Step
+     - The line contains
+   * - combinational table row
+     - The input and output, the side-input state, the input slew, the
+       number of loads and the seconds. A midpoint row also says whether
+       the table keeps it.
+   * - flop clock-to-Q row
+     - The CLK slew, the number of loads and the seconds.
+   * - setup or hold search
+     - The kind, the D edge, the D and CLK slews, the result in ps, the
+       number of steps and the seconds.
+   * - pulse-width search
+     - The pulse level, the level of D that it captures, the CLK slew, the
+       result in ps, the number of steps and the seconds.
+   * - leakage and pin capacitance
+     - The number of states or the pin, and the seconds.
+
+The time of a row or a search leaves out the seconds in which ngspice loads
+the models for its bench. Each line is written whole in one system call, so
+the lines of jobs that run at once do not run together on one line.
 
 
 Sessions

@@ -27,10 +27,15 @@ Findings of the review
        template's bands to their full height.
      - Covered for ``obm_lv``: ``tests/test_magic.py`` and the drc and
        abutment checks of ``signoff run signoff/obm_lv.toml``, with the PDK's
-       hd cells. Covered for ``obm_hv`` inv_1, tie and tap: the drc and
-       abutment checks of ``signoff run signoff/obm_hv.toml``, and the HVNTM
-       and HVI cases of ``tests/test_magic.py``. Open for inv_1, fill_1,
-       inv_1, because the hv fill cells are not built.
+       hd cells. Covered for the five cells of ``obm_hv`` (inv_1, tie, tap,
+       tgff_1 and pufbit_1): the drc and abutment checks of ``signoff run
+       signoff/obm_hv.toml``, and the HVNTM and HVI cases of
+       ``tests/test_magic.py``. Open in both libraries for inv_1, fill_1,
+       inv_1, since neither library draws its fill cells yet (rows
+       ``plan:cell:obm_lv__fill_1``, ``plan:cell:obm_lv__fill_2``,
+       ``plan:cell:obm_hv__fill_1`` and ``plan:cell:obm_hv__fill_2`` of
+       ``signoff/pending``). It stays open until the fill cells are moved
+       with the first routed block (finding T1 of the plan's review).
    * - R2
      - A p-tap at the 0.15 um keep-out breaks diff/tap.15b beside an MV
        n-diffusion, and its top must keep 0.76 um from MV diffusion in the
@@ -256,6 +261,49 @@ sign-off, and while the first cells were moved onto the hv407 row.
        with the width fixed.
      - The met1 of hv pufbit_1 and tgff_1 in ``build/mag/hv/``, and the drc,
        lvs and abutment checks of ``signoff run signoff/obm_hv.toml``.
+
+
+Survivors of the fault draw
+---------------------------
+
+Issue 13 reports a random draw of 14 planted faults against sign-off, with
+seed 20261220, of which sign-off caught 12. The two survivors each deleted a
+``[[width]]`` rule from ``rules/lv272_to_hv407.toml``. Without its rule, a
+shape that no shape of its group continues in x falls to the compactor's floor
+of 0.005 um. No shape of the five hv cells reaches that floor, so with either
+rule deleted ``obmove retarget`` writes all five cells byte for byte as
+before, which a retarget of the five cells with each table showed by their
+hashes. Before the cases below, every unit test passed as well.
+
+Each rule now has a case in ``tests/cases/retarget/`` whose shape only that
+rule holds. ``test_bare_shapes_keep_their_width`` in
+``tests/test_retarget.py`` retargets the case and checks each shape against
+the PDK rule, and it fails when the rule is deleted from a copy of the rule
+table. ``test_bare_shapes_narrow_without_their_rule`` drops the rule in
+memory and checks that each shape then comes out narrower than the rule, so
+the case goes on exercising it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 41 41
+
+   * - Deleted rule
+     - Why it survived
+     - Covered by
+   * - ``met1_fill``, m1.1 and m1.6
+     - Every met1 shape of the five cells sits on a via, whose width and
+       enclosure hold it, so no met1 shape reached the floor and the five
+       hv cells were byte-identical.
+     - ``obm_lv__bare_met1.mag``, inv_1 with a bare met1 strap of 0.14 by
+       0.60 um and a bare met1 pad of 0.28 by 0.30 um. On hv407 the strap
+       is held by its least width and the pad, which is shorter, by its
+       least area. Deleting only the area from the rule fails the pad.
+   * - ``tap_fill``, diff/tap.1
+     - Every tap strip continues a contact column, whose width holds it, so
+       no tap strip reached the floor and the five hv cells were
+       byte-identical.
+     - ``obm_lv__bare_tap.mag``, the tap cell with its p-tap drawn as one
+       strip without a contact.
 
 
 Cases of the second review

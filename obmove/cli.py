@@ -5,12 +5,21 @@ import sys
 from pathlib import Path
 
 from obmove import magic, retarget
-from obmove.template import load_template
+from obmove.folders import FolderError, output_folder
+from obmove.template import TemplateError, load_template
 
 
 def export_command(arguments):
     """Export each named cell to GDS and LEF."""
-    template = load_template(arguments.template)
+    # Read the template and check the output folders before the first cell
+    try:
+        template = load_template(arguments.template)
+        for option, path in (("--gds-dir", arguments.gds_dir), ("--lef-dir", arguments.lef_dir),
+                             ("--work-dir", arguments.work_dir)):
+            output_folder(option, path)
+    except (TemplateError, FolderError) as error:
+        print(f"export: FAILED: {error}", flush=True)
+        return 1
     failed = 0
     for mag_path in arguments.cells:
         name = Path(mag_path).stem
@@ -38,7 +47,10 @@ def retarget_command(arguments):
     """Move each named source cell onto the target row."""
     try:
         rules = retarget.load_rules(arguments.rules)
-    except retarget.RulesError as error:
+        output_folder("--out-dir", arguments.out_dir)
+        if not arguments.no_magic:
+            output_folder("--work-dir", arguments.work_dir)
+    except (retarget.RulesError, FolderError) as error:
         print(f"retarget: FAILED: {error}", flush=True)
         return 1
     failed = 0

@@ -322,5 +322,15 @@ def to_text(cell):
 
 
 def write_mag(cell, path):
-    """Write a MagCell to a .mag file."""
-    Path(path).write_text(to_text(cell), newline="\n")
+    """Write a MagCell to a .mag file.
+
+    The text goes to a temporary file that is renamed onto the path, so that a
+    failed write never leaves a partial cell that make would take as built.
+    """
+    path = Path(path)
+    partial = path.with_name(path.name + ".partial")
+    try:
+        partial.write_text(to_text(cell), newline="\n")
+        os.replace(partial, path)
+    finally:
+        partial.unlink(missing_ok=True)

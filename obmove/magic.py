@@ -107,20 +107,26 @@ def export_cell(mag_path, gds_path, lef_path, template, work_dir):
     for stale in (raw_gds, gds_path, lef_path):
         stale.unlink(missing_ok=True)
 
-    # Export with Magic
+    # Export with Magic, and remove both views when any step fails, so that make
+    # never takes a LEF without its GDS, or a half-written GDS, as built
     settings = (f"set mag_file {{{mag_path}}}\n"
                 f"set gds_file {{{raw_gds}}}\n"
                 f"set lef_file {{{lef_path}}}\n")
-    text, log_path = run_magic(settings + EXPORT_SCRIPT.read_text(), work_dir, cell.name)
-    if "obmove: export done" not in text:
-        raise ExportError(f"magic stopped before the end of the export of {cell.name}; see {log_path}")
-    for path in (raw_gds, lef_path):
-        if not path.is_file():
-            raise ExportError(f"magic wrote no {path.name} for {cell.name}; see {log_path}")
-    drc_count = parse_drc_count(text, log_path)
+    try:
+        text, log_path = run_magic(settings + EXPORT_SCRIPT.read_text(), work_dir, cell.name)
+        if "obmove: export done" not in text:
+            raise ExportError(f"magic stopped before the end of the export of {cell.name}; see {log_path}")
+        for path in (raw_gds, lef_path):
+            if not path.is_file():
+                raise ExportError(f"magic wrote no {path.name} for {cell.name}; see {log_path}")
+        drc_count = parse_drc_count(text, log_path)
 
-    # Widen the implants to the cell sides
-    extend_implants(raw_gds, gds_path, cell.name, box.x2 * unit, template)
+        # Widen the implants to the cell sides
+        extend_implants(raw_gds, gds_path, cell.name, box.x2 * unit, template)
+    except BaseException:
+        for partial in (gds_path, lef_path):
+            partial.unlink(missing_ok=True)
+        raise
     return ExportResult(cell.name, gds_path, lef_path, drc_count, log_path)
 
 

@@ -1,15 +1,20 @@
 """Characterisation helper tests."""
 
+import os
+import select
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
-from obmove.char import flop
+from obmove.char import flop, run
 from obmove.char.combinational import EdgeResult, RowResult, interpolation_misses, sensitising_states, worst
-from obmove.char.common import CharError, lef_area, read_cells, read_corners, subckt_ports
+from obmove.char.common import (MODEL_LIBRARY, CharError, instance, lef_area, model_lines, read_cells, read_corners,
+                                subckt_ports)
 from obmove.char.flop import SEARCH_RESOLUTION_NS, SearchError, Trial, Wave, bisect
 from obmove.char.logic import FunctionError, evaluate
-from obmove.char.ngspice import Session, SimulationError, parse_values
+from obmove.char.ngspice import Session, SimulationError, included_files, parse_values
 
 ROOT = Path(__file__).resolve().parent.parent
 SIGNOFF = ROOT / "signoff" / "obm_lv.toml"
@@ -45,6 +50,21 @@ BAD_CELLS = [
     ("cells_unknown_kind.toml", ["obm_lv__buf_1", "'buffer'"]),
     ("cells_flop_no_clock.toml", ["flop obm_lv__tgff_1", "needs clock"]),
 ]
+
+# Write numbered lines of one letter from a process that shares its standard output
+WRITER = """
+import sys
+from obmove.char.common import write_line
+tag, count, length, way = sys.argv[1], int(sys.argv[2]), int(sys.argv[3]), sys.argv[4]
+for index in range(count):
+    line = f"{tag} {index:05d} ".ljust(length - 1, tag)
+    if way == "print":
+        print(line, flush=True)
+    else:
+        write_line(line)
+"""
+WRITERS = 4
+WRITER_LINES = 3000
 
 
 @pytest.fixture
@@ -106,6 +126,19 @@ def test_quit_among_commands_stops(divider):
     assert str(divider.deck) in message
 
 
+def test_commands_after_end_stop(divider):
+    with pytest.raises(SimulationError):
+        divider.run([TRANSIENT, "quit"])
+
+    # Stop on commands sent to the ended process, and name the deck
+    with pytest.raises(SimulationError) as caught:
+        divider.run([TRANSIENT])
+    message = str(caught.value)
+    print(f"commands after the end: {message}")
+    assert "ngspice stopped before the commands were sent" in message
+    assert str(divider.deck) in message
+
+
 def test_refused_deck_stops(tmp_path):
     # Expect the session to stop as it starts, naming the deck and the cause
     with pytest.raises(SimulationError) as caught:
@@ -114,6 +147,51 @@ def test_refused_deck_stops(tmp_path):
     print(f"refused deck: {message}")
     assert str(tmp_path / "refused.sp") in message
     assert "unknown subckt" in message
+
+
+def test_included_files():
+    deck = "\n".join([
+        "* Deck with every kind of include",
+        f".lib /opt/pdk/{MODEL_LIBRARY} tt",
+        ".include /work/cells/inv_1.spice",
+        ".INC '/work/cells/tie.spice'",
+        ".lib /work/models/extra.lib ff",
+        "x0 a b inv_1",
+        ".end",
+    ])
+    files = included_files(deck)
+    print(f"included: {files}")
+    assert files == ["/work/cells/inv_1.spice", "/work/cells/tie.spice", "/work/models/extra.lib"]
+
+
+def netlist_deck(netlist):
+    """Return a deck that loads the PDK's models and one instance of inv_1 from a netlist."""
+    corner = read_corners(SIGNOFF)[0]
+    lines = [f"* inv_1 from {netlist.name}"] + model_lines(corner)
+    lines.append(f".include {netlist}")
+    lines.append("vdd vdd 0 1.8")
+    lines.append(instance(0, "obm_lv__inv_1", ["A", "VGND", "VNB", "VPB", "VPWR", "Y"], {"A": "0", "Y": "out"}))
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("name, error", [
+    ("inv_1_garbled.spice", "Error: too few nodes: x0 y a sky130_fd_pr__nfet_01v8"),
+    ("inv_1_truncated.spice", "Error: Mismatch of .subckt ... .ends statements!"),
+])
+def test_bad_included_netlist_named(tmp_path, name, error):
+    netlist = CASES / name
+    first = netlist.read_text().splitlines()[0]
+
+    # Expect the included netlist and ngspice's first error line, and not the PDK's models
+    with pytest.raises(SimulationError) as caught:
+        Session(netlist_deck(netlist), tmp_path, "bad_netlist")
+    message = str(caught.value)
+    print(f"{name}: {first[2:]} -> {message}")
+    assert f"including {netlist}," in message
+    assert f"'{error}'" in message
+    assert str(tmp_path / "bad_netlist.sp") in message
+    assert str(MODEL_LIBRARY) not in message
 
 
 def test_parse_values_skips_garbled_lines():
@@ -201,6 +279,24 @@ def test_subckt_ports():
     with pytest.raises(CharError, match="cannot read the extracted netlist"):
         subckt_ports(CASES / "absent.spice", "obm_lv__inv_1")
     print("netlist without the cell and missing netlist reported")
+
+
+@pytest.mark.parametrize("name", ["inv_1_truncated.spice", "nested_unclosed.spice"])
+def test_subckt_without_ends_refused(name):
+    path = CASES / name
+    first = path.read_text().splitlines()[0]
+    with pytest.raises(CharError) as caught:
+        subckt_ports(path, "obm_lv__inv_1")
+    message = str(caught.value)
+    print(f"{name}: {first[2:]} -> {message}")
+    assert str(path) in message
+    assert ".subckt obm_lv__inv_1 has no .ends" in message
+
+
+def test_subckt_nested_ends():
+    ports = subckt_ports(CASES / "nested_closed.spice", "obm_lv__inv_1")
+    print(f"nested_closed.spice: {ports}")
+    assert ports == ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
 
 
 def test_subckt_ports_continued():
@@ -414,3 +510,123 @@ def test_wave_triangle_out_of_order():
     with pytest.raises(CharError, match="does not follow"):
         Wave(0.0).ramp(1.0, 0.5, 1.8).pulse(1.2, 0.4, 0.1, 0.0)
     print("triangle inside the last ramp refused")
+
+
+# Check the progress lines
+
+def read_writers(way, length):
+    """Run the writers into one pipe and return the lines read back."""
+    read_end, write_end = os.pipe()
+    environment = dict(os.environ, PYTHONUNBUFFERED="1")
+    writers = [subprocess.Popen([sys.executable, "-c", WRITER, chr(ord("a") + index), str(WRITER_LINES),
+                                 str(length), way], stdout=write_end, cwd=ROOT, env=environment)
+               for index in range(WRITERS)]
+    os.close(write_end)
+    with os.fdopen(read_end, "rb") as stream:
+        text = stream.read().decode()
+    for writer in writers:
+        assert writer.wait() == 0
+    return text.split("\n")[:-1]
+
+
+def broken_lines(lines, length):
+    """Return the lines that are not one writer's whole line."""
+    return [line for line in lines if len(line) != length - 1 or line.strip(line[0] + " 0123456789")]
+
+
+@pytest.mark.parametrize("length", [300, select.PIPE_BUF])
+def test_write_line_keeps_lines_whole(length):
+    lines = read_writers("write_line", length)
+    broken = broken_lines(lines, length)
+    print(f"write_line: {len(lines)} lines of {length} bytes from {WRITERS} processes, {len(broken)} broken")
+    assert len(lines) == WRITERS * WRITER_LINES
+    assert not broken
+
+
+def test_print_can_break_lines():
+    # Show the failure that write_line avoids, with print writing text and newline apart
+    lines = read_writers("print", 300)
+    broken = broken_lines(lines, 300)
+    print(f"print: {len(lines)} lines of 300 bytes from {WRITERS} processes, {len(broken)} broken")
+    assert broken
+
+
+def test_bisect_logs_result():
+    lines = []
+    result = bisect(boundary_search(0.4), 0.0, 1.0, "setup of D rise at D 0.01 ns, CLK 0.01 ns", lines.append)
+    print(f"bisect log: {lines}")
+    assert len(lines) == 1
+    assert lines[0].startswith(f"setup of D rise at D 0.01 ns, CLK 0.01 ns: {result * 1000:.1f} ps after ")
+    assert lines[0].endswith(" s")
+
+
+# Check the library run before its first simulation
+
+class PoolReached(Exception):
+    """The run passed its checks and started its workers."""
+
+
+class RefusingPool:
+    def __init__(self, *arguments, **keywords):
+        raise PoolReached()
+
+
+def library_paths(tmp_path, netlists=CASES / "inputs", lefs=ROOT / "lef" / "lv", runs=None, out=None):
+    return run.Paths(SIGNOFF, CELLS, netlists, lefs, runs or tmp_path / "runs", out or tmp_path / "out", "obm_lv")
+
+
+@pytest.fixture
+def no_workers(monkeypatch):
+    monkeypatch.setattr(run.concurrent.futures, "ProcessPoolExecutor", RefusingPool)
+
+
+@pytest.mark.parametrize("jobs", [0, -1])
+def test_library_refuses_jobs(tmp_path, no_workers, jobs):
+    with pytest.raises(CharError) as caught:
+        run.characterise_library(library_paths(tmp_path), ["obm_lv__inv_1"], jobs=jobs)
+    message = str(caught.value)
+    print(f"jobs {jobs}: {message}")
+    assert f"-j/--jobs is {jobs}" in message
+
+
+def test_library_reaches_workers(tmp_path, no_workers):
+    # Pass every check with one job, inputs that can be read and folders that can be written
+    with pytest.raises(PoolReached):
+        run.characterise_library(library_paths(tmp_path), ["obm_lv__inv_1"], jobs=1)
+    assert list((tmp_path / "out").iterdir()) == []
+    assert list((tmp_path / "runs").iterdir()) == []
+    print("good inputs and folders reach the workers, with the probe files removed")
+
+
+@pytest.mark.parametrize("case", ["out_is_file", "out_under_file", "runs_is_file"])
+def test_library_refuses_folder(tmp_path, no_workers, case):
+    blocker = tmp_path / "blocker"
+    blocker.write_text("a regular file where a folder should be\n")
+    option, folder = {"out_is_file": ("--out", blocker), "out_under_file": ("--out", blocker / "lib"),
+                      "runs_is_file": ("--runs", blocker)}[case]
+    paths = library_paths(tmp_path, **{option[2:]: folder})
+
+    # Expect the option, the path and the OS error, and no run folder
+    with pytest.raises(CharError) as caught:
+        run.characterise_library(paths, ["obm_lv__inv_1"], jobs=1)
+    message = str(caught.value)
+    print(f"{case}: {message}")
+    assert message.startswith(f"{option} {folder} ")
+    assert "names a file, not a folder" in message or "cannot be written: Not a directory" in message
+    assert not any((paths.runs / corner.name).exists() for corner in read_corners(SIGNOFF))
+
+
+@pytest.mark.parametrize("netlists, lefs, missing", [
+    (CASES, ROOT / "lef" / "lv", ["obm_lv__inv_1.spice"]),
+    (CASES / "inputs", CASES, ["obm_lv__inv_1.lef"]),
+    (CASES, CASES, ["obm_lv__inv_1.spice", "obm_lv__inv_1.lef"]),
+])
+def test_library_refuses_missing_input(tmp_path, no_workers, netlists, lefs, missing):
+    paths = library_paths(tmp_path, netlists=netlists, lefs=lefs)
+    with pytest.raises(CharError) as caught:
+        run.characterise_library(paths, ["obm_lv__inv_1"], jobs=1)
+    message = str(caught.value)
+    print(f"missing {', '.join(missing)}: {message}")
+    for name in missing:
+        assert f"{name}: cannot read" in message
+    assert list((tmp_path / "runs").iterdir()) == []

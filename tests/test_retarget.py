@@ -29,6 +29,14 @@ FAILING = [
                                      "nmos (0.785 0.235 0.935 0.885)", "gate length", "licon.1"]),
 ]
 
+# List each case of shapes that only a [[width]] rule holds, with its group, and each
+# shape by layer, a target y inside it in um, least width and least area by the PDK
+BARE = [
+    ("obm_lv__bare_met1.mag", "met1_fill", [("strap", "metal1", 1.00, 0.14, 0.083),
+                                            ("pad", "metal1", 1.85, 0.14, 0.083)]),
+    ("obm_lv__bare_tap.mag", "tap_fill", [("p-tap strip", "mvpsubdiff", 1.00, 0.15, None)]),
+]
+
 
 @pytest.fixture(scope="module")
 def rules():
@@ -191,3 +199,46 @@ def test_pufbit_halves_mirror(tmp_path, rules):
     print(f"  {len(misses)} rects without a mirror image, on {layers}")
     assert layers == ["locali", "metal1", "viali"]
     assert len(misses) == len(mirror_misses(source))
+
+
+def shape_at(path, layer, y_um):
+    """Return the width in um and the area in um2 of the one rect of a layer that spans y."""
+    cell = mag.read_mag(path)
+    unit_um = cell.unit_um()
+    found = [rect for rect in cell.layers.get(layer, []) if rect.y1 * unit_um < y_um < rect.y2 * unit_um]
+    assert len(found) == 1, f"{path.name}: {len(found)} {layer} rects span y = {y_um} um"
+    rect = found[0]
+    width = (rect.x2 - rect.x1) * unit_um
+    return width, width * (rect.y2 - rect.y1) * unit_um
+
+
+@pytest.mark.parametrize("name, group, shapes", BARE, ids=[case[0] for case in BARE])
+def test_bare_shapes_keep_their_width(tmp_path, rules, name, group, shapes):
+    print(f"check: {name} holds its shapes on no contact to the [[width]] rule of {group}")
+    result = retarget_cell(CASES / name, rules, tmp_path, tmp_path / "work", run_magic=False)
+    for what, layer, y_um, least_width, least_area in shapes:
+        width, area = shape_at(result.path, layer, y_um)
+        print(f"  {what}: {width:.3f} um wide, {area:.4f} um2")
+        assert width >= least_width - 1e-9
+        if least_area is not None:
+            assert area >= least_area - 1e-9
+
+
+@pytest.mark.parametrize("name, group, shapes", BARE, ids=[case[0] for case in BARE])
+def test_bare_shapes_narrow_without_their_rule(tmp_path, name, group, shapes):
+    print(f"check: {name} comes out narrower than the rule without the [[width]] rule of {group}")
+
+    # Drop the one [[width]] rule of the group from a fresh table
+    rules = load_rules(RULES, ROOT)
+    kept = [rule for rule in rules.rules if not (rule.kind == "width" and rule.groups == (group,))]
+    assert len(kept) == len(rules.rules) - 1
+    rules.rules = kept
+
+    # Check each shape falls below the rule
+    result = retarget_cell(CASES / name, rules, tmp_path, tmp_path / "work", run_magic=False)
+    for what, layer, y_um, least_width, least_area in shapes:
+        width, area = shape_at(result.path, layer, y_um)
+        print(f"  {what}: {width:.3f} um wide, {area:.4f} um2")
+        assert width < least_width
+        if least_area is not None:
+            assert area < least_area

@@ -37,6 +37,8 @@ FAILING = [
     ("nwell_empty.toml", ["nwell", "below its top"]),
     ("implant_empty.toml", ["implant psdm", "below its top"]),
     ("broken_syntax.toml", ["cannot read template"]),
+    ("empty.toml", ["missing key 'name'"]),
+    ("negative_pitch.toml", ["pins.column_pitch", "positive", "-0.46"]),
 ]
 
 # List the cases that sit exactly on a limit and must load

@@ -1,6 +1,7 @@
 """Characterisation of combinational cells."""
 
 import itertools
+import time
 from dataclasses import dataclass
 
 from obmove.char.common import CharError, instance, model_lines
@@ -66,6 +67,7 @@ class CombinationalBench:
         self.corner = corner
         self.pin = pin
         self.output = output
+        self.side = side
         self.loads = loads
         self.vdd = corner.vdd
         lines = [f"* {spec.name} {pin} to {output} at {corner.name}"] + model_lines(corner)
@@ -181,14 +183,31 @@ def interpolation_misses(low, middle, high, low_slew, middle_slew, high_slew):
     return False
 
 
-def characterise_rows(bench, sense, slews):
+def characterise_rows(bench, sense, slews, log=None):
     """Simulate every slew, and add midpoints where a table bends."""
-    rows = {slew: bench.run_row(slew, sense) for slew in slews}
+    side = " ".join(f"{name}={value}" for name, value in bench.side.items()) or "none"
+
+    def timed_row(slew):
+        start = time.monotonic()
+        return bench.run_row(slew, sense), time.monotonic() - start
+
+    def report(slew, seconds, note=""):
+        if log:
+            log(f"{bench.pin} to {bench.output}, side {side}, slew {slew:g} ns{note}, "
+                f"{len(bench.loads)} loads, {seconds:.1f} s")
+
+    rows = {}
+    for slew in slews:
+        rows[slew], seconds = timed_row(slew)
+        report(slew, seconds)
     for low_slew, high_slew in zip(slews, slews[1:]):
         middle_slew = round((low_slew * high_slew) ** 0.5, 6)
-        middle = bench.run_row(middle_slew, sense)
+        middle, seconds = timed_row(middle_slew)
         if interpolation_misses(rows[low_slew], middle, rows[high_slew], low_slew, middle_slew, high_slew):
             rows[middle_slew] = middle
+            report(middle_slew, seconds, " (midpoint, kept)")
+        else:
+            report(middle_slew, seconds, " (midpoint, dropped)")
     return [rows[slew] for slew in sorted(rows)]
 
 
@@ -215,13 +234,13 @@ def characterise_combinational(spec, corner, netlist, ports, run_dir, slews=HD_S
             bench = CombinationalBench(spec, corner, netlist, ports, run_dir / f"{pin}_{len(state_rows)}",
                                        pin, output, side, loads)
             try:
-                state_rows.append(characterise_rows(bench, sense, slews))
+                state_rows.append(characterise_rows(bench, sense, slews, log))
             finally:
                 bench.close()
         row_slews = sorted({row.slew for rows in state_rows for row in rows})
         if any([row.slew for row in rows] != row_slews for rows in state_rows):
             raise CharError(f"{spec.name}: side states of {pin} ended with different slew points")
-        log(f"  {spec.name} {pin}: {len(row_slews)} slews by {len(loads)} loads, {len(states)} side states")
+        log(f"{pin}: {len(row_slews)} slews by {len(loads)} loads, {len(states)} side states")
 
         def table(edge, series, variables=("input_net_transition", "total_output_net_capacitance")):
             values = [worst([getattr(getattr(rows[index], edge), series) for rows in state_rows])
@@ -254,8 +273,9 @@ def characterise_combinational(spec, corner, netlist, ports, run_dir, slews=HD_S
     return pins
 
 
-def leakage_states(spec, corner, netlist, ports, run_dir, inputs):
+def leakage_states(spec, corner, netlist, ports, run_dir, inputs, log=None):
     """Return the leakage in nW of each input state, from an operating point each."""
+    start = time.monotonic()
     vdd = corner.vdd
     lines = [f"* {spec.name} leakage at {corner.name}"] + model_lines(corner)
     lines.append(f".include {netlist}")
@@ -282,4 +302,7 @@ def leakage_states(spec, corner, netlist, ports, run_dir, inputs):
                 session.fail(f"no leakage printed for state {bits}")
             when = "&".join(name if bit else f"!{name}" for name, bit in zip(inputs, bits))
             results.append((when, abs(value)))
+    if log:
+        states = f"{len(results)} input state" + ("" if len(results) == 1 else "s")
+        log(f"leakage of {states}, {time.monotonic() - start:.1f} s")
     return results

@@ -2,12 +2,16 @@
 
 import os
 import re
+import sys
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 KINDS = ("combinational", "tie", "tap", "flop", "pufbit")
 POWER_PORTS = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
+
+# Find the PDK's combined models under PDK_ROOT
+MODEL_LIBRARY = Path("sky130A") / "libs.tech" / "combined" / "sky130.lib.spice"
 
 
 class CharError(Exception):
@@ -92,11 +96,29 @@ def subckt_ports(netlist_path, cell):
             lines[-1] += " " + line[1:]
         else:
             lines.append(line)
-    for line in lines:
+    for index, line in enumerate(lines):
         words = line.split()
         if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
+            check_ends(netlist_path, cell, lines[index + 1:])
             return [word for word in words[2:] if "=" not in word]
     raise CharError(f"{netlist_path}: no .subckt {cell}")
+
+
+def check_ends(netlist_path, cell, lines):
+    """Refuse a cell's subcircuit that the netlist does not close with .ends."""
+    depth = 1
+    for line in lines:
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+
+        # Count nested subcircuits, which ngspice allows
+        if keyword == ".subckt":
+            depth += 1
+        elif keyword == ".ends":
+            depth -= 1
+            if depth == 0:
+                return
+    raise CharError(f"{netlist_path}: .subckt {cell} has no .ends, so the netlist is cut short")
 
 
 def lef_area(lef_path, cell):
@@ -116,7 +138,7 @@ def model_lines(corner):
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise CharError("PDK_ROOT is not set")
-    library = Path(pdk_root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    library = Path(pdk_root) / MODEL_LIBRARY
     if not library.is_file():
         raise CharError(f"no model library at {library}")
     return [f".lib {library} {corner.process}", f".temp {corner.temp:g}",
@@ -134,3 +156,20 @@ def instance(name, cell, ports, connections, supply="vdd"):
         else:
             raise CharError(f"{cell}: port {port} has no connection in the bench")
     return f"x{name} {' '.join(nodes)} {cell}"
+
+
+def write_line(text):
+    """Write one whole line to standard output with one system call.
+
+    The workers of a process pool share file descriptor 1, and a pipe keeps a
+    write of up to PIPE_BUF bytes (4096 on Linux) in one piece. print writes
+    the text and its newline in two calls when PYTHONUNBUFFERED is set, and
+    another worker's line can come between them.
+    """
+    data = (text.rstrip("\n") + "\n").encode()
+    sys.stdout.flush()
+    written = os.write(1, data)
+
+    # Write the rest of a line that was longer than the pipe took at once
+    while written < len(data):
+        written += os.write(1, data[written:])

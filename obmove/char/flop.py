@@ -1,5 +1,6 @@
 """Characterisation of a rising-edge D flip-flop."""
 
+import time
 from dataclasses import dataclass
 
 from obmove.char.combinational import BEND_FLOOR_NS, BEND_FRACTION, HD_LOADS, HD_SLEWS
@@ -108,20 +109,26 @@ def clock_to_q_rows(bench, slews, loads, log):
     rows = {}
 
     def row(slew):
-        return run_arc_row(bench, slew, loads)
+        start = time.monotonic()
+        return run_arc_row(bench, slew, loads), time.monotonic() - start
+
+    def report(slew, seconds, note=""):
+        log(f"clock-to-Q, slew {slew:g} ns{note}, {len(loads)} loads, {seconds:.1f} s")
 
     for slew in slews:
-        rows[slew] = row(slew)
+        rows[slew], seconds = row(slew)
+        report(slew, seconds)
     for low, high in zip(slews, slews[1:]):
         middle = round((low * high) ** 0.5, 6)
-        candidate = row(middle)
+        candidate, seconds = row(middle)
         share = (middle - low) / (high - low)
         for key in ("q_rise_delay", "q_fall_delay", "q_rise_slew", "q_fall_slew"):
             for a, b, c in zip(rows[low][key], candidate[key], rows[high][key]):
                 guess = a + share * (c - a)
                 if abs(guess - b) > max(BEND_FRACTION * abs(b), BEND_FLOOR_NS):
                     rows[middle] = candidate
-    log(f"  {bench.spec.name}: clock-to-Q on {len(rows)} slews by {len(loads)} loads")
+        report(middle, seconds, " (midpoint, kept)" if middle in rows else " (midpoint, dropped)")
+    log(f"clock-to-Q on {len(rows)} slews by {len(loads)} loads")
     return [(slew, rows[slew]) for slew in sorted(rows)]
 
 
@@ -234,6 +241,7 @@ def bisect(run_offsets, low, high, name, log=None):
     offsets strictly between them, so that a trial near the boundary that flips
     between two transients cannot contradict an end already judged.
     """
+    start = time.monotonic()
     count = SEARCH_COPIES
     for step in range(SEARCH_STEPS):
         if step == 0:
@@ -257,7 +265,7 @@ def bisect(run_offsets, low, high, name, log=None):
         low, high = trials[boundary - 1].offset, trials[boundary].offset
         if high - low <= SEARCH_RESOLUTION_NS:
             if log:
-                log(f"    {name}: {high * 1000:.1f} ps after {step + 1} steps")
+                log(f"{name}: {high * 1000:.1f} ps after {step + 1} steps, {time.monotonic() - start:.1f} s")
             return high
     raise SearchError(f"{name}: no boundary within {SEARCH_RESOLUTION_NS * 1000:g} ps after "
                       f"{SEARCH_STEPS} steps, last between {low:.4f} and {high:.4f} ns")
@@ -317,11 +325,13 @@ def constraint_search(bench, kind, data_edge, data_slew, clock_slew, hint=None, 
     # Start near the last result where there is one, and fall back to the whole range
     name = f"{kind} of D {data_edge} at D {data_slew} ns, CLK {clock_slew} ns"
     if hint is not None:
+        start = time.monotonic()
         low, high = max(full[0], hint - 0.1), min(full[1], hint + 0.1)
         try:
             return bisect(run_offsets, low, high, name, log)
-        except SearchError:
-            pass
+        except SearchError as error:
+            if log:
+                log(f"{error}, {time.monotonic() - start:.1f} s, so the search takes the whole range")
     return bisect(run_offsets, full[0], full[1], name, log)
 
 
@@ -467,26 +477,28 @@ def characterise_flop(spec, corner, netlist, ports, run_dir, slews=HD_SLEWS, loa
                 for data_slew in constraint_slews:
                     row = []
                     for clock_slew in constraint_slews:
-                        value = constraint_search(search, kind, edge, data_slew, clock_slew, hint)
+                        value = constraint_search(search, kind, edge, data_slew, clock_slew, hint, log)
                         hint = value
                         row.append(value)
                     values.append(row)
                 constraints[(kind, edge)] = values
-                log(f"  {spec.name}: {kind} of D {edge} from {min(map(min, values)) * 1000:.0f} "
+                log(f"{kind} of D {edge} from {min(map(min, values)) * 1000:.0f} "
                     f"to {max(map(max, values)) * 1000:.0f} ps")
-        widths = {level: [[pulse_width_search(search, level, slew)] for slew in constraint_slews]
+        widths = {level: [[pulse_width_search(search, level, slew, log)] for slew in constraint_slews]
                   for level in ("high", "low")}
-        log(f"  {spec.name}: least CLK pulse high {widths['high'][0][0] * 1000:.0f} ps, "
+        log(f"least CLK pulse high {widths['high'][0][0] * 1000:.0f} ps, "
             f"low {widths['low'][0][0] * 1000:.0f} ps at the fastest slew")
     finally:
         search.close()
 
     # Read leakage and pin capacitance on copies of their own
+    start = time.monotonic()
     quantities = FlopBench(spec, corner, netlist, ports, run_dir, "pins", len(states) + 3)
     try:
         leakage_values, capacitance = pin_quantities(quantities, spec, vdd, states)
     finally:
         quantities.close()
+    log(f"leakage of {len(states)} states and {clock} and {data} capacitance, {time.monotonic() - start:.1f} s")
 
     # Assemble the pins
     def constraint_table(values):

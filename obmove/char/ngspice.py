@@ -6,6 +6,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
+from obmove.char.common import MODEL_LIBRARY
+
 # Read "name = value" lines, as meas and print write them
 VALUE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
 ERROR_WORDS = ("error", "failed", "singular", "timestep too small", "aborted", "no such vector")
@@ -25,6 +27,7 @@ class Session:
         self.run_dir.mkdir(parents=True, exist_ok=True)
         self.deck = self.run_dir / f"{name}.sp"
         self.deck.write_text(deck_text)
+        self.included = included_files(deck_text)
         self.log_path = self.run_dir / f"{name}.log"
         self.log = open(self.log_path, "w")
         self.count = 0
@@ -42,7 +45,15 @@ class Session:
             raise
 
     def fail(self, message):
-        raise SimulationError(f"{message}; deck {self.deck}, log {self.log_path}")
+        """Stop with the deck, the files it includes and the log named."""
+        included = f", including {', '.join(self.included)}" if self.included else ""
+        raise SimulationError(f"{message}; deck {self.deck}{included}, log {self.log_path}")
+
+    def fail_ended(self, message, lines):
+        """Stop on an ngspice that ended, quoting the first error line it printed."""
+        errors = [line.strip() for line in lines if is_error_line(line)]
+        cause = f"its first error line is '{errors[0]}'" if errors else "it printed no error line"
+        self.fail(f"{message}; {cause}")
 
     def run(self, commands, check=True, may_fail=()):
         """Send commands and return the text printed until they are done."""
@@ -54,7 +65,11 @@ class Session:
             self.process.stdin.write(text)
             self.process.stdin.flush()
         except BrokenPipeError:
-            self.fail("ngspice stopped before the commands were sent")
+            # Read what the ended process printed, since it stops on a deck it cannot load
+            rest = self.process.stdout.read()
+            self.log.write(rest)
+            self.log.flush()
+            self.fail_ended("ngspice stopped before the commands were sent", rest.splitlines())
 
         # Read until the marker, which a dead process never prints
         lines = []
@@ -62,7 +77,7 @@ class Session:
             line = self.process.stdout.readline()
             if not line:
                 self.log.flush()
-                self.fail(f"ngspice ended during commands {self.count}")
+                self.fail_ended(f"ngspice ended during commands {self.count}", lines)
             self.log.write(line)
             if line.strip() == marker:
                 break
@@ -76,17 +91,16 @@ class Session:
     def check_errors(self, output, may_fail=()):
         allowed = {name.lower() for name in may_fail}
         for line in output.splitlines():
-            lower = line.lower()
-            if lower.startswith("ngspice") and "->" in lower:
+            if not is_error_line(line):
                 continue
 
             # Pass over the failed measures that a search expects
+            lower = line.lower()
             words = set(re.findall(r"[\w.]+", lower))
             if "measure" in lower or lower.strip().startswith("meas"):
                 if words & allowed:
                     continue
-            if any(word in lower for word in ERROR_WORDS):
-                self.fail(f"ngspice reported '{line.strip()}'")
+            self.fail(f"ngspice reported '{line.strip()}'")
 
     def measure(self, commands, names, may_fail=()):
         """Run commands and return the named values they print.
@@ -117,6 +131,28 @@ class Session:
 
     def __exit__(self, *exception):
         self.close()
+
+
+def is_error_line(line):
+    """Tell whether a line of ngspice output carries an error word, passing over echoed commands."""
+    lower = line.lower()
+    if lower.startswith("ngspice") and "->" in lower:
+        return False
+    return any(word in lower for word in ERROR_WORDS)
+
+
+def included_files(deck_text):
+    """Return the files that a deck loads with .include or .lib, less the PDK's model library."""
+    files = []
+    for line in deck_text.splitlines():
+        words = line.split()
+        if len(words) < 2 or words[0].lower() not in (".include", ".inc", ".lib"):
+            continue
+        path = words[1].strip("'\"")
+        if Path(path).parts[-len(MODEL_LIBRARY.parts):] == MODEL_LIBRARY.parts:
+            continue
+        files.append(path)
+    return files
 
 
 def parse_values(output):

@@ -6,9 +6,11 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from obmove.char import combinational, flop
-from obmove.char.common import CharError, instance, lef_area, model_lines, read_cells, read_corners, subckt_ports
+from obmove.char.common import (CharError, instance, lef_area, model_lines, read_cells, read_corners, subckt_ports,
+                                write_line)
 from obmove.char.liberty import Cell, Library, Pin, write_library
 from obmove.char.ngspice import Session, SimulationError
+from obmove.folders import FolderError, output_folder
 
 
 @dataclass
@@ -22,8 +24,9 @@ class Paths:
     library: str  # library name prefix, such as obm_lv
 
 
-def input_capacitance(spec, corner, netlist, ports, run_dir, pin, slew=0.1):
+def input_capacitance(spec, corner, netlist, ports, run_dir, pin, slew=0.1, log=None):
     """Return the rise and fall capacitance of one input in pF, as charge over swing."""
+    start = time.monotonic()
     vdd = corner.vdd
     ramp = slew / 0.6
     lines = [f"* {spec.name} {pin} capacitance at {corner.name}"] + model_lines(corner)
@@ -39,11 +42,18 @@ def input_capacitance(spec, corner, netlist, ports, run_dir, pin, slew=0.1):
             ["tran 1p 12n 0 5p",
              "meas tran qrise integ i(vin) from=0.9n to=6n",
              "meas tran qfall integ i(vin) from=6n to=12n"], ["qrise", "qfall"])
+    if log:
+        log(f"{pin} capacitance at slew {slew} ns, {time.monotonic() - start:.1f} s")
     return abs(values["qrise"]) / vdd * 1e12, abs(values["qfall"]) / vdd * 1e12
 
 
-def characterise_cell(spec, corner, paths, log=print):
+def characterise_cell(spec, corner, paths, log=write_line):
     """Return the Liberty cell of one cell at one corner."""
+
+    # Start every progress line with the cell and corner, since workers interleave
+    def cell_log(text):
+        log(f"char {spec.name} {corner.name}: {text}")
+
     netlist = (paths.netlists / f"{spec.name}.spice").resolve()
     ports = subckt_ports(netlist, spec.name)
     area = lef_area(paths.lefs / f"{spec.name}.lef", spec.name)
@@ -51,22 +61,24 @@ def characterise_cell(spec, corner, paths, log=print):
     cell = Cell(spec.name, area)
 
     if spec.kind == "combinational":
-        cell.pins = combinational.characterise_combinational(spec, corner, netlist, ports, run_dir, log=log)
-        cell.leakage = combinational.leakage_states(spec, corner, netlist, ports, run_dir, spec.inputs)
+        cell.pins = combinational.characterise_combinational(spec, corner, netlist, ports, run_dir,
+                                                             log=cell_log)
+        cell.leakage = combinational.leakage_states(spec, corner, netlist, ports, run_dir, spec.inputs,
+                                                    log=cell_log)
     elif spec.kind == "tie":
         cell.pins = [Pin(name, "output", function=function) for name, function in spec.outputs.items()]
-        cell.leakage = combinational.leakage_states(spec, corner, netlist, ports, run_dir, [])
+        cell.leakage = combinational.leakage_states(spec, corner, netlist, ports, run_dir, [], log=cell_log)
     elif spec.kind == "tap":
         cell.pg_pins = ["VGND", "VPWR"]
         cell.cell_type = "tap"
     elif spec.kind == "pufbit":
         for pin in spec.inputs:
-            rise, fall = input_capacitance(spec, corner, netlist, ports, run_dir, pin)
+            rise, fall = input_capacitance(spec, corner, netlist, ports, run_dir, pin, log=cell_log)
             cell.pins.append(Pin(pin, "input", rise_capacitance=rise, fall_capacitance=fall))
         cell.pins += [Pin(name, "output") for name in spec.outputs]
         cell.notes.append("Q after RST falls is set by mismatch, so it has no function and no arc")
     elif spec.kind == "flop":
-        cell.pins, cell.leakage = flop.characterise_flop(spec, corner, netlist, ports, run_dir, log=log)
+        cell.pins, cell.leakage = flop.characterise_flop(spec, corner, netlist, ports, run_dir, log=cell_log)
         cell.flop = (spec.clock, spec.data)
     return cell
 
@@ -74,23 +86,49 @@ def characterise_cell(spec, corner, paths, log=print):
 def run_one(spec, corner, paths):
     """Characterise one cell at one corner in a worker, printing its start and end."""
     start = time.monotonic()
-    print(f"char {spec.name} {corner.name}: start", flush=True)
+    write_line(f"char {spec.name} {corner.name}: start")
     try:
-        cell = characterise_cell(spec, corner, paths, log=lambda text: print(text, flush=True))
+        cell = characterise_cell(spec, corner, paths, log=write_line)
     except (CharError, SimulationError) as error:
-        print(f"char {spec.name} {corner.name}: FAILED: {error}", flush=True)
+        write_line(f"char {spec.name} {corner.name}: FAILED: {error}")
         return None, str(error)
-    print(f"char {spec.name} {corner.name}: done in {time.monotonic() - start:.0f} s", flush=True)
+    write_line(f"char {spec.name} {corner.name}: done in {time.monotonic() - start:.0f} s")
     return cell, None
+
+
+def check_inputs(paths, cell_names):
+    """Read every named cell's extracted netlist and LEF, and stop on all that fail."""
+    problems = []
+    for name in cell_names:
+        try:
+            subckt_ports((paths.netlists / f"{name}.spice").resolve(), name)
+        except CharError as error:
+            problems.append(str(error))
+        try:
+            lef_area(paths.lefs / f"{name}.lef", name)
+        except CharError as error:
+            problems.append(str(error))
+    if problems:
+        raise CharError("; ".join(problems))
 
 
 def characterise_library(paths, cell_names, jobs=1):
     """Characterise the named cells at every corner and write one Liberty file per corner."""
+    if jobs < 1:
+        raise CharError(f"-j/--jobs is {jobs}, and must be 1 or more")
     corners = read_corners(paths.config)
     specs = read_cells(paths.cells)
     missing = [name for name in cell_names if name not in specs]
     if missing:
         raise CharError(f"{paths.cells} does not describe {', '.join(missing)}")
+
+    # Check the folders and inputs before the first simulation, which would otherwise fail late
+    try:
+        output_folder("--out", paths.out)
+        output_folder("--runs", paths.runs)
+    except FolderError as error:
+        raise CharError(str(error)) from None
+    check_inputs(paths, cell_names)
 
     # Run every cell and corner, spread over the workers
     results = {}
@@ -118,5 +156,5 @@ def characterise_library(paths, cell_names, jobs=1):
         path = paths.out / f"{name}.lib"
         path.write_text(write_library(library))
         written.append(path)
-        print(f"char: wrote {path}", flush=True)
+        write_line(f"char: wrote {path}")
     return written

@@ -207,13 +207,16 @@ def retarget_cell(source_path, rules, out_dir, work_dir, run_magic=True):
     write_layout(layout, out_path, name, properties)
     report(f"retarget {source_name}: wrote {out_path} after {time.monotonic() - start:.1f} s")
 
-    # Ask Magic for its DRC count as feedback
+    # Ask Magic for its DRC count as feedback. Remove the written cell when the count
+    # fails, since make would otherwise take the cell for a good one on its next run.
     count = None
     if run_magic:
         try:
             count = magic_drc_count(out_path, work_dir)
-        except magic.ExportError as error:
-            raise RetargetError(f"{name}: the Magic DRC count failed: {error}") from None
+        except (magic.ExportError, OSError) as error:
+            out_path.unlink(missing_ok=True)
+            raise RetargetError(f"{name}: the Magic DRC count failed, so {out_path} was removed: "
+                                f"{error}") from None
         report(f"retarget {source_name}: Magic full DRC count {count} on the lone cell "
                "(designer feedback, not sign-off)")
     return RetargetResult(name, out_path, len(devices), len(result.graph.names),

@@ -11,6 +11,7 @@ sys.path.insert(0, str(ROOT))
 from obmove import mag  # noqa: E402
 
 SOURCE = ROOT / "cells" / "lv" / "obm_lv__inv_1.mag"
+TAP = ROOT / "cells" / "lv" / "obm_lv__tap.mag"
 
 # Phases of the pin pair against the 0.48 um column pitch, in internal units of 5 nm
 PHASES = [0, 16, 32, 48, 64, 80]
@@ -117,6 +118,23 @@ def mirror_pair(shift=0):
     return with_generator(cell, what)
 
 
+def bare_met1():
+    """Add two met1 shapes that sit on no via, a strap held by m1.1 and a pad held by m1.6."""
+    cell = inverter()
+
+    # Draw the strap 0.14 by 0.60 um and the pad 0.28 by 0.30 um, each 0.084 um2
+    cell.layers["metal1"] += [mag.Rect(80, 100, 108, 220), mag.Rect(140, 190, 196, 250)]
+    return with_generator(cell, "inv_1 with a met1 strap and a met1 pad on no via")
+
+
+def bare_tap():
+    """Draw the tap cell's p-tap as one strip without its contact."""
+    cell = mag.read_mag(TAP)
+    del cell.layers["psubdiffcont"]
+    cell.layers["psubdiff"] = [mag.Rect(29, 63, 63, 159)]
+    return with_generator(cell, "tap with a p-tap strip and no p-tap contact")
+
+
 def cases():
     """Return every case by file name."""
     result = {
@@ -129,6 +147,8 @@ def cases():
         result[f"obm_lv__facing_pins_{phase * 5:03d}.mag"] = facing_pins(phase)
     result["obm_lv__mirror_pair.mag"] = mirror_pair()
     result["obm_lv__mirror_pair_off.mag"] = mirror_pair(shift=1)
+    result["obm_lv__bare_met1.mag"] = bare_met1()
+    result["obm_lv__bare_tap.mag"] = bare_tap()
     return result
 
 

@@ -1,0 +1,1 @@
+# Empty: the template holds no keys.

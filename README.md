@@ -1,6 +1,6 @@
 # obmove
 
-obmove moves your own 1.8 V SKY130 standard cells from the PDK's 2.72 um hd row onto a 4.07 um thick-oxide row for 5 V, with the devices `sky130_fd_pr__nfet_g5v0d10v5` and `sky130_fd_pr__pfet_g5v0d10v5` at L >= 0.5 um. It then sizes the moved cells against mismatch with a regression loop. obmove is a Python package that reads and writes Magic `.mag` files and drives Magic, KLayout, ngspice and OpenROAD in batch.
+obmove moves your own 1.8 V SKY130 standard cells from the PDK's 2.72 um hd row onto a 4.07 um thick-oxide row for 5 V, with the devices `sky130_fd_pr__nfet_g5v0d10v5` and `sky130_fd_pr__pfet_g5v0d10v5` at L >= 0.5 um. obmove is a Python package that reads and writes Magic `.mag` files and drives Magic, KLayout and ngspice in batch. Today it retargets, exports and characterises cells. The sizing loop against mismatch, the routed test block and the remaining cells and benches of the plan are not built yet, and each of them is a row of `signoff/pending`.
 
 The repository holds the tool and two libraries built with it.
 
@@ -23,11 +23,10 @@ obmove runs on a machine that has these tools on its PATH and the PDK under `$PD
 | Netgen | LVS, through `signoff` |
 | KLayout and its Python module | the implant step of the export, and DRC through `signoff` |
 | ngspice | characterisation and benches |
-| OpenROAD-flow-scripts, in `$FLOW_HOME` | the routed test block |
 | Python 3.11 | obmove itself |
 | the SKY130 PDK `sky130A`, in `$PDK_ROOT` | devices, rules, the hd cells that the source row abuts |
 
-`make` installs the Python packages (numpy, scipy, statsmodels, matplotlib, klayout, liberty-parser and pytest) into `build/venv`. You need nothing else.
+The first `make` creates a Python environment in `build/venv` and fetches the Python packages that obmove imports (numpy, scipy, statsmodels, matplotlib, klayout, liberty-parser and pytest) from the Python package registry, so that run needs network access. Later runs reuse the environment until `pyproject.toml` changes.
 
 ## Building and signing off
 
@@ -37,20 +36,47 @@ Run these commands from the repository's root.
 |---|---|
 | `make` | builds every view that exists and signs it off |
 | `make check` | the test command: unit tests, the characterisation and sign-off of `obm_lv` and of `obm_hv`, the benches, then the pending list |
+| `make unit` | the unit tests alone |
 | `make draw-lv` | runs the drawing scripts `cells/lv/draw_*.py`, which overwrite the `.mag` files they draw |
+| `make export-lv` | writes the GDS and LEF of the `obm_lv` cells into `build/gds/lv/` and `build/lef/lv/` |
+| `make extract-lv` | exports the `obm_lv` cells and extracts them and the PDK's dfxtp_1 with `signoff extract` into `build/extracted/` |
+| `make char-lv` | extracts the `obm_lv` cells and characterises them with `obmove char` into `build/lib/lv/` |
 | `make signoff-lv` | exports and characterises the `obm_lv` cells and runs `signoff run signoff/obm_lv.toml` |
 | `make lef-lv` | copies the rebuilt LEF into the committed `lef/lv/` |
-| `make char-lv` | extracts the `obm_lv` cells with `signoff extract` and characterises them with `obmove char` into `build/lib/lv/` |
 | `make lib-lv` | copies the rebuilt Liberty into the committed `lib/lv/` and regenerates the `specify` blocks of the Verilog models |
-| `make benches` | the latch node balance of pufbit_1, the CLK capacitance cross-check of tgff_1 in both libraries, and the comparison of tgff_1 with the PDK's dfxtp_1 |
 | `make retarget-hv` | moves the source cells named in `HV_CELLS` onto the hv407 row, into `build/mag/hv/` |
+| `make export-hv` | retargets the `obm_hv` cells and writes their GDS and LEF into `build/gds/hv/` and `build/lef/hv/` |
+| `make extract-hv` | exports the `obm_hv` cells and extracts them with `signoff extract` into `build/extracted/` |
+| `make char-hv` | extracts the `obm_hv` cells and characterises them with `obmove char` into `build/lib/hv/` |
 | `make signoff-hv` | retargets, exports and characterises the `obm_hv` cells and runs `signoff run signoff/obm_hv.toml` |
-| `make lib-hv` | copies the rebuilt `obm_hv` Liberty into `lib/hv/`, regenerates the `specify` blocks and writes `sizing/tgff_1.toml` |
 | `make lef-hv` | copies the rebuilt LEF into the committed `lef/hv/` |
-| `make unit` | the unit tests alone |
+| `make lib-hv` | copies the rebuilt `obm_hv` Liberty into `lib/hv/`, regenerates the `specify` blocks and writes `sizing/tgff_1.toml` |
+| `make benches` | the latch node balance of pufbit_1, the CLK capacitance cross-check of tgff_1 in both libraries, and the comparison of tgff_1 with the PDK's dfxtp_1 |
 | `make pending` | prints `signoff/pending` |
+| `make clean` | removes `build/`, the Python environment included |
 
-CI runs `.ci/run`, which calls `make check`.
+A recipe that fails leaves no target behind, so the next `make` runs it again and fails in the same place until you mend the cause.
+
+### Settings
+
+You set these on the command line, as in `make check JOBS=2`.
+
+| Variable | Default | Meaning |
+|---|---|---|
+| `JOBS` | the number of cores that `nproc` reports | ngspice runs that `obmove char` and the benches start at once, each on one thread. On a shared machine, set it to the cores you may use. |
+| `PYTHON` | `python3.11` | the Python that creates `build/venv` |
+
+### Running obmove by hand
+
+The Makefile calls obmove for you. To run it yourself, call the command that the Python environment installs, `build/venv/bin/obmove`, after a first `make unit` has created it. `obmove` alone is not on your PATH. `build/venv/bin/obmove --help` lists the commands `export`, `retarget` and `char`, and `build/venv/bin/obmove COMMAND --help` gives the options of each. A command that cannot run prints one line that starts with `COMMAND: FAILED:` and names the file, option or cell at fault, and it exits with status 1.
+
+### Magic's DRC count
+
+`make export-lv`, `make export-hv` and `make retarget-hv` print a Magic full DRC count for each cell, for example `Magic full DRC count 3 (designer feedback, not sign-off)` for `obm_lv__inv_1`. Magic checks the cell alone, without the tap cells that a placed row has. A lone logic cell therefore shows the tap rules nwell.4 (an n-well without an n-tap) and LU.2 and LU.3 (diffusion farther than 15 um from a tap). An `obm_hv` cell whose p-diffusion lies at the 0.15 um keep-out also shows diff/tap.17 (n-well enclosure of MV p-diffusion), because its n-well ends at the cell side, where a neighbour's n-well continues it in a row. The count is the number of error areas that Magic reports, so a signed-off cell can show a count above zero. The count helps you while you draw, and no test or check reads it. Sign-off is `signoff run`, which runs the PDK's KLayout deck on the cell and on abutted rows with the tap cell.
+
+### Time
+
+CI runs `.ci/run`, which calls `make check`. On a clean clone `make check` takes about TOTAL_MINUTES minutes on two cores, most of it in the characterisation of the two libraries. `doc/results.rst` gives the time of each stage and the command that measured it.
 
 ## Sign-off
 
@@ -72,13 +98,13 @@ The export writes the GDS with Magic and then widens the implants, the NPC and t
 
 ## Moving a cell to the 5 V row
 
-`obmove retarget --rules rules/lv272_to_hv407.toml cells/lv/obm_lv__NAME.mag` writes `build/mag/hv/obm_hv__NAME.mag`. It maps the devices to the thick-oxide models, stretches the cell to the 4.07 um row and compacts it in x under the target rules, and it never writes the source. `doc/retarget.rst` describes the three steps, the rule table and the messages. You write the hv schematic `cells/hv/obm_hv__NAME.spice` by hand with the widths that the rule table gives, and add the cell to `HV_CELLS` in the Makefile and to `signoff/obm_hv.toml`.
+`build/venv/bin/obmove retarget --rules rules/lv272_to_hv407.toml cells/lv/obm_lv__NAME.mag` writes `build/mag/hv/obm_hv__NAME.mag`, and `make retarget-hv` runs it on every cell of `HV_CELLS`. It maps the devices to the thick-oxide models, stretches the cell to the 4.07 um row and compacts it in x under the target rules, and it never writes the source. `doc/retarget.rst` describes the three steps, the rule table and the messages. You write the hv schematic `cells/hv/obm_hv__NAME.spice` by hand with the widths that the rule table gives, and add the cell to `HV_CELLS` in the Makefile and to `signoff/obm_hv.toml`.
 
 ## Repository
 
 | Path | Contents |
 |---|---|
-| `obmove/` | the package: `mag.py`, `template.py`, `magic.py`, `retarget/`, `char/`, `cli.py`, `tcl/` |
+| `obmove/` | the package: `mag.py`, `template.py`, `magic.py`, `folders.py`, `retarget/`, `char/`, `cli.py`, `tcl/` |
 | `cells/lv/` | source layouts, their drawing scripts, schematics and Verilog models |
 | `cells/hv/` | target schematics and Verilog models; the target layouts are built |
 | `templates/`, `rules/` | row templates and the retarget rule table |
