@@ -152,16 +152,16 @@ def test_refused_deck_stops(tmp_path):
 def test_included_files():
     deck = "\n".join([
         "* Deck with every kind of include",
-        f".lib /opt/pdk/{MODEL_LIBRARY} tt",
-        ".include /work/cells/inv_1.spice",
-        ".INC '/work/cells/tie.spice'",
-        ".lib /work/models/extra.lib ff",
+        f".lib /pdk_root/{MODEL_LIBRARY} tt",
+        ".include /project/cells/inv_1.spice",
+        ".INC '/project/cells/tie.spice'",
+        ".lib /project/models/extra.lib ff",
         "x0 a b inv_1",
         ".end",
     ])
     files = included_files(deck)
     print(f"included: {files}")
-    assert files == ["/work/cells/inv_1.spice", "/work/cells/tie.spice", "/work/models/extra.lib"]
+    assert files == ["/project/cells/inv_1.spice", "/project/cells/tie.spice", "/project/models/extra.lib"]
 
 
 def netlist_deck(netlist):
