@@ -149,7 +149,17 @@ def test_retarget_failed_drc_count_leaves_no_cell(tmp_path, monkeypatch):
     assert [path.name for path in (tmp_path / "out").iterdir()] == []
 
 
-def test_retarget_magic_missing_leaves_no_cell(tmp_path, monkeypatch):
+def test_retarget_unwritable_work_folder_leaves_no_cell(tmp_path):
+    print("check: a retarget whose Magic work folder is a file removes the cell it wrote")
+    (tmp_path / "work").write_text("")
+    rules = load_rules(RULES, ROOT)
+    with pytest.raises(RetargetError, match="the Magic DRC count failed") as error:
+        retarget_cell(INV, rules, tmp_path / "out", tmp_path / "work")
+    print(f"  message: {error.value}")
+    assert [path.name for path in (tmp_path / "out").iterdir()] == []
+
+
+def test_retarget_magic_missing_leaves_no_cell(tmp_path):
     print("check: a retarget with no magic on PATH exits 1 and leaves no cell")
     environment = dict(os.environ, PATH=str(Path(sys.executable).parent))
     run = run_obmove(["retarget", "--rules", RULES, "--out-dir", tmp_path / "out",
