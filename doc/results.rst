@@ -9,9 +9,10 @@ CI time
 -------
 
 The command ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` ran on a clean
-clone of main, so it used two cores and built its Python environment from
-nothing. The times are those that ``make check`` prints for each stage,
-rounded to tenths of a minute.
+clone of main at the commit that repaired the build failures and error
+messages of issue 13, so it used two cores and built its Python environment
+from nothing. The times are those that ``make check`` prints for each stage,
+rounded to tenths of a minute. The run passed.
 
 .. list-table::
    :header-rows: 1
@@ -20,33 +21,41 @@ rounded to tenths of a minute.
      - What it runs
      - Time
    * - unit
-     - Python environment set-up, then ``pytest`` (360 tests)
-     - 1.4 min
+     - Python environment set-up, then ``pytest`` (407 tests)
+     - 3.1 min
    * - char_lv
      - export of five cells, ``signoff extract`` of those and the PDK's
        dfxtp_1, then ``obmove char`` of the five cells at two corners
-     - 7.4 min
+     - 17.6 min
    * - obm_lv
      - ``signoff run signoff/obm_lv.toml`` with its faults check
-     - 0.3 min
+     - 0.7 min
    * - char_hv
      - retarget and export of five cells, ``signoff extract``, then
        ``obmove char`` of the five cells at two corners
-     - 7.2 min
+     - 14.3 min
    * - obm_hv
      - ``signoff run signoff/obm_hv.toml`` with its two faults, each of
        which retargets the cells again from a patched copy
-     - 1.0 min
+     - 1.7 min
    * - benches
      - ``benches/pufbit_nodes.py``, ``benches/clk_capacitance.py`` and
        ``benches/flop_comparison.py`` on both libraries
-     - 2.8 min
+     - 4.4 min
    * - pending
      - prints ``signoff/pending``
      - 0.0 min
    * - Whole run
      - ``.ci/run``, which calls ``make check``
-     - 20.0 min
+     - 41.7 min
+
+The same command took 20.0 minutes after issue 9, on the host of that run.
+The host of the run above is slower. On it, ``obmove char`` of
+``obm_lv__inv_1`` at both corners with ``-j 1``, on a core of its own, took
+91 s at the last commit before issue 13 and 92 s with the changes of issue
+13, and the two Liberty files came out identical. The longer run therefore
+comes from the host and not from the change. Characterisation takes three
+quarters of the run, and issue 15 takes up the characteriser's speed.
 
 The CI budget is 60 minutes on two cores.
 
