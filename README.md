@@ -68,11 +68,11 @@ You set these on the command line, as in `make check JOBS=2`.
 
 ### Running obmove by hand
 
-The Makefile calls obmove for you. To run it yourself, call the command that the Python environment installs, `build/venv/bin/obmove`, after a first `make unit` has created it. `obmove` alone is not on your PATH. `build/venv/bin/obmove --help` lists the commands `export`, `retarget` and `char`, and `build/venv/bin/obmove COMMAND --help` gives the options of each. A command that cannot run prints one line that starts with `COMMAND: FAILED:` and names the file, option or cell at fault, and it exits with status 1.
+The Makefile calls obmove for you. To run it yourself, call the command that the Python environment installs, `build/venv/bin/obmove`, after a first `make unit` has created it. `obmove` alone is not on your PATH. `build/venv/bin/obmove --help` lists the commands `export`, `retarget` and `char`, and `build/venv/bin/obmove COMMAND --help` gives the options of each. When a command cannot run, it prints a line that starts with `COMMAND: FAILED:`, or `COMMAND CELL: FAILED:` for one cell, names the file, option or cell at fault, and exits with status 1.
 
 ### Magic's DRC count
 
-`make export-lv`, `make export-hv` and `make retarget-hv` print a Magic full DRC count for each cell, for example `Magic full DRC count 3 (designer feedback, not sign-off)` for `obm_lv__inv_1`. Magic checks the cell alone, without the tap cells that a placed row has. A lone logic cell therefore shows the tap rules nwell.4 (an n-well without an n-tap) and LU.2 and LU.3 (diffusion farther than 15 um from a tap). An `obm_hv` cell whose p-diffusion lies at the 0.15 um keep-out also shows diff/tap.17 (n-well enclosure of MV p-diffusion), because its n-well ends at the cell side, where a neighbour's n-well continues it in a row. The count is the number of error areas that Magic reports, so a signed-off cell can show a count above zero. The count helps you while you draw, and no test or check reads it. Sign-off is `signoff run`, which runs the PDK's KLayout deck on the cell and on abutted rows with the tap cell.
+`make export-lv`, `make export-hv` and `make retarget-hv` print a Magic full DRC count for each cell, for example `Magic full DRC count 3 (designer feedback, not sign-off)` for `obm_lv__inv_1`. Magic checks the cell alone, without the tap cells that a placed row has. A lone logic cell therefore shows the tap rules nwell.4 (an n-well without an n-tap) and LU.2 and LU.3 (diffusion farther than 15 um from a tap). An `obm_hv` cell whose p-diffusion lies at the 0.15 um keep-out also shows diff/tap.17 (n-well enclosure of MV p-diffusion), because its n-well ends at the cell side, where a neighbour's n-well continues it in a row. The count is the number of error areas that Magic reports, so a signed-off cell can show a count above zero. The count helps you while you draw, and no test or check reads it. Sign-off is `signoff run`, whose drc and abutment checks judge the cell alone and beside its neighbours.
 
 ### Time
 
