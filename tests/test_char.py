@@ -1,5 +1,6 @@
 """Characterisation helper tests."""
 
+import io
 import os
 import select
 import subprocess
@@ -11,7 +12,7 @@ import pytest
 from obmove.char import flop, run
 from obmove.char.combinational import EdgeResult, RowResult, interpolation_misses, sensitising_states, worst
 from obmove.char.common import (MODEL_LIBRARY, CharError, instance, lef_area, model_lines, read_cells, read_corners,
-                                subckt_ports)
+                                subckt_ports, write_line)
 from obmove.char.flop import SEARCH_RESOLUTION_NS, SearchError, Trial, Wave, bisect
 from obmove.char.logic import FunctionError, evaluate
 from obmove.char.ngspice import Session, SimulationError, included_files, parse_values
@@ -55,13 +56,9 @@ BAD_CELLS = [
 WRITER = """
 import sys
 from obmove.char.common import write_line
-tag, count, length, way = sys.argv[1], int(sys.argv[2]), int(sys.argv[3]), sys.argv[4]
+tag, count, length = sys.argv[1], int(sys.argv[2]), int(sys.argv[3])
 for index in range(count):
-    line = f"{tag} {index:05d} ".ljust(length - 1, tag)
-    if way == "print":
-        print(line, flush=True)
-    else:
-        write_line(line)
+    write_line(f"{tag} {index:05d} ".ljust(length - 1, tag))
 """
 WRITERS = 4
 WRITER_LINES = 3000
@@ -514,12 +511,12 @@ def test_wave_triangle_out_of_order():
 
 # Check the progress lines
 
-def read_writers(way, length):
+def read_writers(length):
     """Run the writers into one pipe and return the lines read back."""
     read_end, write_end = os.pipe()
     environment = dict(os.environ, PYTHONUNBUFFERED="1")
     writers = [subprocess.Popen([sys.executable, "-c", WRITER, chr(ord("a") + index), str(WRITER_LINES),
-                                 str(length), way], stdout=write_end, cwd=ROOT, env=environment)
+                                 str(length)], stdout=write_end, cwd=ROOT, env=environment)
                for index in range(WRITERS)]
     os.close(write_end)
     with os.fdopen(read_end, "rb") as stream:
@@ -536,19 +533,42 @@ def broken_lines(lines, length):
 
 @pytest.mark.parametrize("length", [300, select.PIPE_BUF])
 def test_write_line_keeps_lines_whole(length):
-    lines = read_writers("write_line", length)
+    lines = read_writers(length)
     broken = broken_lines(lines, length)
     print(f"write_line: {len(lines)} lines of {length} bytes from {WRITERS} processes, {len(broken)} broken")
     assert len(lines) == WRITERS * WRITER_LINES
     assert not broken
 
 
-def test_print_can_break_lines():
-    # Show the failure that write_line avoids, with print writing text and newline apart
-    lines = read_writers("print", 300)
-    broken = broken_lines(lines, 300)
-    print(f"print: {len(lines)} lines of 300 bytes from {WRITERS} processes, {len(broken)} broken")
-    assert broken
+class RecordingRaw(io.RawIOBase):
+    """A raw stream that keeps each write call apart."""
+
+    def __init__(self):
+        self.calls = []
+
+    def writable(self):
+        return True
+
+    def write(self, data):
+        self.calls.append(bytes(data))
+        return len(data)
+
+
+def test_print_writes_line_in_two_calls():
+    # Show the cause that write_line avoids, on a stream set up as PYTHONUNBUFFERED sets standard output
+    raw = RecordingRaw()
+    stream = io.TextIOWrapper(raw, encoding="utf-8", write_through=True)
+    print("char obm_lv__inv_1 tt_025C_1v80: start", file=stream, flush=True)
+    print(f"print: {len(raw.calls)} write calls {raw.calls}")
+    assert raw.calls == [b"char obm_lv__inv_1 tt_025C_1v80: start", b"\n"]
+
+
+def test_write_line_writes_line_in_one_call(monkeypatch):
+    calls = []
+    monkeypatch.setattr(os, "write", lambda descriptor, data: calls.append((descriptor, data)) or len(data))
+    write_line("char obm_lv__inv_1 tt_025C_1v80: start")
+    print(f"write_line: {len(calls)} write calls {calls}")
+    assert calls == [(1, b"char obm_lv__inv_1 tt_025C_1v80: start\n")]
 
 
 def test_bisect_logs_result():
