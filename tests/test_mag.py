@@ -4,6 +4,7 @@ from pathlib import Path
 
 import pytest
 
+from obmove import mag
 from obmove.mag import Label, MagCell, MagError, Port, Rect, read_mag, to_text, write_mag
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -169,3 +170,20 @@ def test_pdk_root_unset(monkeypatch, tmp_path):
     with pytest.raises(MagError, match="PDK_ROOT is not set") as error:
         read_mag(tmp_path / "small.mag")
     assert "small.mag:2:" in str(error.value)
+
+
+def test_failed_write_leaves_no_partial_cell(tmp_path, monkeypatch):
+    print("check: a write that fails at the rename leaves the old file and no partial file")
+    path = tmp_path / "cell.mag"
+    path.write_text("old\n")
+    cell = read_mag(ROOT / "cells" / "lv" / "obm_lv__inv_1.mag")
+
+    # Fail the rename that would put the new text in place
+    def refuse(source, target):
+        raise OSError(28, "No space left on device")
+
+    monkeypatch.setattr(mag.os, "replace", refuse)
+    with pytest.raises(OSError):
+        write_mag(cell, path)
+    assert path.read_text() == "old\n"
+    assert sorted(item.name for item in tmp_path.iterdir()) == ["cell.mag"]
