@@ -129,8 +129,10 @@ signoff-hv: char-hv
 
 # Run the project's own benches
 benches: extract-lv extract-hv
-	$(VENV_PYTHON) benches/pufbit_nodes.py --netlist obm_lv=build/extracted/obm_lv__pufbit_1.spice=1.80 \
-		--netlist obm_hv=build/extracted/obm_hv__pufbit_1.spice=5.00 --listed-miss obm_lv --listed-miss obm_hv
+	$(VENV_PYTHON) -m obmove.puf sigma-check --model sky130_fd_pr__nfet_01v8 --width 0.42 --length 0.15 \
+		--run-dir build/puf/sigma_lv
+	$(VENV_PYTHON) -m obmove.puf sigma-check --model sky130_fd_pr__nfet_g5v0d10v5 --width 0.42 --length 0.5 \
+		--run-dir build/puf/sigma_hv
 	$(VENV_PYTHON) benches/clk_capacitance.py --config signoff/obm_lv.toml --lib-dir lib/lv
 	$(VENV_PYTHON) benches/flop_comparison.py --config signoff/obm_lv.toml -j $(JOBS)
 	$(VENV_PYTHON) benches/clk_capacitance.py --config signoff/obm_hv.toml --lib-dir lib/hv --cell obm_hv__tgff_1 \

@@ -1,5 +1,8 @@
 """Latch node capacitance of pufbit_1."""
 
+# This is a designer's estimate from capacitance sums, and gates nothing. The
+# balance bench of obmove.puf, run by signoff, simulates the offset itself.
+
 import argparse
 import re
 import sys

@@ -532,51 +532,71 @@ the hv407 n-well ends at the cell sides and must overlap an MV n-tap by that
 much (diff/tap.19), and its p-tap keeps the template's 0.22 um.
 
 
-Latch nodes of pufbit_1
------------------------
+Balance and release of pufbit_1
+-------------------------------
 
-When RST falls, rstb rises, and both move by the full supply. Each latch node
-takes a step of the swing times its share of capacitance to those two nets.
-Any difference between the steps of a and b is an offset that has one sign on
-every die, and it biases the bit. ``benches/pufbit_nodes.py`` reads the
-capacitors of the netlist that ``signoff extract`` writes, sums those on a
-and on b, and those between each node and rstb or RST, and computes the
-difference of the two steps. It divides by the wiring capacitance alone, not
-by the whole node capacitance with the gates and junctions, which are equal
-on both nodes, so it overstates the offset.
+pufbit_1 gives a die its bit only when its two halves are balanced, so that
+device mismatch and not the drawing decides which latch node falls. Two
+command benches of ``signoff`` judge the extracted cell in each library. You
+find their rows at the end of ``signoff/obm_lv.toml`` and
+``signoff/obm_hv.toml``, and their results in ``doc/results.rst``.
 
-The bound is 1.5 mV, one tenth of the 15 mV mismatch sigma that the plan
-takes for the latch. At a tenth of a sigma the share of dies that read 1
-moves by about 4 points.
+**Balance bench.** ``python3.11 -m obmove.puf balance`` releases the nominal
+cell from reset in one ngspice session and bisects an offset x that it adds
+to the delvto of mn_latch_a, until the bit flips. It finds mn_latch_a in the
+netlist by its terminals (an NMOS with gate b and channel between a and
+tail_a), because ``signoff extract`` renumbers devices. It reads the device's
+own delvto first and adds x to it, so at ss the corner's threshold shift in
+the model stays where it is. The span is plus and minus 500 mV and the
+resolution 0.1 mV, which takes 14 steps after the two ends. The row divides x
+by the sigma of the delvto difference of two latch NMOS devices, which the
+bench takes from the PDK's mismatch formula for the device's W and L and
+prints beside the figure. The bound is 0.1 pair sigmas at every corner.
+
+``make benches`` compares the formula once with drawn dies. ``python3.11 -m
+obmove.puf sigma-check`` draws 40 pairs of the device from the PDK's
+``tt_mm`` models with seed 1 and fails when the spread of their delvto
+differences lies outside the 99 % chi-square interval of the formula's
+sigma, 0.72 to 1.31 times.
+
+**Reset-release bench.** ``python3.11 -m obmove.release`` stores 1 and then 0
+in the latch through switches on a and b, raises RST, lets it fall, and
+judges each release in one transient.
 
 .. list-table::
    :header-rows: 1
 
-   * - Library
-     - a
-     - a to rstb and RST
-     - b
-     - b to rstb and RST
-     - Coupled offset
-     - Result
-   * - ``obm_lv``
-     - 2.038 fF
-     - 0.824 fF
-     - 2.028 fF
-     - 0.845 fF
-     - 22.4 mV at 1.80 V
-     - miss
-   * - ``obm_hv``
-     - 2.555 fF
-     - 0.855 fF
-     - 2.705 fF
-     - 1.041 fF
-     - 250 mV at 5.00 V
-     - miss
+   * - Figure
+     - Meaning
+   * - ``held``
+     - The smaller over both stores of abs(v(a) - v(b)) / VDD just before RST
+       rises
+   * - ``equalised_mv``
+     - The larger over both releases of abs(v(a) - v(b)) just before RST
+       falls
+   * - ``decide_ns``
+     - The later over both releases of the time from the middle of RST's fall
+       until abs(v(a) - v(b)) exceeds 0.9 VDD and Q is within 10 % of a
+       rail, or the whole window when that never happens
+   * - ``bit_1``, ``bit_0``, ``same_bit``
+     - Q after each release, and 1 when the two agree
+   * - ``bit``
+     - The die's bit, for the bias row over samples
 
-Both libraries miss the bound, and the miss stands in ``signoff/pending`` as
-``plan:case:pufbit_1_node_balance`` (finding B10 of
-``doc/design_review.rst``). ``make benches`` prints these figures. It names
-both libraries as listed misses with ``--listed-miss``, so it fails on a
-garbled or missing netlist, on a miss that is not listed, and on a listed
-library that passes, whose pending row must then go.
+The nominal rows hold at both corners. The same rows over 40 mismatch samples
+with signoff's fixed seeds run at tt, and a bias row bounds the share of
+those dies that read 1 by 0.30 to 0.70, the 99 % binomial interval around 0.5
+at 40 samples. The bench stands in for the logic and arcs of pufbit_1 through
+its ``[[cell]]`` entry. Every node has a resistor of 1e12 ohm to ground
+(``.option rshunt``), so that a gate left floating by a cut wire still
+simulates.
+
+**Reset-cut fault.** ``tests/faults/cut_puf_reset.patch`` cuts the met1 of
+rstb on both sides of the centre line in the source cell. In each library,
+lvs and the rows ``pufbit_held`` and ``pufbit_decide`` must each fail on the
+cut. With the precharge and footer gates on floating wire, a and b both stay
+at VPWR after either stored bit, so held falls to about zero and the latch
+never decides.
+
+``benches/pufbit_nodes.py`` stays as a designer's estimate from capacitance
+sums. It gates nothing, and ``make benches`` no longer runs it.

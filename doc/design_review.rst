@@ -352,7 +352,11 @@ is built yet, so each stands as a rule for that part and as a row of
      - Release from both stored states, require the node difference to fall
        below a stated limit before RST falls, and require dies beyond three
        noise sigmas to give the same bit from both starts.
-     - Not built yet. Row ``plan:bench:pufbit_1_reset_release``.
+     - Built. ``python3.11 -m obmove.release`` releases from both stored
+       states and bounds the node difference before release, the decision
+       time and the agreement of the two bits, at both corners and over 40
+       samples at tt. Each library plants the reset cut against the held and
+       decide rows.
    * - 4
      - CI signs off at tt and ss only, and ``make full`` commits nothing, so a
        release could ship without Liberty for ff, where hold may fail.
@@ -368,3 +372,82 @@ is built yet, so each stands as a rule for that part and as a row of
      - ``block/platform.py`` sets the li1 and met2 vertical tracks from the
        hv407 template's pin columns, and the user guide states them.
      - Not built yet. Row ``plan:block:idcap_obm_hv``.
+
+
+Review of the identity bit benches
+----------------------------------
+
+A reviewer who had only issue 14, the plan and the new files read the balance
+bench, the reset-release bench, the cause study, the even-track step of the
+re-stretch, their rows and their tests. These are its cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 50
+
+   * - Case
+     - What it found
+     - State
+   * - 1
+     - The balance row fails in both libraries, and the lv offset is where it
+       started.
+     - Open. Rows ``obm_lv:spec:pufbit_balance``, ``obm_hv:spec:pufbit_balance``
+       and ``obm_hv:spec:pufbit_bias`` give the measured figures.
+   * - 2
+     - The ngspice tests of the release bench skipped when
+       ``build/extracted`` did not exist, which is the case when ``make
+       check`` runs its unit stage.
+     - Fixed. They run on the committed lv schematic.
+   * - 3
+     - The balance bench took either bit at the low end of its span, so an
+       offset on the wrong device or of the wrong sense gave the same size.
+     - Fixed. The low end must read 1, since a raised threshold on
+       mn_latch_a keeps a high.
+   * - 4
+     - The balance bench read only the sign of v(a) - v(b), so a latch that
+       never regenerates would still show a flip.
+     - Fixed. Both span ends must have a and b 0.9 VDD apart.
+   * - 5
+     - No test showed that the offset adds to the device's own delvto.
+     - Fixed. A test at ss reads the delvto back after an offset.
+   * - 6
+     - A netlist in metres, or a device with a multiplier, would give a
+       wrong sigma that passes silently.
+     - Fixed. W and L must lie within 0.1 to 100 um, and mult, m and nf
+       must be 1.
+   * - 7
+     - The sigma check uses fixed device sizes, and its 0.72 to 1.31 window
+       at 40 dies lets a formula off by the square root of 2 pass at about 40 %
+       odds, by the reviewer's estimate.
+     - Open. The check stands as the issue asks, once at 40 dies.
+   * - 8
+     - When the latch never decides, decide_ns prints the window, so the row
+       catches it only while the window exceeds the bound.
+     - Open. The windows (10 ns and 20 ns) are five and four times the
+       bounds.
+   * - 9
+     - Ramp, load and window were repeated in two bench commands, and some
+       limits had no stated reason.
+     - Fixed. They are one ``[vars]`` entry per library, and
+       ``doc/results.rst`` gives the reasons for the bounds.
+   * - 10
+     - held is read 2 ns after the switches open, so node charge alone
+       could pass it, and the tail nodes' memory is not measured.
+     - Open. LVS covers a missing latch device.
+   * - 11
+     - The cause study averages capacitors only, the C-only extraction cannot
+       show rstb's timing, and an unnamed net would be mirrored onto itself.
+     - Partly fixed. A net of neither half is refused. The timing candidate
+       is stated as not measurable on these netlists.
+   * - 12
+     - The even-track step would move a vertical met1 wire without
+       stretching it.
+     - Fixed. It refuses a vertical wire in a symmetric cell.
+   * - 13
+     - The row ``plan:case:pufbit_1_node_balance`` went before the bench
+       passed.
+     - The spec rows of case 1 replace it, with the simulated offsets in
+       place of the capacitance estimate.
+   * - 14
+     - The release bench did not check that nets a and b exist.
+     - Fixed. It refuses a cell with no device on a or b.

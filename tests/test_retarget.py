@@ -242,3 +242,40 @@ def test_bare_shapes_narrow_without_their_rule(tmp_path, name, group, shapes):
         assert width < least_width
         if least_area is not None:
             assert area < least_area
+
+
+def track_rects(layout, layer="metal1"):
+    """Return the non-rail wire rects of a layout, lowest first."""
+    return sorted((shape for shape in layout.of_layers({layer})), key=lambda shape: shape.y1)
+
+
+def test_pufbit_tracks_keep_equal_distances(rules):
+    print("check: the re-stretch keeps the mirrored tracks of pufbit_1 at equal distances from rstb's")
+    layout, _, _ = map_and_stretch(ROOT / "cells" / "lv" / "obm_lv__pufbit_1.mag", rules)
+    low, middle, high = track_rects(layout)
+    print(f"  gaps {middle.y1 - low.y2} and {high.y1 - middle.y2} internal units")
+    assert middle.y1 - low.y2 == high.y1 - middle.y2
+    for track in (low, middle, high):
+        assert track.y2 - track.y1 == track.source.y2 - track.source.y1
+
+
+def test_tracks_of_other_cells_follow_the_map(rules):
+    print("check: the tracks of tgff_1, which is not symmetric, keep the y map's edges")
+    layout, _, ymap = map_and_stretch(ROOT / "cells" / "lv" / "obm_lv__tgff_1.mag", rules)
+    for track in track_rects(layout):
+        assert (track.y1, track.y2) == (ymap(track.source.y1), ymap(track.source.y2))
+
+
+def test_contacts_on_moved_tracks_stay_covered(rules):
+    print("check: every contact of pufbit_1's tracks lies on its track and on li1")
+    layout, _, _ = map_and_stretch(ROOT / "cells" / "lv" / "obm_lv__pufbit_1.mag", rules)
+    li = layout.of_layers({"locali"})
+    for track in track_rects(layout):
+        for contact in layout.of_layers({"viali"}):
+            source = contact.source
+            if not (track.source.y1 <= source.y1 and source.y2 <= track.source.y2
+                    and track.source.x1 <= source.x1 and source.x2 <= track.source.x2):
+                continue
+            assert track.y1 <= contact.y1 and contact.y2 <= track.y2
+            assert any(shape.y1 <= contact.y1 and contact.y2 <= shape.y2
+                       and shape.source.x1 <= source.x1 and source.x2 <= shape.source.x2 for shape in li)

@@ -12,7 +12,7 @@ from pathlib import Path
 from drawing import (PAD_BOTTOM, PAD_HALF_WIDTH, PAD_PITCH, PAD_TO_POLY, PAD_TO_VERTICAL, PAD_TOP,
                      PIN_TOP, SITE, TRACK_LOW_N, TRACK_LOW_P, TRACK_PAD, Drawing, chain_arcs,
                      contact_li, draw_diffusion, draw_frame, draw_gate, draw_track,
-                     neighbour_contacts, next_pin_column, pad_li, port_label, snap, solve,
+                     net_label, neighbour_contacts, next_pin_column, pad_li, port_label, snap, solve,
                      supply_labels, to_mag, write_drawing)
 
 CELL = "obm_lv__pufbit_1"
@@ -165,6 +165,12 @@ def draw():
     labels = [port_label("locali", x["g3"], 1.87, "RST", 1, "signal", "input")]
     labels += supply_labels(2)
     labels.append(port_label("locali", SITE / 2, 1.19, "Q", 6, "signal", "output"))
+
+    # Name the latch nodes and rstb on their n-side contacts, so that a netlist
+    # extracted from a faulty copy still names the nets that the benches probe
+    n_centre = (n_contacts["c_an"][0][0] + n_contacts["c_an"][0][1]) / 2
+    labels += [net_label("locali", x["c_an"], n_centre, "a"), net_label("locali", x["c_an_r"], n_centre, "b"),
+               net_label("locali", x["c_axis"], n_centre, "rstb")]
     return to_mag(CELL, drawing, width, labels, f"cells/lv/{Path(__file__).name}"), width
 
 

@@ -269,6 +269,13 @@ def port_label(layer, x, y, text, number, port_class, use, shape=None):
                  Port(number, "nsew", port_class, use, shape))
 
 
+def net_label(layer, x, y, text):
+    """Return a label that names an inner net on a 0.17 um square centred at (x, y)."""
+    rect = Rect(units(x - CONTACT_HALF), units(y - CONTACT_HALF),
+                units(x + CONTACT_HALF), units(y + CONTACT_HALF))
+    return Label("flabel", layer, True, rect, ["0", "FreeSans", "200", "0", "0", "0"], text)
+
+
 def supply_labels(first_number):
     """Return the labels of VGND, VNB, VPB and VPWR, numbered from first_number."""
     return [

@@ -214,6 +214,9 @@ flabel metal1 s 29 527 63 561 0 FreeSans 200 0 0 0 VPWR
 port 5 nsew power bidirectional abutment
 flabel locali s 29 221 63 255 0 FreeSans 200 0 0 0 Q
 port 6 nsew signal output
+flabel locali s 422 67 456 101 0 FreeSans 200 0 0 0 a
+flabel locali s 1108 67 1142 101 0 FreeSans 200 0 0 0 b
+flabel locali s 765 67 799 101 0 FreeSans 200 0 0 0 rstb
 << properties >>
 string FIXED_BBOX 0 0 1564 544
 string LEFclass CORE

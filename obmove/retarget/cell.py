@@ -9,7 +9,7 @@ from obmove.retarget import compact as compaction
 from obmove.retarget.devices import check_models, map_devices
 from obmove.retarget.layout import RetargetError, Shape, read_layout, write_layout
 from obmove.retarget.mirror import compact_mirrored
-from obmove.retarget.stretch import build_map, classify, restretch
+from obmove.retarget.stretch import build_map, classify, even_tracks, restretch
 
 DRC_SCRIPT = """drc off
 load {path}
@@ -141,6 +141,10 @@ def map_and_stretch(source_path, rules):
     classify(layout, rules)
     ymap = build_map(layout, devices, rules)
     restretch(layout, ymap, exact_layers(rules))
+
+    # Keep mirrored tracks at equal distances in a symmetric cell
+    if layout.name in rules.symmetric:
+        even_tracks(layout, ymap, rules.layers["metal1"], rules.layers["viali"], rules.layers["locali"])
     return layout, devices, ymap
 
 

@@ -160,3 +160,58 @@ def restretch(layout, ymap, exact_layers):
         else:
             rect.y1, rect.y2 = ymap(rect.y1), ymap(rect.y2)
     layout.height = ymap(layout.height)
+
+
+def even_tracks(layout, ymap, track_layer, contact_layer, li_layer):
+    """Space the wire tracks of a symmetric cell as evenly as in the source.
+
+    The y map stretches the bands by different factors, so two mirrored tracks
+    that sat at equal distances from the track between them in the source would
+    come out at unequal distances, and the nets on them would couple unequally
+    to that track. Each track therefore keeps its source height, the lowest and
+    highest keep their mapped centres, and those between are spaced linearly.
+    Contacts on a track move with it, and the li1 that holds such a contact
+    grows to keep its source enclosure.
+    """
+    tracks = sorted(layout.of_layers({track_layer}), key=lambda shape: shape.source.y1 + shape.source.y2)
+
+    # Refuse a vertical wire, which would move without stretching
+    for track in tracks:
+        if track.source.y2 - track.source.y1 > track.source.x2 - track.source.x1:
+            raise RetargetError(f"{layout.name}: {track.describe(layout.unit_um)} runs vertically, and only "
+                                "horizontal tracks of a symmetric cell can be spaced evenly")
+    if len(tracks) < 2:
+        return []
+    source_low = tracks[0].source.y1 + tracks[0].source.y2
+    source_high = tracks[-1].source.y1 + tracks[-1].source.y2
+    if source_high == source_low:
+        return []
+    target_low, target_high = (round(ymap(centre / 2) * 2) for centre in (source_low, source_high))
+
+    # Place each track and the contacts on it
+    moved = []
+    contacts = layout.of_layers({contact_layer})
+    for track in tracks:
+        source_centre = track.source.y1 + track.source.y2
+        centre = target_low + round((source_centre - source_low) * (target_high - target_low)
+                                    / (source_high - source_low))
+        height = track.source.y2 - track.source.y1
+        track.y1 = (centre - height) // 2
+        track.y2 = track.y1 + height
+        for contact in contacts:
+            rect = contact.source
+            if (rect.y1 >= track.source.y1 and rect.y2 <= track.source.y2
+                    and rect.x1 >= track.source.x1 and rect.x2 <= track.source.x2):
+                contact.y1 = track.y1 + rect.y1 - track.source.y1
+                contact.y2 = track.y1 + rect.y2 - track.source.y1
+                moved.append(contact)
+
+    # Grow the li1 under each moved contact to its source enclosure
+    for shape in layout.of_layers({li_layer}):
+        for contact in moved:
+            rect, holder = contact.source, shape.source
+            if not (holder.x1 <= rect.x1 and rect.x2 <= holder.x2 and holder.y1 <= rect.y1 and rect.y2 <= holder.y2):
+                continue
+            shape.y1 = min(shape.y1, contact.y1 - (rect.y1 - holder.y1))
+            shape.y2 = max(shape.y2, contact.y2 + (holder.y2 - rect.y2))
+    return tracks
