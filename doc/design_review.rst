@@ -391,8 +391,9 @@ re-stretch, their rows and their tests. These are its cases.
    * - 1
      - The balance row fails in both libraries, and the lv offset is where it
        started.
-     - Open. Rows ``obm_lv:spec:pufbit_balance``, ``obm_hv:spec:pufbit_balance``
-       and ``obm_hv:spec:pufbit_bias`` give the measured figures.
+     - Partly fixed. An rstb neighbour beside a's riser brought obm_lv to
+       0.08 pair sigmas, within the bound, and obm_hv to 0.60. The row
+       ``obm_hv:spec:pufbit_balance`` gives the measured figures.
    * - 2
      - The ngspice tests of the release bench skipped when
        ``build/extracted`` did not exist, which is the case when ``make

@@ -319,58 +319,80 @@ Causes of the offset
 on the extracted cell, and again on copies in which one group of mirrored
 wiring capacitors is set to the mean of each a and b pair. A group's share is
 the offset that it removes, in mV of mn_latch_a's delvto. The runs used
-signoff's tt header (tt models, 25 C, mismatch off), the RST ramp and Q load
-of each library's balance bench, and a Q load against none on the dummy
-output. The hv columns are the cell before and after the re-stretch kept the
-mirrored tracks at equal distances (see below). The command for the hv cell
-was ``build/venv/bin/python benches/pufbit_causes.py --cell obm_hv__pufbit_1
+signoff's tt header (tt models, 25 C, mismatch off) and the RST ramp and Q
+load of each library's balance bench. The command for the hv cell was
+``build/venv/bin/python benches/pufbit_causes.py --cell obm_hv__pufbit_1
 --netlist build/extracted/obm_hv__pufbit_1.spice --header HEADER --vdd 5.0
 --ramp-ns 0.3 --load-ff 2.1 --window-ns 20 --work WORK``, and for the lv cell
 the same with 1.8 V, 0.1 ns, 1.5 fF and 10 ns.
+
+The columns are the cells as issue 14 found them (before), the hv cell after
+the re-stretch kept the mirrored tracks at equal distances (even tracks), and
+both cells after the rstb neighbour of a's riser was drawn as well (now).
 
 .. list-table::
    :header-rows: 1
 
    * - Asymmetry
-     - obm_hv before
-     - obm_hv
-     - obm_lv
+     - hv before
+     - hv even tracks
+     - hv now
+     - lv before
+     - lv now
    * - a and b to rstb
      - +228.1 mV
      - +85.0 mV
+     - +47.1 mV
      - +20.3 mV
+     - +9.0 mV
    * - a and b to RST
      - +0.0 mV
      - -0.4 mV
+     - -0.4 mV
      - +0.9 mV
+     - +0.5 mV
    * - a and b to the supplies and wells
      - -17.5 mV
      - -40.6 mV
+     - -39.1 mV
      - -3.1 mV
+     - -2.4 mV
    * - Q against dummy wiring
      - +3.4 mV
      - +1.8 mV
+     - +1.8 mV
+     - -0.5 mV
      - -0.5 mV
    * - Tail nodes
      - -2.6 mV
      - -2.6 mV
+     - -2.7 mV
+     - -1.2 mV
      - -1.2 mV
    * - Q load against none on dummy
      - +8.5 mV
      - +8.8 mV
+     - +8.7 mV
+     - +0.4 mV
      - +0.4 mV
    * - Left with every group at its mean and no load
+     - +0.0 mV
+     - +0.0 mV
      - +0.0 mV
      - +0.0 mV
      - +0.0 mV
    * - Sum of the rows
      - +220.0 mV
      - +52.0 mV
+     - +15.4 mV
      - +16.8 mV
+     - +5.9 mV
    * - Whole cell
      - +218.9 mV
      - +51.2 mV
+     - +15.1 mV
      - +16.8 mV
+     - +6.0 mV
 
 A positive offset means that a falls and Q reads 1 on the nominal die. The
 rows add up to the whole within 1.1 mV, so the groups barely interact. With
@@ -379,19 +401,19 @@ resolution, so the devices and their extracted junctions are symmetric and
 the wiring alone sets the offset.
 
 - **rstb coupling.** rstb rises by the full supply when RST falls. In the hv
-  cell before the change, b's track lay 0.145 um from rstb's track and a's
-  0.255 um, and b's track was 0.435 um wide where a's was 0.23 um, because
-  the y map stretches the n band, the gap above it and the p band by
-  different factors. b coupled 0.939 fF to rstb and a 0.716 fF. After the
-  change the two are 0.812 and 0.731 fF. The rest of the difference, and
-  the whole of obm_lv's, comes from the wiring that joins each node to its
-  track. Read from the layout, not measured apart: b's riser from its p-side
-  contact down to its track passes beside the rstb pad of mp_pre_b, while
-  a's riser from its n-side contact up to its track passes beside the RST
-  pad, because the n and p rows of the stack do not mirror in y.
+  cell before, b's track lay 0.145 um from rstb's track and a's 0.255 um, and
+  b's track was 0.435 um wide where a's was 0.23 um, because the y map
+  stretches the n band, the gap above it and the p band by different
+  factors. b coupled 0.939 fF to rstb and a 0.716 fF. The rest of the
+  difference, and the larger part of obm_lv's, came from the wire that joins
+  each node's far contact row to its track. b's riser from its p-side contact
+  down to its track runs 0.34 um from the pad and gate of mp_pre_b, which
+  are rstb, while a's riser from its n-side contact up to its track had no
+  rstb shape beside it. Now a and b couple 0.776 and 0.821 fF (hv) and 0.791
+  and 0.816 fF (lv) to rstb.
 - **Supplies and wells.** a's track lies over the p-side contacts and b's
-  over the n-side, so a couples more to VPWR and b more to VGND. These nets
-  do not move, but they set each node's share of the rstb step.
+  over the n-side, so a couples more to VPWR and VPB and b more to VGND.
+  These nets do not move, but they set each node's share of the rstb step.
 - **RST.** RST falls as rstb rises, and its share stays within 1 mV.
 - **rstb timing.** ``signoff extract`` writes capacitors only, so rstb
   reaches both footers at the same instant in these netlists, and this
@@ -405,25 +427,47 @@ the wiring alone sets the offset.
 Balance by drawing
 ~~~~~~~~~~~~~~~~~~
 
-The retargeter's re-stretch now keeps the mirrored tracks of a symmetric cell
-at equal distances. Each met1 track keeps its source height, the lowest and
-highest keep their mapped centres, and the tracks between are spaced as in
-the source. Contacts on a track move with it, and the li1 that holds them
-grows to keep its source enclosure. This took the hv offset from +218.9 mV to
-+51.2 mV. The cell keeps its width of 19 sites, and Magic's full DRC count of
-the lone hv cell stays 13. ``tests/test_retarget.py`` checks the equal gaps,
-the track heights, the contacts and li1 on moved tracks, and that tgff_1's
-tracks still follow the y map.
+Two changes balance the cell.
 
-A trial that moved obm_lv's a and b tracks to lie one pitch either side of
-the pads' centre, so that both pass the rstb pads at equal distances, raised
-the lv offset from +16.8 mV to +25.5 mV and left the coupling to rstb at
-0.753 and 0.809 fF. It was not kept. Both libraries still miss the bound of
-0.1 pair sigmas, and the misses stand in ``signoff/pending``. A wiring in
-which a and b swap tracks at the centre line, so that each spends half its
-length on each track, would make the two nodes exact mirrors. It needs a
-crossing on a further layer near the rstb column on the centre line, which
-the retargeter does not map yet.
+1. The retargeter's re-stretch keeps the mirrored tracks of a symmetric cell
+   at equal distances. Each met1 track keeps its source height, the lowest
+   and highest keep their mapped centres, and the tracks between are spaced
+   as in the source. Contacts on a track move with it, and the li1 that holds
+   them grows to keep its source enclosure. ``tests/test_retarget.py``
+   checks the equal gaps, the track heights, the contacts and li1 on moved
+   tracks, and that tgff_1's tracks still follow the y map.
+2. ``cells/lv/draw_pufbit_1.py`` draws an li1 stub of rstb 0.34 um beside a's
+   n-side riser, over the height of the gate pads, so that a's riser has the
+   rstb neighbour that b's riser has in the pad of mp_pre_b. The mirror draws
+   the same stub in the right half. The stub has the size of a gate pad's li1
+   and joins rstb's track through one contact.
+
+Both cells keep their widths (17 sites in obm_lv, 19 in obm_hv). Magic's full
+DRC count of the lone cells stays 12 (lv) and 13 (hv), and ``signoff run
+signoff/obm_lv.toml --only drc,lvs`` passes.
+
+A trial that centred the three hv tracks between the n and p device rows,
+0.09 um from each, took the supplies' share from -39.1 mV to +3.9 mV but left
+rstb's at +42.8 mV, so the whole rose to +53.9 mV. It was not kept, since
+rstb's share has to fall first.
+
+obm_lv now meets the bound of 0.1 pair sigmas at both corners. obm_hv misses
+it by six times, and the miss stands in ``signoff/pending``. Its rest comes
+from three terms of different sign: rstb coupling (+47.1 mV), the supplies
+(-39.1 mV) and the Q load (+8.7 mV). Each needs its own remedy.
+
+- A wiring in which a and b swap tracks at the centre line, so that each
+  spends half its length on each track, would make the two nodes mirror
+  images but for the crossing. The crossing cannot be a mirror image of
+  itself, since two wires that swap tracks in one plane of layers meet on
+  the axis, so it needs a further layer near the centre. rstb's track crosses
+  the centre line between the two tracks, so rstb would first have to be
+  split into one net for each half, which is a circuit change.
+- In a trial on the hv netlist with every wiring group at its mean and the
+  output devices' junction areas left out, doubling the output NMOS width took the Q load's share at 2.1 fF from 9.9 mV to
+  1.7 mV, and a second output stage on both sides took it to -0.1 mV. obm_lv's
+  n band holds at most 0.65 um, and a second stage changes Q's level during
+  reset, so either is a circuit change.
 
 
 Identity bit sign-off
@@ -441,13 +485,13 @@ cells. The sample rows ran 40 mismatch samples at tt with signoff's seeds.
      - obm_hv
      - Bound
    * - ``pufbit_balance`` at tt
-     - +16.75 mV, 0.214 pair sigmas
-     - +51.18 mV, 2.02 pair sigmas
-     - 0.1 pair sigmas, missed in both
+     - +5.95 mV, 0.076 pair sigmas
+     - +15.11 mV, 0.60 pair sigmas, missed
+     - 0.1 pair sigmas
    * - ``pufbit_balance`` at ss
-     - +16.33 mV, 0.208 pair sigmas
-     - +48.00 mV, 1.90 pair sigmas
-     - 0.1 pair sigmas, missed in both
+     - +6.26 mV, 0.080 pair sigmas
+     - +15.84 mV, 0.63 pair sigmas, missed
+     - 0.1 pair sigmas
    * - Pair sigma by the PDK's formula
      - 78.41 mV
      - 25.31 mV
@@ -458,33 +502,32 @@ cells. The sample rows ran 40 mismatch samples at tt with signoff's seeds.
      - at least 0.9 VDD
    * - ``pufbit_equalised``, worst corner
      - 0.0065 mV at ss
-     - 0.0166 mV at ss
+     - 0.0167 mV at ss
      - at most 1 mV
    * - ``pufbit_decide``, worst corner
-     - 0.91 ns at ss
-     - 1.02 ns at ss
+     - 1.17 ns at ss
+     - 1.20 ns at ss
      - at most 2 ns (lv), 5 ns (hv)
    * - ``pufbit_same_bit``, nominal and 40 samples
      - 1 in every run
      - 1 in every run
      - 1
    * - ``pufbit_decide_samples``, slowest of 40
-     - 0.92 ns
-     - 1.22 ns
+     - 0.63 ns
+     - 1.07 ns
      - as nominal
    * - ``pufbit_bias``, share of 40 dies reading 1
+     - 0.50
      - 0.55
-     - 0.85, missed
      - 0.30 to 0.70
 
 The 1 mV bound on the node difference before release is well under the 0.1
 pair sigma bounds of 7.8 mV and 2.5 mV, so an equalised cell adds no offset
-that the balance row could notice. The decide bounds leave about twice the
-slowest decision at ss. Both benches take the D pin capacitance of the
-library's tgff_1 on Q, 1.5 fF and 2.1 fF, which moves the hv balance point by
-8.8 mV (cause table above).
+that the balance row could notice. The decide bounds leave at least 1.7 times
+the slowest decision at ss. Both benches take the D pin capacitance of the
+library's tgff_1 on Q, 1.5 fF and 2.1 fF.
 
-``make benches`` ran the sigma check of both devices with seed 1. In trial
+``make benches`` runs the sigma check of both devices with seed 1. In trial
 runs with seeds 1, 2 and 3, the drawn dies gave 0.97, 1.02 and 0.91 times the
 formula's sigma for the hv device and 0.89, 1.00 and 0.88 for the lv device.
 

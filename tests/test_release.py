@@ -312,19 +312,25 @@ def test_figure_lines_keep_a_held_share_just_under_the_limit():
     assert "held = 0.8999999" in bench.figure_lines(values)
 
 
+def failed_run(monkeypatch, tmp_path, capsys):
+    """Run the bench in a full environment, require exit 1 and no figure, and return standard error."""
+    set_environment(monkeypatch, environment(tmp_path))
+    capsys.readouterr()
+    assert bench.main(arguments()) == 1
+    output = capsys.readouterr()
+    assert output.out == ""
+    return output.err
+
+
 def test_errors_keep_figure_lines_out_of_standard_error(monkeypatch, tmp_path, capsys):
     print("check: an error that quotes 'name = value' does not reach standard error as a figure line")
 
     def failing(*arguments):
         raise bench.SimulationError("ngspice reported 'vdd = 1.8 failed'")
 
-    set_environment(monkeypatch, environment(tmp_path))
     monkeypatch.setattr(bench, "simulate", failing)
-    capsys.readouterr()
-    assert bench.main(arguments()) == 1
-    output = capsys.readouterr()
-    assert output.out == ""
-    assert " = " not in output.err and "vdd=1.8 failed" in output.err
+    error = failed_run(monkeypatch, tmp_path, capsys)
+    assert " = " not in error and "vdd=1.8 failed" in error
 
 
 # Check the command's failures
@@ -393,13 +399,8 @@ class ShortSession:
 
 def test_short_samples_file_fails(monkeypatch, tmp_path, capsys):
     print("check: a samples file with fewer rows than the transient's points fails")
-    set_environment(monkeypatch, environment(tmp_path))
     monkeypatch.setattr(bench, "Session", ShortSession)
-    capsys.readouterr()
-    assert bench.main(arguments()) == 1
-    output = capsys.readouterr()
-    assert output.out == ""
-    assert "holds 2 samples where the transient has 3" in output.err
+    assert "holds 2 samples where the transient has 3" in failed_run(monkeypatch, tmp_path, capsys)
 
 
 # Run the bench on the schematic

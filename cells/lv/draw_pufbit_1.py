@@ -156,6 +156,11 @@ def draw():
         ends = [y for ranges in (n_contacts[name], p_contacts[name]) for pair in ranges for y in pair]
         drawing.add("locali", min(x[name], column) - 0.085, min(ends), max(x[name], column) + 0.085, max(ends))
 
+    # Give a's riser the rstb neighbour that b's riser has in the pad of mp_pre_b
+    for stub in (x["c_an"] + PAD_TO_VERTICAL, width - x["c_an"] - PAD_TO_VERTICAL):
+        drawing.add("locali", stub - 0.085, PAD_BOTTOM, stub + 0.085, PAD_TOP)
+        points["rstb"].append(stub)
+
     # Route the nets, then draw the rails and wells
     for net, net_points in points.items():
         draw_track(drawing, NET_TRACKS[net], net_points)

@@ -147,6 +147,8 @@ rect 1355 300 1389 544
 rect 1491 51 1525 366
 rect 29 67 73 350
 rect 1491 67 1535 350
+rect 490 200 524 266
+rect 1040 200 1074 266
 rect 0 -17 1564 17
 rect 0 527 1564 561
 << viali >>
@@ -157,6 +159,8 @@ rect 422 304 456 338
 rect 218 230 252 264
 rect 1312 230 1346 264
 rect 765 230 799 264
+rect 490 230 524 264
+rect 1040 230 1074 264
 rect 354 156 388 190
 rect 1423 156 1457 190
 rect 1108 156 1142 190

@@ -51,7 +51,7 @@ Run these commands from the repository's root.
 | `make signoff-hv` | retargets, exports and characterises the `obm_hv` cells and runs `signoff run signoff/obm_hv.toml` |
 | `make lef-hv` | copies the rebuilt LEF into the committed `lef/hv/` |
 | `make lib-hv` | copies the rebuilt `obm_hv` Liberty into `lib/hv/`, regenerates the `specify` blocks and writes `sizing/tgff_1.toml` |
-| `make benches` | the latch node balance of pufbit_1, the CLK capacitance cross-check of tgff_1 in both libraries, and the comparison of tgff_1 with the PDK's dfxtp_1 |
+| `make benches` | the check of the PDK's mismatch sigma for the latch NMOS of pufbit_1 against 40 drawn dies, the CLK capacitance cross-check of tgff_1 in both libraries, and the comparison of tgff_1 with the PDK's dfxtp_1 |
 | `make pending` | prints `signoff/pending` |
 | `make clean` | removes `build/`, the Python environment included |
 
@@ -104,14 +104,14 @@ The export writes the GDS with Magic and then widens the implants, the NPC and t
 
 | Path | Contents |
 |---|---|
-| `obmove/` | the package: `mag.py`, `template.py`, `magic.py`, `folders.py`, `retarget/`, `char/`, `cli.py`, `tcl/` |
+| `obmove/` | the package: `mag.py`, `template.py`, `magic.py`, `folders.py`, `retarget/`, `char/`, `puf.py` and `release.py` (the balance and reset-release benches of pufbit_1, which `signoff` runs), `cli.py`, `tcl/` |
 | `cells/lv/` | source layouts, their drawing scripts, schematics and Verilog models |
 | `cells/hv/` | target schematics and Verilog models; the target layouts are built |
 | `templates/`, `rules/` | row templates and the retarget rule table |
 | `lef/lv/`, `lef/hv/` | committed LEF views, rebuilt and compared by `signoff`, and the `obm_hv` site |
 | `lib/lv/`, `lib/hv/` | committed Liberty of `obm_lv` at tt_025C_1v80 and ss_100C_1v60 and of `obm_hv` at tt_025C_5v00 and ss_100C_4v50, written by `obmove char` |
 | `sizing/` | the limits of the sizing loop, `tgff_1.toml`, written by `benches/tgff_limits.py` |
-| `benches/` | the project's own benches: `clk_capacitance.py`, `flop_comparison.py`, `pufbit_nodes.py` and `tgff_limits.py` |
+| `benches/` | the project's own benches: `clk_capacitance.py`, `flop_comparison.py`, `tgff_limits.py`, the cause study `pufbit_causes.py` and the designer's estimate `pufbit_nodes.py` |
 | `signoff/` | sign-off configurations and the pending list |
 | `tests/` | unit tests, `cases/` (the project's own inputs), `fixtures/` (files taken from elsewhere), `faults/` (planted test bugs) |
 | `doc/` | templates, the retargeter, characterisation, cells, results and the design review |
