@@ -388,13 +388,21 @@ y = 1.235 um, and ``b`` crosses on met1 at y = 0.865 um, below it. The two
 wires have the same length, and each node has one long li strip, ``a`` in the
 n row and ``b`` in the p row.
 
+Each node also has one long li strip from its far contact row to its track,
+``a`` in the n row and ``b`` in the p row. ``b``'s strip runs 0.34 um from
+the pad and gate of ``mp_pre_b``, which are ``rstb``. An li stub of ``rstb``,
+the size of a gate pad's li and joined to the ``rstb`` wire through one
+contact, gives ``a``'s strip the same neighbour over the height of the pads,
+0.34 um to its right. The right half has the mirror of the stub. Labels name
+``a``, ``b`` and ``rstb`` on their n-side contacts, so that a netlist
+extracted from a faulty copy still names the nets that the benches probe.
+
 The table gives the wiring capacitance of each latch node in the netlist that
 ``signoff extract signoff/obm_lv.toml obm_lv__pufbit_1`` writes. Each figure
 is the sum of the extracted capacitors between the node and the named net.
 The device capacitances of the two nodes are equal, since their devices have
 the same sizes and drain areas. All capacitors of the netlist add up to
-9.224 fF, which is the ``obm_lv__pufbit_1.wiring_fF`` figure that
-``signoff run signoff/obm_lv.toml`` reports.
+9.29 fF.
 
 .. list-table::
    :header-rows: 1
@@ -403,10 +411,10 @@ the same sizes and drain areas. All capacitors of the netlist add up to
      - ``a`` (fF)
      - ``b`` (fF)
    * - ``rstb``
-     - 0.753
-     - 0.808
+     - 0.791
+     - 0.816
    * - RST
-     - 0.071
+     - 0.059
      - 0.037
    * - the other latch node
      - 0.177
@@ -415,8 +423,8 @@ the same sizes and drain areas. All capacitors of the netlist add up to
      - 0.602
      - 0.182
    * - VGND and VNB
-     - 0.349
-     - 0.739
+     - 0.341
+     - 0.738
    * - Q and ``dummy``
      - 0.080
      - 0.075
@@ -424,17 +432,14 @@ the same sizes and drain areas. All capacitors of the netlist add up to
      - 0.006
      - 0.010
    * - Total
-     - 2.038
-     - 2.028
+     - 2.055
+     - 2.035
 
-The totals differ by 0.5 %. What breaks the symmetry is the coupling to the
-two nets that switch at release. ``b`` couples 0.055 fF more to ``rstb``,
-which rises, and ``a`` couples 0.034 fF more to RST, which falls, so both
-differences pull ``a`` below ``b`` as RST falls. The nominal extracted cell,
-which has no mismatch, reads Q = 1 at both corners in the logic check of
-``signoff run signoff/obm_lv.toml``, which shows that ``a`` falls. How large
-this offset is against the mismatch of the latch is measured by the
-reset-release bench, which is not written yet.
+What breaks the symmetry is the coupling to the two nets that switch at
+release, and each node's share of it. ``b`` couples 0.025 fF more to
+``rstb``, which rises, and ``a`` couples 0.022 fF more to RST, which falls.
+The balance bench measures what these differences do against the mismatch
+of the latch, and ``doc/results.rst`` gives the share of each.
 
 
 Drawing scripts
@@ -578,6 +583,10 @@ judges each release in one transient.
      - The later over both releases of the time from the middle of RST's fall
        until abs(v(a) - v(b)) exceeds 0.9 VDD and Q is within 10 % of a
        rail, or the whole window when that never happens
+   * - ``decided``
+     - 1 when both releases decided within the window, else 0, so that a
+       window no longer than the decide bound cannot hide a latch that never
+       decides
    * - ``bit_1``, ``bit_0``, ``same_bit``
      - Q after each release, and 1 when the two agree
    * - ``bit``
@@ -593,8 +602,8 @@ simulates.
 
 **Reset-cut fault.** ``tests/faults/cut_puf_reset.patch`` cuts the met1 of
 rstb on both sides of the centre line in the source cell. In each library,
-lvs and the rows ``pufbit_held`` and ``pufbit_decide`` must each fail on the
-cut. With the precharge and footer gates on floating wire, a and b both stay
+lvs and the rows ``pufbit_held``, ``pufbit_decide`` and ``pufbit_decided``
+must each fail on the cut. With the precharge and footer gates on floating wire, a and b both stay
 at VPWR after either stored bit, so held falls to about zero and the latch
 never decides.
 

@@ -355,8 +355,8 @@ is built yet, so each stands as a rule for that part and as a row of
      - Built. ``python3.11 -m obmove.release`` releases from both stored
        states and bounds the node difference before release, the decision
        time and the agreement of the two bits, at both corners and over 40
-       samples at tt. Each library plants the reset cut against the held and
-       decide rows.
+       samples at tt. Each library plants the reset cut against the held,
+       decide and decided rows.
    * - 4
      - CI signs off at tt and ss only, and ``make full`` commits nothing, so a
        release could ship without Liberty for ff, where hold may fail.
@@ -424,8 +424,9 @@ re-stretch, their rows and their tests. These are its cases.
    * - 8
      - When the latch never decides, decide_ns prints the window, so the row
        catches it only while the window exceeds the bound.
-     - Open. The windows (10 ns and 20 ns) are five and four times the
-       bounds.
+     - Fixed. The bench also prints ``decided``, 0 when a release never
+       decides within the window, and the row ``pufbit_decided`` and a third
+       reset-cut fault entry use it.
    * - 9
      - Ramp, load and window were repeated in two bench commands, and some
        limits had no stated reason.

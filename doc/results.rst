@@ -508,6 +508,10 @@ cells. The sample rows ran 40 mismatch samples at tt with signoff's seeds.
      - 1.17 ns at ss
      - 1.20 ns at ss
      - at most 2 ns (lv), 5 ns (hv)
+   * - ``pufbit_decided``, nominal and 40 samples
+     - 1 in every run
+     - 1 in every run
+     - 1
    * - ``pufbit_same_bit``, nominal and 40 samples
      - 1 in every run
      - 1 in every run

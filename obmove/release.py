@@ -16,7 +16,7 @@ from obmove.puf import PufError, subckt_lines
 # empty in a nominal run, so it is read apart and only printed.
 VARIABLES = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER",
              "SIGNOFF_PROCESS", "SIGNOFF_TEMP")
-FIGURES = ("held", "equalised_mv", "decide_ns", "bit_1", "bit_0", "same_bit", "bit")
+FIGURES = ("held", "equalised_mv", "decide_ns", "decided", "bit_1", "bit_0", "same_bit", "bit")
 
 # Time each release in ns
 FORCE_NS = 2.0  # switches closed on a and b
@@ -190,7 +190,8 @@ def figures(results, window_ns):
     """Return the figures of the stored-1 and stored-0 results, and the notes for standard error.
 
     Each result is (held, equalised_mv, decide_ns or None, bit). A release that
-    never decides counts as the whole window.
+    never decides counts as the whole window in decide_ns, and decided is 0,
+    so that a window no longer than the decide bound cannot hide it.
     """
     (held_1, equalised_1, decide_1, bit_1), (held_0, equalised_0, decide_0, bit_0) = results
     notes = [f"the release from stored {stored} did not decide within {window_ns:g} ns"
@@ -200,6 +201,7 @@ def figures(results, window_ns):
         "held": min(held_1, held_0),
         "equalised_mv": max(equalised_1, equalised_0),
         "decide_ns": max(decides),
+        "decided": 0 if None in (decide_1, decide_0) else 1,
         "bit_1": bit_1,
         "bit_0": bit_0,
         "same_bit": 1 if bit_1 == bit_0 else 0,

@@ -276,6 +276,7 @@ def test_figures_take_the_worse_release(order):
     assert values["held"] == 0.85
     assert values["equalised_mv"] == 3.0
     assert values["decide_ns"] == 4.0
+    assert values["decided"] == 1
     assert notes == []
 
 
@@ -286,6 +287,7 @@ def test_figures_give_the_window_where_a_release_never_decides(never):
     results[never] = (1.0, 0.0, None, 1)
     values, notes = bench.figures(results, 20.0)
     assert values["decide_ns"] == 20.0
+    assert values["decided"] == 0
     assert len(notes) == 1 and f"stored {1 - never}" in notes[0]
 
 
@@ -459,7 +461,7 @@ def test_schematic_releases(monkeypatch, tmp_path, capsys):
     figures, _ = run_netlist(monkeypatch, tmp_path, capsys, text)
     assert figures["held"] > 0.99
     assert figures["equalised_mv"] < 1
-    assert 0 < figures["decide_ns"] < 5
+    assert 0 < figures["decide_ns"] < 5 and figures["decided"] == 1
     assert figures["same_bit"] == 1 and figures["bit"] == figures["bit_1"]
 
 
@@ -469,7 +471,7 @@ def test_floating_gates_simulate_and_show(monkeypatch, tmp_path, capsys):
     text = floating_gates(SCHEMATIC_LV.read_text())
     figures, errors = run_netlist(monkeypatch, tmp_path, capsys, text)
     assert figures["held"] < 0.9
-    assert figures["decide_ns"] == 5
+    assert figures["decide_ns"] == 5 and figures["decided"] == 0
     assert "did not decide within 5 ns" in errors
 
 
