@@ -9,10 +9,10 @@ CI time
 -------
 
 The command ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` ran on a clean
-clone of main at the commit that repaired the build failures and error
-messages of issue 13, so it used two cores and built its Python environment
-from nothing. The times are those that ``make check`` prints for each stage,
-rounded to tenths of a minute. The run passed.
+clone of main at the commit that added the ``decided`` figure of the
+reset-release bench in issue 14, so it used two cores and built its Python
+environment from nothing. The times are those that ``make check`` prints for
+each stage, rounded to tenths of a minute. The run passed.
 
 .. list-table::
    :header-rows: 1
@@ -21,33 +21,42 @@ rounded to tenths of a minute. The run passed.
      - What it runs
      - Time
    * - unit
-     - Python environment set-up, then ``pytest`` (407 tests)
-     - 3.1 min
+     - Python environment set-up, then ``pytest`` (510 tests)
+     - 2.5 min
    * - char_lv
      - export of five cells, ``signoff extract`` of those and the PDK's
        dfxtp_1, then ``obmove char`` of the five cells at two corners
-     - 17.6 min
+     - 16.4 min
    * - obm_lv
-     - ``signoff run signoff/obm_lv.toml`` with its faults check
-     - 0.7 min
+     - ``signoff run signoff/obm_lv.toml`` with its four faults
+     - 1.4 min
    * - char_hv
      - retarget and export of five cells, ``signoff extract``, then
        ``obmove char`` of the five cells at two corners
-     - 14.3 min
+     - 15.0 min
    * - obm_hv
-     - ``signoff run signoff/obm_hv.toml`` with its two faults, each of
-       which retargets the cells again from a patched copy
-     - 1.7 min
+     - ``signoff run signoff/obm_hv.toml`` with its five faults, each of
+       which builds the cells again from a patched copy
+     - 2.9 min
    * - benches
-     - ``benches/pufbit_nodes.py``, ``benches/clk_capacitance.py`` and
-       ``benches/flop_comparison.py`` on both libraries
-     - 4.4 min
+     - the sigma check of both latch devices, ``benches/clk_capacitance.py``
+       and ``benches/flop_comparison.py`` on both libraries
+     - 4.7 min
    * - pending
      - prints ``signoff/pending``
      - 0.0 min
    * - Whole run
      - ``.ci/run``, which calls ``make check``
-     - 41.7 min
+     - 42.8 min
+
+The benches of pufbit_1 run inside the two sign-off stages. In the log of
+this run, signoff's spec check took 62 s for obm_lv and 103 s for obm_hv,
+and the faults check, which also holds the lvs entry, 20 s and 69 s, 4.2
+minutes in all. On one core of its own, one nominal release took 2.3 s (lv)
+and 2.4 s (hv), one mismatch sample of it 1.4 s and 2.6 s, and one nominal
+balance bisection 4.0 s and 11.1 s. A run of the same command one commit
+earlier took 35.9 minutes, with char_lv at 12.8 minutes in place of 16.4, so
+the host's load moves the whole by several minutes.
 
 The same command took 20.0 minutes after issue 9, on the host of that run.
 The host of the run above is slower. On it, ``obmove char`` of
@@ -67,8 +76,8 @@ Source cells in sign-off
 lvs, pex, lef, original, rebuilt and faults checks pass for inv_1, tie, tap,
 tgff_1 and pufbit_1, and abutment includes the PDK's hd cells on the unithd
 row. The logic check passes for every cell but pufbit_1, whose Q after
-release is set by mismatch and is judged by its reset-release bench when
-that bench exists. The faults check catches the cut reset net of pufbit_1
+release is set by mismatch. Since issue 14 its reset-release bench stands in
+for its logic and arcs in both libraries (see Identity bit sign-off). The faults check catches the cut reset net of pufbit_1
 (``tests/faults/cut_puf_reset.patch``) in lvs. The other open items are
 liberty, arcs and routed, which wait for characterisation and the block.
 
@@ -173,8 +182,9 @@ cells of ``obm_hv``, and abutment covers every pair and flip of them on the
 obm_hv site. liberty passes for every cell, and arcs for inv_1, tie, tap and
 tgff_1 at tt_025C_5v00 and ss_100C_4v50. The faults check catches the dropped
 li.3 spacing arc in drc and the cut reset net of pufbit_1, built from the cut
-source, in lvs. logic and arcs of pufbit_1 wait for its reset-release bench,
-and routed waits for the block.
+source, in lvs. Since issue 14 the reset-release bench of pufbit_1 stands in
+for its logic and arcs, and the cut reset net is caught by three of its rows
+as well. routed waits for the block.
 
 The widths come from ``make retarget-hv``, which prints the solved widths and
 the time each cell took, without the Magic DRC count that follows. Area comes
@@ -544,8 +554,7 @@ Characterisation of the source cells
 ``signoff run signoff/obm_lv.toml`` then passes liberty for every cell and
 arcs for inv_1, tie, tap and tgff_1 at both corners, and rebuilt compares
 both files with a fresh characterisation. pufbit_1 has its pins and RST
-capacitance but no arc, and its arcs item is pending until its reset-release
-bench exists.
+capacitance but no arc, and its reset-release bench stands in for its arcs.
 
 The arcs check re-simulated, among others, these tgff_1 figures at
 tt_025C_1v80. Each passed.
