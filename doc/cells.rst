@@ -562,7 +562,7 @@ prints beside the figure. The bound is 0.1 pair sigmas at every corner.
 obmove.puf sigma-check`` draws 40 pairs of the device from the PDK's
 ``tt_mm`` models with seed 1 and fails when the spread of their delvto
 differences lies outside the 99 % chi-square interval of the formula's
-sigma, 0.72 to 1.31 times.
+sigma, 0.72 to 1.29 times, the interval of 0.716 to 1.296 rounded inwards.
 
 **Reset-release bench.** ``python3.11 -m obmove.release`` stores 1 and then 0
 in the latch through switches on a and b, raises RST, lets it fall, and

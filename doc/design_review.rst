@@ -420,7 +420,10 @@ re-stretch, their rows and their tests. These are its cases.
      - The sigma check uses fixed device sizes, and its 0.72 to 1.31 window
        at 40 dies lets a formula off by the square root of 2 pass at about 40 %
        odds, by the reviewer's estimate.
-     - Open. The check stands as the issue asks, once at 40 dies.
+     - Open. The check stands as the issue asks, once at 40 dies. A later
+       reading found that the upper bound 1.31 came from a wrong chi-square
+       quantile. The window is now 0.72 to 1.29, the 99 % interval of 0.716
+       to 1.296 rounded inwards.
    * - 8
      - When the latch never decides, decide_ns prints the window, so the row
        catches it only while the window exceeds the bound.

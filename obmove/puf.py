@@ -32,9 +32,10 @@ SIZE_RANGE_UM = (0.1, 100.0)
 DECIDED_SPLIT = 0.9
 
 # Bound the 40-die check of the pair sigma by the 99 % chi-square interval of a
-# standard deviation from 40 samples, sqrt(20.7 / 39) and sqrt(66.8 / 39)
+# standard deviation from 40 samples, sqrt(20.00 / 39) = 0.716 and
+# sqrt(65.48 / 39) = 1.296, each rounded inwards
 SIGMA_CHECK_LOW = 0.72
-SIGMA_CHECK_HIGH = 1.31
+SIGMA_CHECK_HIGH = 1.29
 
 DEVICE_LINE = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*(.*)$", re.IGNORECASE)
 PARAMETER = re.compile(r"(\w+)\s*=\s*([-+0-9.eE]+)")
@@ -302,17 +303,21 @@ def check_sigma_ratio(formula_mv, measured_mv):
     return ratio
 
 
-def environment(names):
-    """Return the SIGNOFF_ variables that a command bench needs."""
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise PufError(f"{', '.join(missing)} not set; signoff sets them for a command bench")
-    return {name: os.environ[name] for name in names}
+def read_signoff_environment(environment, names):
+    """Return the SIGNOFF_ variables that a command bench needs, stopping at the first one missing or empty."""
+    values = {}
+    for name in names:
+        value = environment.get(name, "")
+        if not value.strip():
+            raise PufError(f"{name} is not set")
+        values[name] = value
+    return values
 
 
 def run_balance(arguments):
     """Bisect the offset of mn_latch_a that flips the bit, and print it against the pair sigma."""
-    settings = environment(["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"])
+    settings = read_signoff_environment(os.environ, ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR",
+                                                      "SIGNOFF_VDD"])
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise PufError("PDK_ROOT is not set")

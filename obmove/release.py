@@ -10,7 +10,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from obmove.char.ngspice import Session, SimulationError
-from obmove.puf import PufError, subckt_lines
+from obmove.puf import PufError, read_signoff_environment, subckt_lines
 
 # Name the variables that signoff sets for a command bench. SIGNOFF_SEED is
 # empty in a nominal run, so it is read apart and only printed.
@@ -215,17 +215,6 @@ def figure_lines(values):
             for name in FIGURES]
 
 
-def read_environment(environment):
-    """Return the signoff variables, stopping at the first one that is missing or empty."""
-    values = {}
-    for name in VARIABLES:
-        value = environment.get(name, "")
-        if not value.strip():
-            raise ReleaseError(f"{name} is not set")
-        values[name] = value
-    return values
-
-
 def simulate(header, netlist, cell, vdd, ramp_ns, load_ff, releases, run_dir, log):
     """Run the transient in one session and return its samples."""
     total = releases[-1].end
@@ -264,7 +253,7 @@ def main(argv=None):
     start = time.monotonic()
     children_before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
-        variables = read_environment(os.environ)
+        variables = read_signoff_environment(os.environ, VARIABLES)
         try:
             vdd = float(variables["SIGNOFF_VDD"])
         except ValueError:

@@ -91,7 +91,7 @@ def test_pair_sigma_missing_coefficient_fails(tmp_path):
 
 # Sigma check bounds
 
-@pytest.mark.parametrize("measured, passes", [(0.719, False), (0.721, True), (1.309, True), (1.311, False)])
+@pytest.mark.parametrize("measured, passes", [(0.719, False), (0.721, True), (1.289, True), (1.291, False)])
 def test_sigma_ratio_bounds(measured, passes):
     print(f"puf: sigma ratio {measured}")
     if passes:

@@ -7,6 +7,7 @@ from pathlib import Path
 import pytest
 
 from obmove import release as bench
+from obmove.puf import read_signoff_environment
 
 ROOT = Path(__file__).resolve().parent.parent
 # Run on the committed schematic, since the extracted netlist exists only after extraction
@@ -479,4 +480,4 @@ def test_nominal_run_without_seed_reads_its_variables(tmp_path):
     print("check: a nominal run, whose SIGNOFF_SEED is empty, reads its variables")
     values = environment(tmp_path)
     values["SIGNOFF_SEED"] = ""
-    assert set(bench.read_environment(values)) == set(bench.VARIABLES)
+    assert set(read_signoff_environment(values, bench.VARIABLES)) == set(bench.VARIABLES)
