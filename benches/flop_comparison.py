@@ -68,41 +68,37 @@ def measure_cell(name, corner, netlists, runs):
     run_dir = runs / corner.name / name
     figures = {}
 
-    # Clock-to-Q and the energies of each event
-    bench = flop.FlopBench(spec, corner, netlist, ports, run_dir, "arcs", 1, [LOAD_PF])
+    bench = flop.FlopBench(spec, corner, netlist, ports, run_dir)
     try:
-        row = flop.run_arc_row(bench, SLEW_NS, [LOAD_PF])
-    finally:
-        bench.close()
-    figures["clk_to_q_rise_ps"] = row["q_rise_delay"][0] * 1000
-    figures["clk_to_q_fall_ps"] = row["q_fall_delay"][0] * 1000
+        # Read pin capacitance and leakage, averaged over the eight states
+        states = [(c, d, q) for c in (0, 1) for d in (0, 1) for q in (0, 1)]
+        leakage, capacitance = flop.pin_quantities(bench, spec, corner.vdd, states)
+        bench.leakage = {state: value * 1e-9 for state, value in zip(states, leakage)}
+        figures["clk_capacitance_ff"] = sum(capacitance["clk"]) / 2 * 1000
+        figures["d_capacitance_ff"] = max(sum(capacitance["d_clk_low"]), sum(capacitance["d_clk_high"])) / 2 * 1000
+        figures["leakage_nw"] = sum(leakage) / len(leakage)
 
-    # Energy per cycle, with D held, and with D and Q toggling every cycle
-    energy = {key[len("energy_"):]: values[0] for key, values in row.items() if key.startswith("energy_")}
-    figures["energy_d_held_fj"] = (energy["clk_rise_no_change"] + energy["clk_fall_after"]) * 1000
-    toggling = (energy["d_rise_clk_low"] + energy["q_rise"] + energy["clk_fall_high_d"]
-                + energy["d_fall_clk_low"] + energy["q_fall"] + energy["clk_fall_after"]) / 2
-    figures["energy_d_toggling_fj"] = toggling * 1000
+        # Simulate clock-to-Q and the energy of each event
+        plan = flop.Plan(flop.FIRST_SETTLE_NS, flop.FIRST_EVENT_SETTLE_NS)
+        copy = flop.run_q_batch(bench, [SLEW_NS], LOAD_PF, plan)[0]
+        event_settle = max(0.3, flop.EVENT_SETTLE_SHARE * max(copy["delays"]))
+        pins = flop.pin_energies(bench, [SLEW_NS], event_settle)[SLEW_NS]
+        figures["clk_to_q_rise_ps"] = copy["delays"][0] * 1000
+        figures["clk_to_q_fall_ps"] = copy["delays"][1] * 1000
 
-    # Setup and hold, the larger of the two data edges
-    search = flop.FlopBench(spec, corner, netlist, ports, run_dir, "search", flop.SEARCH_COPIES + 1)
-    try:
+        # Energy per cycle, with D held, and with D and Q toggling every cycle
+        figures["energy_d_held_fj"] = (pins["clk_rise"] + pins["clk_fall"]) * 1000
+        toggling = (pins["d_rise_clk_low"] + copy["q_rise"] + pins["clk_fall"]
+                    + pins["d_fall_clk_low"] + copy["q_fall"] + pins["clk_fall"]) / 2
+        figures["energy_d_toggling_fj"] = toggling * 1000
+
+        # Setup and hold, the larger of the two data edges
+        bench.capture_settle = max(0.3, 1.5 * max(copy["delays"]))
         for kind in ("setup", "hold"):
-            values = [flop.constraint_search(search, kind, edge, SLEW_NS, SLEW_NS) for edge in ("rise", "fall")]
+            values = [flop.constraint_search(bench, kind, edge, SLEW_NS, SLEW_NS) for edge in ("rise", "fall")]
             figures[f"{kind}_ps"] = max(values) * 1000
     finally:
-        search.close()
-
-    # Pin capacitance and leakage, averaged over the eight states
-    states = [(c, d, q) for c in (0, 1) for d in (0, 1) for q in (0, 1)]
-    pins = flop.FlopBench(spec, corner, netlist, ports, run_dir, "pins", len(states) + 3)
-    try:
-        leakage, capacitance = flop.pin_quantities(pins, spec, corner.vdd, states)
-    finally:
-        pins.close()
-    figures["clk_capacitance_ff"] = sum(capacitance["clk"]) / 2 * 1000
-    figures["d_capacitance_ff"] = max(sum(capacitance["d_clk_low"]), sum(capacitance["d_clk_high"])) / 2 * 1000
-    figures["leakage_nw"] = sum(leakage) / len(leakage)
+        bench.close()
     figures["area_um2"] = cell_area(name)
     return figures
 

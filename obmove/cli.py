@@ -109,7 +109,7 @@ def main(argv=None):
     char.add_argument("--config", required=True, help="sign-off configuration whose corners to use")
     char.add_argument("--cells", required=True, help="cells.toml with each cell's logic")
     char.add_argument("--netlists", default="build/extracted", help="folder of signoff extract netlists")
-    char.add_argument("--lefs", required=True, help="folder of the cells' LEF")
+    char.add_argument("--lefs", required=True, help="folder of CELL.lef, or one LEF of every cell")
     char.add_argument("--runs", default="build/char", help="folder for the ngspice runs")
     char.add_argument("--out", required=True, help="folder for the Liberty files")
     char.add_argument("--library", required=True, help="library name, such as obm_lv")

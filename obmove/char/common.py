@@ -122,12 +122,18 @@ def check_ends(netlist_path, cell, lines):
 
 
 def lef_area(lef_path, cell):
-    """Return a cell's area in um2 from the SIZE line of its LEF."""
+    """Return a cell's area in um2 from the SIZE line of its MACRO, in a LEF of one cell or many."""
     try:
         text = Path(lef_path).read_text()
     except OSError as error:
         raise CharError(f"{lef_path}: cannot read: {error}") from None
-    match = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", text, re.MULTILINE)
+
+    # Take the SIZE line between MACRO cell and END cell
+    block = re.search(rf"^\s*MACRO\s+{re.escape(cell)}\s*$(.*?)^\s*END\s+{re.escape(cell)}\s*$", text,
+                      re.MULTILINE | re.DOTALL)
+    if not block:
+        raise CharError(f"{lef_path}: no MACRO {cell}")
+    match = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", block.group(1), re.MULTILINE)
     if not match:
         raise CharError(f"{lef_path}: no SIZE line for {cell}")
     return round(float(match.group(1)) * float(match.group(2)), 6)

@@ -10,7 +10,7 @@ from obmove.char.common import MODEL_LIBRARY
 
 # Read "name = value" lines, as meas and print write them
 VALUE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
-ERROR_WORDS = ("error", "failed", "singular", "timestep too small", "aborted", "no such vector")
+ERROR_WORDS = ("error", "failed", "singular", "timestep too small", "aborted", "no such", "too many")
 
 
 class SimulationError(Exception):
@@ -115,6 +115,14 @@ class Session:
             self.fail(f"no value printed for {', '.join(missing)}")
         return {name: values.get(name.lower()) for name in names}
 
+    def cpu_seconds(self):
+        """Return the CPU time that the ngspice process has used so far, user and system."""
+        try:
+            fields = Path(f"/proc/{self.process.pid}/stat").read_text().rsplit(")", 1)[1].split()
+        except (OSError, IndexError) as error:
+            self.fail(f"cannot read the CPU time of ngspice: {error}")
+        return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
     def close(self):
         if self.process.poll() is None:
             try:
@@ -131,6 +139,25 @@ class Session:
 
     def __exit__(self, *exception):
         self.close()
+
+
+def alter_loads(session, current, wanted):
+    """Alter the load capacitors cl0, cl1 and so on from the current loads to the wanted ones, in pF.
+
+    Each altered capacitor is read back, since ngspice goes on after an alter
+    that it could not apply. It returns the loads that now stand.
+    """
+    changed = {index: load for index, load in enumerate(wanted) if load != current[index]}
+    if not changed:
+        return list(current)
+    commands = [f"alter @cl{index}[capacitance] = {load:.9g}e-12" for index, load in changed.items()]
+    commands += [f"let load_{index} = @cl{index}[capacitance]" for index in changed]
+    names = [f"load_{index}" for index in changed]
+    values = session.measure(commands + [f"print {name}" for name in names], names)
+    for index, load in changed.items():
+        if abs(values[f"load_{index}"] - load * 1e-12) > 1e-6 * load * 1e-12:
+            session.fail(f"cl{index} holds {values[f'load_{index}']:.6g} F after an alter to {load} pF")
+    return list(wanted) + list(current[len(wanted):])
 
 
 def is_error_line(line):

@@ -18,10 +18,15 @@ class Paths:
     config: Path
     cells: Path
     netlists: Path  # folder of CELL.spice from signoff extract
-    lefs: Path  # folder of CELL.lef
+    lefs: Path  # folder of CELL.lef, or one LEF of every cell
     runs: Path  # build/char
     out: Path  # folder of the Liberty files
     library: str  # library name prefix, such as obm_lv
+
+
+def lef_file(paths, name):
+    """Return the LEF that describes a cell, from a folder of CELL.lef or a library LEF."""
+    return paths.lefs if paths.lefs.is_file() else paths.lefs / f"{name}.lef"
 
 
 def input_capacitance(spec, corner, netlist, ports, run_dir, pin, slew=0.1, log=None):
@@ -56,15 +61,13 @@ def characterise_cell(spec, corner, paths, log=write_line):
 
     netlist = (paths.netlists / f"{spec.name}.spice").resolve()
     ports = subckt_ports(netlist, spec.name)
-    area = lef_area(paths.lefs / f"{spec.name}.lef", spec.name)
+    area = lef_area(lef_file(paths, spec.name), spec.name)
     run_dir = paths.runs / corner.name / spec.name
     cell = Cell(spec.name, area)
 
     if spec.kind == "combinational":
-        cell.pins = combinational.characterise_combinational(spec, corner, netlist, ports, run_dir,
-                                                             log=cell_log)
-        cell.leakage = combinational.leakage_states(spec, corner, netlist, ports, run_dir, spec.inputs,
-                                                    log=cell_log)
+        cell.pins, cell.leakage = combinational.characterise_combinational(spec, corner, netlist, ports, run_dir,
+                                                                           log=cell_log)
     elif spec.kind == "tie":
         cell.pins = [Pin(name, "output", function=function) for name, function in spec.outputs.items()]
         cell.leakage = combinational.leakage_states(spec, corner, netlist, ports, run_dir, [], log=cell_log)
@@ -105,7 +108,7 @@ def check_inputs(paths, cell_names):
         except CharError as error:
             problems.append(str(error))
         try:
-            lef_area(paths.lefs / f"{name}.lef", name)
+            lef_area(lef_file(paths, name), name)
         except CharError as error:
             problems.append(str(error))
     if problems:
