@@ -23,7 +23,11 @@ HV_MAG := $(HV_CELLS:%=build/mag/hv/obm_hv__%.mag)
 HV_GDS := $(HV_CELLS:%=build/gds/hv/obm_hv__%.gds)
 RETARGET_CODE := $(wildcard obmove/retarget/*.py) obmove/mag.py obmove/template.py templates/lv272.toml templates/hv407.toml
 
-.PHONY: all check unit draw-lv export-lv extract-lv char-lv lib-lv signoff-lv lef-lv retarget-hv export-hv extract-hv char-hv lib-hv signoff-hv lef-hv benches pending clean
+# The PDK's hd cells that hold obmove char to the PDK's own Liberty
+REFERENCE_CELLS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__dfxtp_1
+REFERENCE_LEF := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef
+
+.PHONY: all check unit char-reference signoff-reference draw-lv export-lv extract-lv char-lv lib-lv signoff-lv lef-lv retarget-hv export-hv extract-hv char-hv lib-hv signoff-hv lef-hv benches pending clean
 
 # Build what exists and sign it off
 all: signoff-lv signoff-hv
@@ -127,6 +131,26 @@ lib-hv: char-hv
 signoff-hv: char-hv
 	signoff run signoff/obm_hv.toml
 
+# Extract the PDK's hd cells as char_reference.toml does, and characterise them
+REFERENCE_EXTRACTED := build/extracted/reference/reference.stamp
+$(REFERENCE_EXTRACTED): signoff/char_reference.toml
+	signoff extract signoff/char_reference.toml $(REFERENCE_CELLS) --to build/extracted/reference
+	touch $@
+
+REFERENCE_LIBS := build/lib/reference/reference.stamp
+$(REFERENCE_LIBS): $(REFERENCE_EXTRACTED) cells/reference/cells.toml $(CHAR_CODE) $(VENV)/.installed
+	$(OBMOVE) char --config signoff/char_reference.toml --cells cells/reference/cells.toml \
+		--netlists build/extracted/reference --lefs $(REFERENCE_LEF) --out build/lib/reference \
+		--runs build/char/reference --library char_reference -j $(JOBS) $(REFERENCE_CELLS)
+	touch $@
+
+char-reference: $(REFERENCE_LIBS)
+
+# Sign obmove char off against the PDK's own Liberty, and print the median error of each table
+signoff-reference: char-reference
+	signoff run signoff/char_reference.toml
+	$(VENV_PYTHON) benches/reference_errors.py
+
 # Run the project's own benches
 benches: extract-lv extract-hv
 	$(VENV_PYTHON) -m obmove.puf sigma-check --model sky130_fd_pr__nfet_01v8 --width 0.42 --length 0.15 \
@@ -134,6 +158,10 @@ benches: extract-lv extract-hv
 	$(VENV_PYTHON) -m obmove.puf sigma-check --model sky130_fd_pr__nfet_g5v0d10v5 --width 0.42 --length 0.5 \
 		--run-dir build/puf/sigma_hv
 	$(VENV_PYTHON) benches/clk_capacitance.py --config signoff/obm_lv.toml --lib-dir lib/lv
+	$(VENV_PYTHON) benches/flop_energy.py --config signoff/obm_lv.toml --lib lib/lv/obm_lv__tt_025C_1v80.lib \
+		--cell obm_lv__tgff_1 --run-dir build/flop_energy/lv --out build/flop_energy/lv.txt
+	$(VENV_PYTHON) benches/flop_energy.py --config signoff/obm_hv.toml --lib lib/hv/obm_hv__tt_025C_5v00.lib \
+		--cell obm_hv__tgff_1 --run-dir build/flop_energy/hv --out build/flop_energy/hv.txt
 	$(VENV_PYTHON) benches/flop_comparison.py --config signoff/obm_lv.toml -j $(JOBS)
 	$(VENV_PYTHON) benches/clk_capacitance.py --config signoff/obm_hv.toml --lib-dir lib/hv --cell obm_hv__tgff_1 \
 		--out build/clk_capacitance/hv
@@ -155,6 +183,7 @@ endef
 # Run the test command
 check:
 	$(call stage,unit,unit)
+	$(call stage,reference,signoff-reference)
 	$(call stage,char_lv,char-lv)
 	$(call stage,obm_lv,signoff-lv)
 	$(call stage,char_hv,char-hv)

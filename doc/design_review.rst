@@ -456,3 +456,100 @@ re-stretch, their rows and their tests. These are its cases.
    * - 14
      - The release bench did not check that nets a and b exist.
      - Fixed. It refuses a cell with no device on a or b.
+
+
+Review of the characteriser speed and reference
+-----------------------------------------------
+
+A reviewer who had only issue 15, the plan and a description of the design
+read it for faults before the Liberty was committed again. These are its
+cases and what became of each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 50
+
+   * - Case
+     - Finding
+     - Outcome
+   * - 1
+     - Once the Liberty is committed from the new characteriser, the
+       rebuilt check compares the new tables with themselves and says
+       nothing about accuracy.
+     - Done before the commit. ``signoff run --only rebuilt`` compared the
+       new build with the old committed Liberty of both libraries, and
+       ``doc/results.rst`` gives each table's largest difference.
+   * - 2
+     - ngspice goes on after an ``alter`` on a missing device, and prints
+       only an error line.
+     - Fixed. Every load alter is read back and compared, and a line with
+       ``no such`` or ``too many`` stops the cell. Tests in
+       ``tests/test_char_speed.py`` cover a wrong value and a missing
+       capacitor.
+   * - 3
+     - The edges that only set a state settle for a multiple of the fastest
+       clock-to-Q, so Q or D may not have settled before a measured edge.
+     - Partly fixed. Q is checked within 2 % of its rail at the end of
+       every slot, and the first capture takes a measured edge's settle time
+       where Q starts high. ``benches/flop_energy.py`` then found tgff_1's Q
+       fall energy 18 % high, from the supply current's tail after the edge
+       that sets D low, and the settle of such edges went from 1.5 to 2.5
+       times the fastest clock-to-Q. The latch's internal nodes are not
+       checked.
+   * - 4
+     - Nothing showed that a 10 ps step is fine enough for setup, hold and
+       pulse width.
+     - Measured at the corners and inner points of the tables against a
+       2.5 ps step, within 2.5 ps. A 1 ps step does not run in ngspice.
+       ``doc/results.rst`` gives the figures.
+   * - 5
+     - The pass rule for hold, the step limit and the warm start of a
+       search were not stated or tested.
+     - Stated in ``doc/characterisation.rst``. A hold trial passes where Q
+       takes the held level within the degrade limit, a missing crossing
+       fails, and a search stops after 12 transients. The warm-started
+       searches agree with the old full-range ones within the figures in
+       ``doc/results.rst``.
+   * - 6
+     - The planned ``tool:`` rows for the Q energy rest on a choice of
+       convention. A CLK pin energy with a ``when`` condition that holds only
+       where Q does not move would meet the arcs check without counting the
+       clock twice.
+     - No row was needed. The arcs check passed the new Q tables in all
+       three configurations, since it compares energy only roughly. The Q
+       tables follow the PDK's own dfxtp_1, which a kit comparison needs,
+       and ``benches/flop_energy.py`` holds all six pin energies tightly.
+   * - 7
+     - No bench checks that a power tool's sum of the pin energies over
+       several cycles equals the supplies' energy.
+     - Open. It is the row ``plan:bench:tgff_1_cycle_energy``.
+   * - 8
+     - The per-pin energy bench has a 1 fJ floor that could let a factor
+       of 2 pass on a small pin.
+     - Checked. The smallest pin energy at the grid point is above 13 fJ
+       at 1.8 V, and a ratio of 1.8 or more fails below the floor too. The
+       bench shares no booking code with obmove char.
+   * - 9
+     - No CPU account showed that characterisation fits its 5 minutes, and
+       a timer in Python would leave out ngspice.
+     - Measured with ``/usr/bin/time`` on the command, which counts the
+       ngspice processes, and each part prints the CPU time of its ngspice
+       process. ``doc/results.rst`` gives the stage times of CI.
+   * - 10
+     - The midpoint check covers the slew axis only, and a midpoint that
+       joins or leaves a table changes its index between rebuilds.
+     - Open. signoff's arcs check compares its own point between grid
+       points, and the rebuilt check would show a changed index.
+   * - 11
+     - The choice between a uniform step and marks, and the rerun limit,
+       were not stated.
+     - Stated. The choice counts the time points that each would take, and
+       a run whose measured slews ask for a step below 0.8 times its own
+       runs again. Both are counts and do not depend on the machine.
+   * - 12
+     - The inv_1 study named its cause without a rule, and the median
+       report had no failure cases.
+     - The study varies the netlist and the model library apart, and its
+       own deck and signoff's arcs check agree with obmove char, which
+       rules the characteriser out. The report fails on a missing column, a
+       value that is no number and a missing file, with tests.

@@ -585,6 +585,362 @@ tt_025C_1v80. Each passed.
      - 1.905 to 1.906 fF
 
 
+Characteriser speed
+-------------------
+
+``obmove char`` prints the ngspice CPU time of each part of a cell. The
+figures below are for tgff_1 at the typical corner of each library, from
+``/usr/bin/time -v taskset -c 7 build/venv/bin/python -m obmove.cli char
+--config ONE_CORNER.toml --cells cells/LIB/cells.toml --lefs lef/LIB --out OUT
+--runs RUNS --library obm_LIB -j 1 obm_LIB__tgff_1``, where
+``ONE_CORNER.toml`` holds only the first ``[[corner]]`` of
+``signoff/obm_LIB.toml``. Each ran on a core of its own with no other
+simulation on the machine. ``/usr/bin/time`` counts the ngspice process with
+the Python one.
+
+.. list-table:: tgff_1 at one corner, seconds of CPU
+   :header-rows: 1
+
+   * - Part
+     - obm_lv, tt_025C_1v80
+     - obm_hv, tt_025C_5v00
+   * - Loading the models
+     - 8.1
+     - 8.1
+   * - Leakage and capacitance
+     - 1.2
+     - 1.2
+   * - Clock-to-Q, its energies and the CLK and D energies
+     - 27.5
+     - 27.3
+   * - Setup and hold, 36 searches
+     - 44.9
+     - 46.6
+   * - Pulse width, 6 searches
+     - 19.6
+     - 20.4
+   * - ngspice in all, as the run prints it
+     - 101.2
+     - 103.5
+   * - User and system time of the command
+     - 103.1
+     - 105.8
+
+The host is shared, and the same command ran up to twice as long at other
+times of the day, with the model loading at 11 to 19 s in place of 8 s. Take
+the loading time of a run as the measure of how busy its host was.
+
+Before this issue, the same command on tgff_1 and inv_1 together took
+1053 s of CPU for obm_lv and 1012 s for obm_hv, while two other
+characterisations ran on the machine, and inv_1 takes under 40 s of that.
+
+Ten picoseconds is the longest step of a setup, hold or pulse-width
+transient. A 20 ps step moved the setup of D rise at the fastest slews from
+91 ps to 122 ps. At the four corners and the four inner points of each
+constraint table of obm_lv's tgff_1 at tt_025C_1v80, the 10 ps step gave
+results within 2.5 ps of a 2.5 ps step, and the pulse widths within 0.5 ps,
+where a 20 ps step moved the inner points of the hold tables by up to 7 ps.
+A 1 ps step stopped with timestep too small in ngspice. The studies ran the
+searches of ``obmove/char/flop.py`` with ``SEARCH_STEP_NS`` set for the run.
+
+
+Characteriser against the old one
+---------------------------------
+
+Before the new Liberty was committed, ``signoff run signoff/obm_lv.toml --only
+rebuilt`` and the same for obm_hv compared a build of the new characteriser
+with the Liberty of the old one, and found tables that moved by more than 1 %
+or 0.5 ps in every file. ``benches/liberty_difference.py OLD NEW --cell
+obm_LIB__tgff_1`` gives the largest change of each of tgff_1's tables. Besides
+the Q energy, which now leaves out the CLK pin's energy on purpose, these are
+the ones that moved by more than 1 % or 0.5 ps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Tables
+     - What moved, and why
+   * - Q rise delay at 181 fF
+     - In obm_hv by 78.7 ps of 1786 ps at tt and by 439 ps of 2018 ps at ss,
+       and in obm_lv at ss by 36.7 ps, all at the fastest CLK slews. Q of
+       obm_hv's tgff_1 starts high, and the old sequence gave the first
+       capture and the next two edges 1 ns each plus their ramps, so at
+       181 fF Q had not reached ground when the measured rising edge began.
+       ``benches/clock_to_q_check.py``, which captures 0 at 1 ns and raises
+       CLK at 18 ns, gives 1863.1 ps at tt and 2456.7 ps at ss, against
+       1864.6 ps and 2457.7 ps in the new Liberty.
+   * - Q slews
+     - By up to 2.4 ps of 33 ps at the smallest load and slow CLK slews. The
+       old characteriser took its step from the input ramp, up to 10 ps, and
+       a 1 ps step gives Q slews about 2 ps smaller there. The new one takes
+       its step from the output slew.
+   * - Setup and hold
+     - By up to 3.5 ps, from the later test edge and the guided search.
+       Entries near zero move by more than 1 % for less than 1 ps.
+   * - CLK and D energies
+     - By up to 6.6 % in obm_hv at ss and 3.3 % elsewhere, from the
+       longer settle after each edge and the leakage that each window now
+       takes from the state's own leakage.
+   * - obm_hv tt table index
+     - A midpoint slew that the old run kept is not kept now, so the index of
+       one table changed.
+
+The clock-to-Q fall delays agree within 0.8 %, the pulse widths within 2 ps
+and the pin capacitances within 0.2 %. inv_1's slews in obm_lv at tt moved
+by up to 1.7 % or 0.8 ps, for the step.
+
+
+Characteriser against the PDK's Liberty
+---------------------------------------
+
+``make signoff-reference`` characterises the PDK's inv_1, buf_2 and dfxtp_1
+at tt_025C_1v80 on the netlists that ``signoff extract
+signoff/char_reference.toml`` writes from the PDK's layout, runs ``signoff run
+signoff/char_reference.toml`` and prints the median error of each table with
+``benches/reference_errors.py``. The reference check passed with a median
+error of 7.24 % over the 588 delay and slew entries, against the
+limit of 10 %. Arcs, liberty and logic passed too.
+
+.. list-table:: Median error of each table of ``make signoff-reference``, written by ``benches/reference_errors.py``
+   :header-rows: 1
+
+   * - Cell
+     - Arc
+     - Table
+     - Entries
+     - Median error
+     - Median signed error
+   * - buf_2
+     - A-X
+     - cell_fall
+     - 49
+     - 9.3 %
+     - +9.3 %
+   * - buf_2
+     - A-X
+     - cell_rise
+     - 49
+     - 3.6 %
+     - +0.3 %
+   * - buf_2
+     - A-X
+     - fall_transition
+     - 49
+     - 5.9 %
+     - +5.9 %
+   * - buf_2
+     - A-X
+     - rise_transition
+     - 49
+     - 10.6 %
+     - +10.6 %
+   * - dfxtp_1
+     - CLK-CLK
+     - fall_constraint
+     - 3
+     - 39.5 %
+     - -39.5 %
+   * - dfxtp_1
+     - CLK-CLK
+     - rise_constraint
+     - 3
+     - 62.3 %
+     - -62.3 %
+   * - dfxtp_1
+     - CLK-D
+     - fall_constraint
+     - 18
+     - 9.9 %
+     - +6.9 %
+   * - dfxtp_1
+     - CLK-D
+     - rise_constraint
+     - 18
+     - 14.4 %
+     - +7.8 %
+   * - dfxtp_1
+     - CLK-Q
+     - cell_fall
+     - 42
+     - 5.0 %
+     - +5.0 %
+   * - dfxtp_1
+     - CLK-Q
+     - cell_rise
+     - 42
+     - 2.5 %
+     - +1.4 %
+   * - dfxtp_1
+     - CLK-Q
+     - fall_transition
+     - 42
+     - 3.5 %
+     - +0.4 %
+   * - dfxtp_1
+     - CLK-Q
+     - rise_transition
+     - 42
+     - 14.5 %
+     - +14.5 %
+   * - inv_1
+     - A-Y
+     - cell_fall
+     - 56
+     - 4.1 %
+     - -4.1 %
+   * - inv_1
+     - A-Y
+     - cell_rise
+     - 56
+     - 25.5 %
+     - +25.5 %
+   * - inv_1
+     - A-Y
+     - fall_transition
+     - 56
+     - 3.1 %
+     - -0.7 %
+   * - inv_1
+     - A-Y
+     - rise_transition
+     - 56
+     - 26.7 %
+     - +26.7 %
+
+inv_1's rise tables run 20 % to 30 % slower than the PDK's, and its fall
+tables within 4 %. ``benches/reference_inv_1.py`` simulates inv_1 at four
+grid points in its own ngspice deck on three netlists, each with the combined
+models that obmove char uses and with the discrete models of
+``libs.tech/ngspice``. On the extracted netlist its figures agree with obmove
+char's Liberty within 1.7 %, and signoff's arcs check agrees with both, so
+the characteriser does not cause the gap. At a load of 0.0254 pF, removing
+every extracted capacitor lowers the rise error by about 2 points, and the
+PDK's own netlist with no parasitics still runs 18 % to 26 % slow. The gap
+therefore lies in the pull-up drive of ``sky130_fd_pr__pfet_01v8_hvt`` in the
+models. The PDK's Liberty names neither the models nor the tool that made it.
+The discrete models narrow the rise error to 8 % to 16 % but make the fall
+9 % to 19 % fast, so neither model library reproduces the PDK's tables.
+buf_2, whose output stage uses the same device twice, runs about 10 % slow in
+rise, so the PDK's inv_1 rise table is the outlier.
+
+The least pulse widths of dfxtp_1 differ by 39 % and 62 % in the median,
+over three entries each. At the CLK slew of 10 ps the two agree within 13 %.
+At 0.5 ns and 1.5 ns the PDK gives 833 ps and 2500 ps, the full ramp time of
+those slews, where obmove char gives the least 50 % width that still
+captures, as a triangle pulse where it is narrower than its ramps. signoff's
+arcs check found the cell working at obmove char's widths.
+
+
+Pin energies
+------------
+
+``benches/flop_energy.py`` simulates the six pin energies of a flop at one
+grid point with its own deck and windows, and compares them with a Liberty
+file. ``make benches`` runs it on tgff_1 of both libraries at
+tt, slew 0.0531329 ns and load 0.00356533 pF.
+
+.. list-table:: Pin energies of tgff_1 in fJ, from ``make benches``
+   :header-rows: 1
+
+   * - Figure
+     - obm_lv bench
+     - obm_lv Liberty
+     - obm_hv bench
+     - obm_hv Liberty
+     - Verdicts
+   * - CLK rise
+     - 21.76
+     - 21.64
+     - 219.0
+     - 219.3
+     - PASS, PASS
+   * - CLK fall
+     - 27.33
+     - 27.25
+     - 286.9
+     - 287.4
+     - PASS, PASS
+   * - D rise
+     - 13.24
+     - 13.08
+     - 134.9
+     - 134.2
+     - PASS, PASS
+   * - D fall
+     - 17.53
+     - 17.39
+     - 205.7
+     - 205.4
+     - PASS, PASS
+   * - Q rise
+     - 20.45
+     - 20.52
+     - 227.5
+     - 227.0
+     - PASS, PASS
+   * - Q fall
+     - 22.73
+     - 22.84
+     - 261.5
+     - 261.8
+     - PASS, PASS
+
+The same bench ran on the PDK's dfxtp_1 with ``--lib
+build/lib/reference/char_reference__tt_025C_1v80.lib --load 0.0005 --pdk-lib
+$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib``,
+at slew 0.0531329 ns and load 0.0005 pF, a grid point of both Liberty files.
+
+.. list-table:: Pin energies of the PDK's dfxtp_1 in fJ
+   :header-rows: 1
+
+   * - Figure
+     - Bench
+     - obmove char
+     - PDK's Liberty
+   * - CLK rise
+     - 19.01
+     - 18.91
+     - 17.41
+   * - CLK fall
+     - 22.88
+     - 22.84
+     - 22.34
+   * - D rise
+     - 13.29
+     - 13.24
+     - -0.65
+   * - D fall
+     - 17.11
+     - 17.04
+     - 5.30
+   * - Q rise
+     - 18.25
+     - 17.90
+     - 17.75
+   * - Q fall
+     - 21.70
+     - 21.58
+     - 19.15
+   * - D rise, CLK high
+     - -0.48
+     - not written
+     - -0.65
+   * - D fall, CLK high
+     - 5.29
+     - not written
+     - 5.30
+
+Before this issue, obmove char's Q energy of dfxtp_1 held the whole CLK edge,
+and its rise plus fall was 105 % above the PDK's. It now leaves out the CLK
+pin's rise energy, and the sum lies 7 % above the PDK's. The PDK's
+CLK figures agree within 9 %. The PDK's D figures match the bench's D with
+CLK high, 5.29 fJ against 5.30 fJ in fall, while obmove char takes D with CLK
+low, where the master latch flips at once. ``doc/characterisation.rst``
+gives the reason. The PDK also books half the load's CV2 on each Q edge,
+which at 0.5 fF moves rise and fall by 0.8 fJ in opposite directions.
+
+
 CLK capacitance cross-check
 ---------------------------
 
@@ -650,28 +1006,28 @@ moves Q and one falling CLK edge, averaged over Q rising and Q falling.
      - 20.02
    * - Clock-to-Q rise
      - ps
-     - 364.7
-     - 312.0
-     - 620.5
-     - 507.8
+     - 364.8
+     - 311.6
+     - 619.8
+     - 507.7
    * - Clock-to-Q fall
      - ps
      - 383.8
-     - 318.9
-     - 626.8
-     - 528.5
+     - 318.8
+     - 626.6
+     - 528.4
    * - Setup
      - ps
-     - 205.1
-     - 116.0
-     - 392.5
-     - 213.3
+     - 205.9
+     - 116.1
+     - 393.8
+     - 213.8
    * - Hold
      - ps
-     - -36.8
-     - -34.4
-     - -51.2
-     - -53.2
+     - -36.5
+     - -34.6
+     - -51.3
+     - -52.2
    * - CLK capacitance
      - fF
      - 1.90
@@ -686,27 +1042,28 @@ moves Q and one falling CLK edge, averaged over Q rising and Q falling.
      - 1.78
    * - Energy per cycle, D held
      - fJ
-     - 48.7
-     - 42.6
-     - 39.1
-     - 33.9
+     - 48.5
+     - 41.3
+     - 39.2
+     - 33.0
    * - Energy per cycle, D toggling
      - fJ
-     - 86.2
-     - 78.7
-     - 65.8
-     - 61.6
+     - 85.6
+     - 76.8
+     - 69.5
+     - 61.2
    * - Leakage, mean of 8 states
      - nW
-     - 0.0540
+     - 0.0539
      - 0.0610
      - 0.0652
      - 0.0629
 
-At tt_025C_1v80 the bench's dfxtp_1 clock-to-Q is 312.0 ps rising and
-318.9 ps falling, against 307.0 ps and 297.2 ps in the PDK's own
+
+At tt_025C_1v80 the bench's dfxtp_1 clock-to-Q is 311.6 ps rising and
+318.8 ps falling, against 307.0 ps and 297.2 ps in the PDK's own
 ``sky130_fd_sc_hd__tt_025C_1v80.lib`` at the same grid point, ratios of
-1.016 and 1.073. The bench fails where the ratio is off by more than 20 %.
+1.015 and 1.073. The bench fails where the ratio is off by more than 20 %.
 
 Flip-flop area against the PDK
 ------------------------------

@@ -24,10 +24,10 @@ module obm_hv__tgff_1 (
         // Times in ns at the 1 ps precision of the timescale
         // CLK to Q at CLK slew 0.0531329 ns and load 0.00356533 pF
         (posedge CLK => (Q +: D)) = (0.474, 0.515);
-        // Setup of D at D slew 0.01 ns and CLK slew 0.01 ns, the larger of rise 0.0998024 and fall 0.173765 ns
+        // Setup of D at D slew 0.01 ns and CLK slew 0.01 ns, the larger of rise 0.0998828 and fall 0.174117 ns
         $setup(D, posedge CLK, 0.174);
-        // Hold of D at D slew 0.01 ns and CLK slew 0.01 ns, the larger of rise -0.0425387 and fall -0.0122346 ns
-        // Write the hold of -0.0122346 ns as 0, as a Verilog $hold limit cannot be negative
+        // Hold of D at D slew 0.01 ns and CLK slew 0.01 ns, the larger of rise -0.0420804 and fall -0.0114186 ns
+        // Write the hold of -0.0114186 ns as 0, as a Verilog $hold limit cannot be negative
         $hold(posedge CLK, D, 0);
         // Least high pulse of CLK at CLK slew 0.01 ns
         $width(posedge CLK, 0.281);

@@ -23,16 +23,16 @@ module obm_lv__tgff_1 (
     specify
         // Times in ns at the 1 ps precision of the timescale
         // CLK to Q at CLK slew 0.0531329 ns and load 0.00356533 pF
-        (posedge CLK => (Q +: D)) = (0.366, 0.384);
-        // Setup of D at D slew 0.01 ns and CLK slew 0.01 ns, the larger of rise 0.090971 and fall 0.204399 ns
+        (posedge CLK => (Q +: D)) = (0.366, 0.385);
+        // Setup of D at D slew 0.01 ns and CLK slew 0.01 ns, the larger of rise 0.0908818 and fall 0.204377 ns
         $setup(D, posedge CLK, 0.204);
-        // Hold of D at D slew 0.01 ns and CLK slew 0.01 ns, the larger of rise -0.0354546 and fall -0.037816 ns
-        // Write the hold of -0.0354546 ns as 0, as a Verilog $hold limit cannot be negative
+        // Hold of D at D slew 0.01 ns and CLK slew 0.01 ns, the larger of rise -0.0353155 and fall -0.0365583 ns
+        // Write the hold of -0.0353155 ns as 0, as a Verilog $hold limit cannot be negative
         $hold(posedge CLK, D, 0);
         // Least high pulse of CLK at CLK slew 0.01 ns
-        $width(posedge CLK, 0.192);
+        $width(posedge CLK, 0.193);
         // Least low pulse of CLK at CLK slew 0.01 ns
-        $width(negedge CLK, 0.379);
+        $width(negedge CLK, 0.380);
     endspecify
     // end of generated specify
 

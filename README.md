@@ -35,10 +35,12 @@ Run these commands from the repository's root.
 | Command | What it does |
 |---|---|
 | `make` | builds every view that exists and signs it off |
-| `make check` | the test command: unit tests, the characterisation and sign-off of `obm_lv` and of `obm_hv`, the benches, then the pending list |
+| `make check` | the test command: unit tests, the characteriser's reference on the PDK's own hd cells, the characterisation and sign-off of `obm_lv` and of `obm_hv`, the benches, then the pending list |
 | `make unit` | the unit tests alone |
 | `make draw-lv` | runs the drawing scripts `cells/lv/draw_*.py`, which overwrite the `.mag` files they draw |
 | `make export-lv` | writes the GDS and LEF of the `obm_lv` cells into `build/gds/lv/` and `build/lef/lv/` |
+| `make char-reference` | extracts the PDK's inv_1, buf_2 and dfxtp_1 as `signoff/char_reference.toml` does, into `build/extracted/reference/`, and characterises them with `obmove char` into `build/lib/reference/` |
+| `make signoff-reference` | runs `signoff run signoff/char_reference.toml`, which holds those tables to the PDK's own Liberty, and prints the median error of each table |
 | `make extract-lv` | exports the `obm_lv` cells and extracts them and the PDK's dfxtp_1 with `signoff extract` into `build/extracted/` |
 | `make char-lv` | extracts the `obm_lv` cells and characterises them with `obmove char` into `build/lib/lv/` |
 | `make signoff-lv` | exports and characterises the `obm_lv` cells and runs `signoff run signoff/obm_lv.toml` |
@@ -51,7 +53,7 @@ Run these commands from the repository's root.
 | `make signoff-hv` | retargets, exports and characterises the `obm_hv` cells and runs `signoff run signoff/obm_hv.toml` |
 | `make lef-hv` | copies the rebuilt LEF into the committed `lef/hv/` |
 | `make lib-hv` | copies the rebuilt `obm_hv` Liberty into `lib/hv/`, regenerates the `specify` blocks and writes `sizing/tgff_1.toml` |
-| `make benches` | the check of the PDK's mismatch sigma for the latch NMOS of pufbit_1 against 40 drawn dies, the CLK capacitance cross-check of tgff_1 in both libraries, and the comparison of tgff_1 with the PDK's dfxtp_1 |
+| `make benches` | the check of the PDK's mismatch sigma for the latch NMOS of pufbit_1 against 40 drawn dies, the CLK capacitance cross-check and the second simulation of the pin energies of tgff_1 in both libraries, and the comparison of tgff_1 with the PDK's dfxtp_1 |
 | `make pending` | prints `signoff/pending` |
 | `make clean` | removes `build/`, the Python environment included |
 
@@ -111,7 +113,7 @@ The export writes the GDS with Magic and then widens the implants, the NPC and t
 | `lef/lv/`, `lef/hv/` | committed LEF views, rebuilt and compared by `signoff`, and the `obm_hv` site |
 | `lib/lv/`, `lib/hv/` | committed Liberty of `obm_lv` at tt_025C_1v80 and ss_100C_1v60 and of `obm_hv` at tt_025C_5v00 and ss_100C_4v50, written by `obmove char` |
 | `sizing/` | the limits of the sizing loop, `tgff_1.toml`, written by `benches/tgff_limits.py` |
-| `benches/` | the project's own benches: `clk_capacitance.py`, `flop_comparison.py`, `tgff_limits.py`, the cause study `pufbit_causes.py` and the designer's estimate `pufbit_nodes.py` |
-| `signoff/` | sign-off configurations and the pending list |
+| `benches/` | the project's own benches: `clk_capacitance.py`, `flop_energy.py`, `flop_comparison.py`, `tgff_limits.py`, `reference_errors.py`, the cause study `pufbit_causes.py`, the designer's estimate `pufbit_nodes.py` and the study `reference_inv_1.py` |
+| `signoff/` | sign-off configurations, among them `char_reference.toml` for the characteriser, and the pending list |
 | `tests/` | unit tests, `cases/` (the project's own inputs), `fixtures/` (files taken from elsewhere), `faults/` (planted test bugs) |
 | `doc/` | templates, the retargeter, characterisation, cells, results and the design review |
