@@ -322,8 +322,8 @@ def run_q_transient(bench, slews, load, plan, fine):
             step, marks = MARKED_STEP_NS, windows
     values = bench.transient(clocks, datas, stop, measures, names, step=step, marks=marks)
 
-    # Check that Q reached its level by each slot's end; an output edge that has not settled
-    # asks for a longer slot, and any other level of Q is a fault of the cell
+    # Check that Q reached its level by each slot's end. An output edge that has not settled
+    # asks for a longer slot, and any other level of Q is a fault of the cell.
     wanted = {"set_d_high": 0, "q_rise": 1, "set_d_low": 1, "q_fall": 0}
     wanted.update({"prep": 1 if bench.q_starts_high else 0, ("set_d_low" if bench.q_starts_high else "set_d_high"):
                    1 if bench.q_starts_high else 0})
@@ -332,7 +332,13 @@ def run_q_transient(bench, slews, load, plan, fine):
             level = values[f"v_{name}_{index}"]
             if abs(level - wanted[name] * vdd) <= 0.02 * vdd:
                 continue
-            if name in EDGE_SLOTS or (name == "prep" and bench.prep_moves_q):
+            if name in EDGE_SLOTS:
+                return None
+
+            # Give the first capture a measured edge's settle time from now on where Q did not
+            # start where the operating point alone put it, since copies can settle apart
+            if name == "prep":
+                bench.prep_moves_q = True
                 return None
             bench.session.fail(f"Q of copy {index} is {level:.3f} V at the end of slot {name} at CLK slew "
                                f"{slews[index]} ns and load {load} pF")
@@ -747,8 +753,8 @@ def constraint_search(bench, kind, data_edge, data_slew, clock_slew, window=None
         post = 1.5 if reference is None else LATE_SHARE * reference + 0.15
         stop = test_middle + clock_ramp / 2 + post
 
-        # Add the reference copy where this search's reference is not known yet; a hold
-        # reference moves D only after the transient has stopped
+        # Add the reference copy where this search's reference is not known yet. A hold
+        # reference moves D only after the transient has stopped.
         if reference is None:
             tried.append(data_ramp / 2 + 0.95 if kind == "setup" else stop - test_middle + data_ramp)
         clocks, datas = [], []
