@@ -37,7 +37,8 @@ such as the PDK's ``sky130_fd_sc_hd.lef``, which ``make char-reference`` uses
 with ``cells/reference/cells.toml``.
 
 Each cell at each corner is one job, and ``-j`` sets how many jobs run at
-once. Every ngspice process runs with one thread in its own folder under
+once. The flops start first, since each takes minutes, and the other cells
+fill the cores around them. Every ngspice process runs with one thread in its own folder under
 ``build/char/``.
 
 Before the first simulation, the run checks what it needs. It refuses a

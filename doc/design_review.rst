@@ -534,7 +534,10 @@ cases and what became of each.
        a timer in Python would leave out ngspice.
      - Measured with ``/usr/bin/time`` on the command, which counts the
        ngspice processes, and each part prints the CPU time of its ngspice
-       process. ``doc/results.rst`` gives the stage times of CI.
+       process. tgff_1 took 103 s and 106 s at the typical corners. CI's
+       two characterisation stages took 7.7 minutes against 5, which is the
+       row ``plan:ci:char_five_minutes``. ``doc/results.rst`` gives the stage
+       times.
    * - 10
      - The midpoint check covers the slew axis only, and a midpoint that
        joins or leaves a table changes its index between rebuilds.

@@ -9,10 +9,11 @@ CI time
 -------
 
 The command ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` ran on a clean
-clone of main at the commit that added the ``decided`` figure of the
-reset-release bench in issue 14, so it used two cores and built its Python
-environment from nothing. The times are those that ``make check`` prints for
-each stage, rounded to tenths of a minute. The run passed.
+clone of main at the commit that gives the first capture of a flop a
+measured edge's settle time, in issue 15, so it used two cores and built its
+Python environment from nothing. No other job ran on the machine. The times
+are those that ``make check`` prints for each stage, rounded to tenths of a
+minute. The run passed.
 
 .. list-table::
    :header-rows: 1
@@ -21,50 +22,45 @@ each stage, rounded to tenths of a minute. The run passed.
      - What it runs
      - Time
    * - unit
-     - Python environment set-up, then ``pytest`` (510 tests)
-     - 2.5 min
+     - Python environment set-up, then ``pytest`` (575 tests)
+     - 2.8 min
+   * - reference
+     - ``signoff extract`` of the PDK's inv_1, buf_2 and dfxtp_1,
+       ``obmove char`` of them, ``signoff run signoff/char_reference.toml``
+       and ``benches/reference_errors.py``
+     - 1.9 min
    * - char_lv
      - export of five cells, ``signoff extract`` of those and the PDK's
        dfxtp_1, then ``obmove char`` of the five cells at two corners
-     - 16.4 min
+     - 3.5 min
    * - obm_lv
      - ``signoff run signoff/obm_lv.toml`` with its four faults
-     - 1.4 min
+     - 1.6 min
    * - char_hv
      - retarget and export of five cells, ``signoff extract``, then
        ``obmove char`` of the five cells at two corners
-     - 15.0 min
+     - 4.2 min
    * - obm_hv
      - ``signoff run signoff/obm_hv.toml`` with its five faults, each of
        which builds the cells again from a patched copy
      - 2.9 min
    * - benches
-     - the sigma check of both latch devices, ``benches/clk_capacitance.py``
-       and ``benches/flop_comparison.py`` on both libraries
-     - 4.7 min
+     - the sigma check of both latch devices, ``benches/clk_capacitance.py``,
+       ``benches/flop_energy.py`` and ``benches/flop_comparison.py``
+     - 2.9 min
    * - pending
      - prints ``signoff/pending``
      - 0.0 min
    * - Whole run
      - ``.ci/run``, which calls ``make check``
-     - 42.8 min
+     - 19.9 min
 
-The benches of pufbit_1 run inside the two sign-off stages. In the log of
-this run, signoff's spec check took 62 s for obm_lv and 103 s for obm_hv,
-and the faults check, which also holds the lvs entry, 20 s and 69 s, 4.2
-minutes in all. On one core of its own, one nominal release took 2.3 s (lv)
-and 2.4 s (hv), one mismatch sample of it 1.4 s and 2.6 s, and one nominal
-balance bisection 4.0 s and 11.1 s. A run of the same command one commit
-earlier took 35.9 minutes, with char_lv at 12.8 minutes in place of 16.4, so
-the host's load moves the whole by several minutes.
-
-The same command took 20.0 minutes after issue 9, on the host of that run.
-The host of the run above is slower. On it, ``obmove char`` of
-``obm_lv__inv_1`` at both corners with ``-j 1``, on a core of its own, took
-91 s at the last commit before issue 13 and 92 s with the changes of issue
-13, and the two Liberty files came out identical. The longer run therefore
-comes from the host and not from the change. Characterisation takes three
-quarters of the run, and issue 15 takes up the characteriser's speed.
+Before issue 15 the same command took 42.8 minutes, of which char_lv and
+char_hv took 16.4 and 15.0. They now take 7.7 minutes together, against the
+5 minutes that the plan gives them, which is the row
+``plan:ci:char_five_minutes`` of ``signoff/pending``. The longest job of
+each is tgff_1 at the slow corner, which alone takes about 2.5 minutes of a
+core.
 
 The CI budget is 60 minutes on two cores.
 

@@ -1,10 +1,11 @@
 """Characteriser speed helper tests."""
 
+import concurrent.futures
 import math
 
 import pytest
 
-from obmove.char import flop
+from obmove.char import flop, run
 from obmove.char.common import CharError, lef_area
 from obmove.char import plan as planning
 from obmove.char.flop import (DEGRADE, SEARCH_RESOLUTION_NS, SearchError, Trial, bisect, boundary_estimate,
@@ -14,6 +15,7 @@ from obmove.char.ngspice import Session, SimulationError, alter_loads, is_error_
 from pathlib import Path
 
 CASES = Path(__file__).resolve().parent / "cases" / "char"
+ROOT = Path(__file__).resolve().parent.parent
 REFERENCE = 0.30  # ns, clock-to-Q at a long offset
 
 
@@ -252,3 +254,41 @@ def test_alter_loads_refuses_missing_capacitor(tmp_path):
         with pytest.raises(SimulationError, match="no such device"):
             alter_loads(session, [0.001, 0.001], [0.001, 0.002])
     print("alter of a missing cl1 refused")
+
+
+# Check that the flops start first
+
+class RecordingPool:
+    """A pool that runs nothing and records the order of the jobs submitted to it."""
+    order = []
+
+    def __init__(self, *arguments, **keywords):
+        RecordingPool.order = []
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        return False
+
+    def submit(self, function, spec, corner, paths):
+        RecordingPool.order.append((spec.name, corner.name))
+        future = concurrent.futures.Future()
+        future.set_result((None, "not simulated"))
+        return future
+
+
+def test_flops_start_first(monkeypatch, tmp_path):
+    monkeypatch.setattr(run.concurrent.futures, "ProcessPoolExecutor", RecordingPool)
+    paths = run.Paths(ROOT / "signoff" / "obm_lv.toml", ROOT / "cells" / "lv" / "cells.toml",
+                      CASES / "order", ROOT / "lef" / "lv",
+                      tmp_path / "runs", tmp_path / "out", "obm_lv")
+    names = ["obm_lv__inv_1", "obm_lv__tgff_1"]
+    with pytest.raises(CharError, match="not simulated"):
+        run.characterise_library(paths, names, jobs=2)
+    print(f"submitted {RecordingPool.order}")
+    assert [name for name, _ in RecordingPool.order] == ["obm_lv__tgff_1", "obm_lv__tgff_1", "obm_lv__inv_1",
+                                                        "obm_lv__inv_1"]
+
+    # Keep the corners in order within each kind
+    assert [corner for _, corner in RecordingPool.order[:2]] == ["tt_025C_1v80", "ss_100C_1v60"]

@@ -13,6 +13,10 @@ from obmove.char.ngspice import Session, SimulationError
 from obmove.folders import FolderError, output_folder
 
 
+# Start cells of these kinds first, longest first
+JOB_ORDER = {"flop": 0, "combinational": 1, "pufbit": 2, "tie": 3, "tap": 4}
+
+
 @dataclass
 class Paths:
     config: Path
@@ -136,9 +140,11 @@ def characterise_library(paths, cell_names, jobs=1):
     # Run every cell and corner, spread over the workers
     results = {}
     failures = []
+    # Start the flops first, since each takes minutes and the other cells fill the cores around them
+    order = sorted(((name, corner) for corner in corners for name in cell_names),
+                   key=lambda job: JOB_ORDER.get(specs[job[0]].kind, len(JOB_ORDER)))
     with concurrent.futures.ProcessPoolExecutor(max_workers=jobs) as pool:
-        futures = {pool.submit(run_one, specs[name], corner, paths): (name, corner.name)
-                   for corner in corners for name in cell_names}
+        futures = {pool.submit(run_one, specs[name], corner, paths): (name, corner.name) for name, corner in order}
         for future in concurrent.futures.as_completed(futures):
             cell, error = future.result()
             if error is not None:
