@@ -535,7 +535,7 @@ cases and what became of each.
      - Measured with ``/usr/bin/time`` on the command, which counts the
        ngspice processes, and each part prints the CPU time of its ngspice
        process. tgff_1 took 103 s and 106 s at the typical corners. CI's
-       two characterisation stages took 7.7 minutes against 5, which is the
+       two characterisation stages took 6.0 minutes against 5, which is the
        row ``plan:ci:char_five_minutes``. ``doc/results.rst`` gives the stage
        times.
    * - 10

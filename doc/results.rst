@@ -10,7 +10,7 @@ CI time
 
 The command ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` ran on a clean
 clone of main at the commit that gives the first capture of a flop a
-measured edge's settle time, in issue 15, so it used two cores and built its
+flops first in a characterisation, in issue 15, so it used two cores and built its
 Python environment from nothing. No other job ran on the machine. The times
 are those that ``make check`` prints for each stage, rounded to tenths of a
 minute. The run passed.
@@ -22,8 +22,8 @@ minute. The run passed.
      - What it runs
      - Time
    * - unit
-     - Python environment set-up, then ``pytest`` (575 tests)
-     - 2.8 min
+     - Python environment set-up, then ``pytest`` (576 tests)
+     - 3.3 min
    * - reference
      - ``signoff extract`` of the PDK's inv_1, buf_2 and dfxtp_1,
        ``obmove char`` of them, ``signoff run signoff/char_reference.toml``
@@ -32,35 +32,36 @@ minute. The run passed.
    * - char_lv
      - export of five cells, ``signoff extract`` of those and the PDK's
        dfxtp_1, then ``obmove char`` of the five cells at two corners
-     - 3.5 min
+     - 2.8 min
    * - obm_lv
      - ``signoff run signoff/obm_lv.toml`` with its four faults
-     - 1.6 min
+     - 1.7 min
    * - char_hv
      - retarget and export of five cells, ``signoff extract``, then
        ``obmove char`` of the five cells at two corners
-     - 4.2 min
+     - 3.2 min
    * - obm_hv
      - ``signoff run signoff/obm_hv.toml`` with its five faults, each of
        which builds the cells again from a patched copy
-     - 2.9 min
+     - 2.8 min
    * - benches
      - the sigma check of both latch devices, ``benches/clk_capacitance.py``,
        ``benches/flop_energy.py`` and ``benches/flop_comparison.py``
-     - 2.9 min
+     - 3.2 min
    * - pending
      - prints ``signoff/pending``
      - 0.0 min
    * - Whole run
      - ``.ci/run``, which calls ``make check``
-     - 19.9 min
+     - 18.8 min
 
 Before issue 15 the same command took 42.8 minutes, of which char_lv and
-char_hv took 16.4 and 15.0. They now take 7.7 minutes together, against the
+char_hv took 16.4 and 15.0. They now take 6.0 minutes together, against the
 5 minutes that the plan gives them, which is the row
 ``plan:ci:char_five_minutes`` of ``signoff/pending``. The longest job of
 each is tgff_1 at the slow corner, which alone takes about 2.5 minutes of a
-core.
+core. The run one commit earlier, which started the flops in the order of
+the cells, took 19.9 minutes, with 7.7 minutes in the two stages.
 
 The CI budget is 60 minutes on two cores.
 
