@@ -68,15 +68,17 @@ one for each step in between. Every line starts with ``char``, the cell and
 the corner, so that you can tell apart the lines of jobs that run at once.
 Each part of a cell ends with a ``part`` line that gives its seconds and the
 CPU time of its ngspice process, and a flop ends with a ``parts`` line that
-adds them up. These lines come from a run of ``obm_lv__inv_1``::
+adds them up. These lines come from ``obm_lv__inv_1`` in a CI run, with the
+lines of the other loads and midpoints left out::
 
     char obm_lv__inv_1 tt_025C_1v80: start
-    char obm_lv__inv_1 tt_025C_1v80: part loading the models: 9.3 s, ngspice CPU 9.3 s
-    char obm_lv__inv_1 tt_025C_1v80: A to Y, side none, load 0.0005 pF, 7 slews in 2 transients, 0.5 s
+    char obm_lv__inv_1 tt_025C_1v80: part loading the models: 7.2 s, ngspice CPU 7.2 s
+    char obm_lv__inv_1 tt_025C_1v80: part leakage of 2 input states: ngspice CPU 0.0 s
+    char obm_lv__inv_1 tt_025C_1v80: A to Y, side none, load 0.0005 pF, 7 slews in 3 transients, 0.3 s
     char obm_lv__inv_1 tt_025C_1v80: A to Y, side none, midpoint 0.987985 ns kept
     char obm_lv__inv_1 tt_025C_1v80: A: 8 slews by 7 loads, 1 side states
-    char obm_lv__inv_1 tt_025C_1v80: part delay, slew and energy tables: ngspice CPU 2.9 s
-    char obm_lv__inv_1 tt_025C_1v80: done in 11 s
+    char obm_lv__inv_1 tt_025C_1v80: part delay, slew and energy tables: ngspice CPU 2.2 s
+    char obm_lv__inv_1 tt_025C_1v80: done in 10 s
 
 .. list-table::
    :header-rows: 1
