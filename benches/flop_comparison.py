@@ -15,6 +15,7 @@ from liberty.parser import parse_liberty  # noqa: E402
 from obmove.char import flop  # noqa: E402
 from obmove.char.common import CellSpec, CharError, read_corners, subckt_ports  # noqa: E402
 from obmove.char.ngspice import SimulationError  # noqa: E402
+from obmove.char.plan import FIRST_SETTLE_NS, Plan  # noqa: E402
 
 # Compare at one grid point of the PDK's dfxtp_1 tables at tt, so that no interpolation enters
 SLEW_NS = 0.0531329
@@ -79,7 +80,7 @@ def measure_cell(name, corner, netlists, runs):
         figures["leakage_nw"] = sum(leakage) / len(leakage)
 
         # Simulate clock-to-Q and the energy of each event
-        plan = flop.Plan(flop.FIRST_SETTLE_NS, flop.FIRST_EVENT_SETTLE_NS)
+        plan = Plan(FIRST_SETTLE_NS, flop.FIRST_EVENT_SETTLE_NS)
         copy = flop.run_q_batch(bench, [SLEW_NS], LOAD_PF, plan)[0]
         event_settle = max(0.3, flop.EVENT_SETTLE_SHARE * max(copy["delays"]))
         pins = flop.pin_energies(bench, [SLEW_NS], event_settle)[SLEW_NS]

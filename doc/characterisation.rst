@@ -291,7 +291,7 @@ offset, and tries three offsets strictly inside it in the next transient,
 until the interval is 1 ps wide. The result is the least offset above which
 every copy passed. Near the boundary, the clock-to-Q rises above the
 reference about exponentially. Where two copies captured late, the next
-offsets therefore lie 1/50 of the interval apart, and no closer than 1 ps,
+offsets therefore lie 1/50 of the interval apart, and no closer than 0.99 ps,
 around the offset at which that curve crosses the limit, and evenly spaced
 elsewhere. A transient watches Q until 1.5 times the reference, so that
 late captures near the boundary guide the search. A search that has not closed

@@ -8,7 +8,7 @@ from obmove.char.combinational import BEND_FLOOR_NS, BEND_FRACTION, HD_LOADS, HD
 from obmove.char.common import CharError, instance, model_lines
 from obmove.char.liberty import SLEW_SPAN, Pin, Power, Table, Timing
 from obmove.char.ngspice import Session, alter_loads
-from obmove.char.plan import (FINEST_STEP_NS, FIRST_SETTLE_NS, MAX_STEP_NS, SETTLE_DOUBLINGS, SLEW_STEPS, Plan,
+from obmove.char.plan import (FINEST_STEP_NS, MAX_STEP_NS, SETTLE_DOUBLINGS, SLEW_STEPS, Plan,
                                balanced_batches, predicted_plan, settled_plan, uniform_step)
 
 # Constraint index of the PDK's hd flip-flops, in ns

@@ -140,6 +140,7 @@ def characterise_library(paths, cell_names, jobs=1):
     # Run every cell and corner, spread over the workers
     results = {}
     failures = []
+
     # Start the flops first, since each takes minutes and the other cells fill the cores around them
     order = sorted(((name, corner) for corner in corners for name in cell_names),
                    key=lambda job: JOB_ORDER.get(specs[job[0]].kind, len(JOB_ORDER)))
