@@ -27,7 +27,7 @@ RETARGET_CODE := $(wildcard obmove/retarget/*.py) obmove/mag.py obmove/template.
 REFERENCE_CELLS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__dfxtp_1
 REFERENCE_LEF := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef
 
-.PHONY: all check unit char-reference signoff-reference draw-lv export-lv extract-lv char-lv lib-lv signoff-lv lef-lv retarget-hv export-hv extract-hv char-hv lib-hv signoff-hv lef-hv benches pending clean
+.PHONY: all check unit char-reference signoff-reference draw-lv export-lv extract-lv char-lv lib-lv signoff-lv lef-lv retarget-hv export-hv extract-hv char-hv lib-hv signoff-hv lef-hv size size-full benches pending clean
 
 # Build what exists and sign it off
 all: signoff-lv signoff-hv
@@ -151,6 +151,16 @@ signoff-reference: char-reference
 	signoff run signoff/char_reference.toml
 	$(VENV_PYTHON) benches/reference_errors.py
 
+# Run the Monte Carlo and the regression of the hv tgff_1, 40 dies at tt and ss
+SIZE_ARGUMENTS := --bench sizing/tgff_1.bench.toml --config signoff/obm_hv.toml \
+	--netlist build/extracted/obm_hv__tgff_1.spice
+size: extract-hv $(VENV)/.installed
+	$(OBMOVE) size $(SIZE_ARGUMENTS) --out build/size/tgff_1 --runs build/size/runs -j $(JOBS)
+
+# Run the same with 300 dies a corner, outside CI
+size-full: extract-hv $(VENV)/.installed
+	$(OBMOVE) size $(SIZE_ARGUMENTS) --dies 300 --out build/full/size/tgff_1 --runs build/full/size/runs -j $(JOBS)
+
 # Run the project's own benches
 benches: extract-lv extract-hv
 	$(VENV_PYTHON) -m obmove.puf sigma-check --model sky130_fd_pr__nfet_01v8 --width 0.42 --length 0.15 \
@@ -188,6 +198,7 @@ check:
 	$(call stage,obm_lv,signoff-lv)
 	$(call stage,char_hv,char-hv)
 	$(call stage,obm_hv,signoff-hv)
+	$(call stage,size,size)
 	$(call stage,benches,benches)
 	$(call stage,pending,pending)
 

@@ -556,3 +556,98 @@ cases and what became of each.
        own deck and signoff's arcs check agree with obmove char, which
        rules the characteriser out. The report fails on a missing column, a
        value that is no number and a missing file, with tests.
+
+
+Review of the sizing Monte Carlo and regression
+-----------------------------------------------
+
+A reviewer who had only issue 16, the plan, the paper and a description of
+the design read it for faults. The review came after the first Monte Carlo
+ran, and before the figures in ``doc/sizing.rst`` were taken. These are its
+cases and what became of each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 50
+
+   * - Case
+     - Finding
+     - Outcome
+   * - 1
+     - A fit with a constant returns the sample's mean speed, so the two
+       ways of the objective agree by construction in the mean and differ
+       only in sigma, which is 1.5 % of the objective.
+     - Done. The report gives the speed's mean and sigma both ways per
+       edge, and beside them the explained part of the sample sigma, the
+       square root of R-squared times the sample sigma, which Equation (5)
+       should match. ``doc/sizing.rst`` states that Equation (4) carries
+       the constant.
+   * - 2
+     - A coefficient on standardised values ranks a path by its share of
+       the spread, not by how much its current sets the mean speed.
+     - Done. The report gives each kept term's elasticity, the share by
+       which the speed moves when the current moves by a share, beside its
+       normalised coefficient and share of variance, and the sum of the
+       shares beside R-squared.
+   * - 3
+     - The constant could take part in the stopping rule, and a current
+       without spread gives p-values that are not finite.
+     - Checked. The constant is never dropped and does not take part in
+       the rule. A current or speed without spread and a p-value that is
+       not finite each stop the fit, with tests.
+   * - 4
+     - 40 dies cannot carry a statement that a device does not matter.
+     - Measured. The synthetic test at 40 dies and 17 currents keeps a term
+       of 0.35 of the variance in 94 of 100 seeds, one of 0.20 in 73 and
+       one of 0.12 in 41. ``doc/sizing.rst`` says what a device that is not
+       kept can still carry.
+   * - 5
+     - The synthetic test ran at 400 dies and 6 currents, far from the real
+       case, and could not tell the sign of 3 sigma.
+     - Done. A case at 40 dies and 17 currents over 100 seeds bounds the
+       rates of kept true and noise terms, and a case at 5 % sigma fails a
+       reversed sign.
+   * - 6
+     - The planted swap is caught because the search fails, not because a
+       recovered figure is wrong, and nothing plants a fault in the
+       objective.
+     - Partly. The swap stops the search, and the test reports it as
+       ``synthetic regression not recovered``, which the fault entry
+       requires. The sign of the objective has a test of its own (case 5)
+       but no planted fault, since the plan names one fault here.
+   * - 7
+     - Reading a twin's delvto back proves that it was stored, not that it
+       acts on the die's path.
+     - Done. Each path current must follow the delvto of its devices with
+       a multiple correlation of 0.99 or more, each coefficient negative for
+       NMOS and positive for PMOS, or the run fails.
+   * - 8
+     - The test before a test moves it, and the effect of the earlier
+       test's offset was not measured.
+     - Measured with ``benches/size_history.py``. ``doc/sizing.rst`` gives
+       the figures.
+   * - 9
+     - The 5 ps step rested on one scratch run of six dies at tt.
+     - Partly. ``benches/size_step.py`` measures the step at tt and ss on
+       six dies at the nominal offsets and 2 ps either side. A full search
+       of 40 dies at a 1 ps step was not run, because it would take about
+       an hour of a core for each corner.
+   * - 10
+     - The time was not stated, and eight rounds would break the budget.
+     - Done. The round limit is six, and ``doc/results.rst`` gives the time
+       of the size stage of CI.
+   * - 11
+     - The cross-check's upper bound let through an excess that Liberty's
+       own setup rule excludes, and the nominal value came from a session
+       that the Monte Carlo does not share.
+     - Done. The least D-to-Q must lie at or below setup plus 1.1 times
+       clock-to-Q, with 2 % for the two benches. One more copy in the Monte
+       Carlo session takes the nominal die's delvto and must match the
+       nominal session within 0.25 ps.
+   * - 12
+     - The seed tests compared delvto and currents only, and nothing tested
+       the same draw at tt and ss or the independence of two seeds.
+     - Done. A rerun of a seed repeats a transient's delays as well. Seed 11
+       draws the same delvto at tt_mm and ss_mm, less each corner's own
+       shift, and seeds 11 and 12 correlate below 3 over the square root of
+       the device count.

@@ -81,6 +81,15 @@ def char_command(arguments):
     return 0
 
 
+def size_command(arguments):
+    """Run the Monte Carlo and the regression of a flip-flop."""
+    from obmove.sizing.run import size_command as run_size
+    if arguments.jobs < 1:
+        print(f"size: FAILED: -j/--jobs is {arguments.jobs}, and must be 1 or more", flush=True)
+        return 1
+    return run_size(arguments)
+
+
 def main(argv=None):
     """Run an obmove command."""
     parser = argparse.ArgumentParser(prog="obmove", description=__doc__)
@@ -116,6 +125,19 @@ def main(argv=None):
     char.add_argument("-j", "--jobs", type=int, default=1, help="ngspice runs at once")
     char.add_argument("names", nargs="+", help="cells to characterise, in Liberty order")
     char.set_defaults(run=char_command)
+
+    # Size
+    size = commands.add_parser("size", help="run the Monte Carlo and the regression of a flip-flop")
+    size.add_argument("--bench", required=True, help="bench settings, such as sizing/tgff_1.bench.toml")
+    size.add_argument("--config", required=True, help="sign-off configuration whose corners and Liberty to use")
+    size.add_argument("--netlist", required=True, help="extracted netlist of the cell")
+    size.add_argument("--corners", help="corner names, comma separated; all of the configuration by default")
+    size.add_argument("--dies", type=int, help="dies a corner; the bench's session size by default")
+    size.add_argument("--seed", type=int, help="seed of the first session; the bench's by default")
+    size.add_argument("--out", default="build/size", help="folder for the die tables and reports")
+    size.add_argument("--runs", default="build/size/runs", help="folder for the ngspice runs")
+    size.add_argument("-j", "--jobs", type=int, default=1, help="ngspice sessions at once")
+    size.set_defaults(run=size_command)
 
     arguments = parser.parse_args(argv)
     return arguments.run(arguments)

@@ -230,3 +230,30 @@ def test_char_bad_option_one_line(tmp_path, option, value):
     assert len(lines) == 1 and lines[0].startswith("char: FAILED: ")
     assert option in lines[0]
     assert not (tmp_path / "runs").exists()
+
+
+# Size
+
+@pytest.mark.parametrize("arguments, words", [
+    (["-j", "0"], "-j/--jobs is 0"),
+    (["--corners", "nokit_corner"], "has no corner nokit_corner"),
+    (["--netlist", "build/extracted/absent.spice"], "no extracted netlist"),
+])
+def test_size_bad_option_one_line(tmp_path, arguments, words):
+    print(f"check: obmove size with {' '.join(arguments)} gives one FAILED line with '{words}'")
+    options = {"--netlist": "cells/hv/obm_hv__tgff_1.spice", "-j": "1"}
+    extra = []
+    for option, value in zip(arguments[::2], arguments[1::2]):
+        if option in options:
+            options[option] = value
+        else:
+            extra += [option, value]
+    run = run_obmove(["size", "--bench", "sizing/tgff_1.bench.toml", "--config", "signoff/obm_hv.toml",
+                      "--netlist", options["--netlist"], "-j", options["-j"], "--out", tmp_path / "out",
+                      "--runs", tmp_path / "runs"] + extra)
+    assert run.returncode == 1
+    assert "Traceback" not in run.stderr + run.stdout
+    lines = run.stdout.strip().splitlines()
+    assert len(lines) == 1 and lines[0].startswith("size: FAILED: ")
+    assert words in lines[0]
+    assert not (tmp_path / "runs").exists()

@@ -37,13 +37,18 @@ class CellSpec:
     output: str | None = None
 
 
+def load_toml(path, error=CharError):
+    """Return the tables of a TOML file, raising error for a file that is missing or garbled."""
+    try:
+        with open(path, "rb") as stream:
+            return tomllib.load(stream)
+    except (OSError, tomllib.TOMLDecodeError) as cause:
+        raise error(f"{path}: cannot read: {cause}") from None
+
+
 def read_corners(config_path):
     """Return the corners of a signoff configuration, refusing two with one name."""
-    try:
-        with open(config_path, "rb") as stream:
-            data = tomllib.load(stream)
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise CharError(f"{config_path}: cannot read: {error}") from None
+    data = load_toml(config_path)
     corners = []
     for index, entry in enumerate(data.get("corner", []), start=1):
         missing = [key for key in ("name", "process", "vdd", "temp") if key not in entry]
@@ -66,11 +71,7 @@ def read_corners(config_path):
 
 def read_cells(path):
     """Return the logic of each cell from a cells.toml file."""
-    try:
-        with open(path, "rb") as stream:
-            data = tomllib.load(stream)
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise CharError(f"{path}: cannot read: {error}") from None
+    data = load_toml(path)
     cells = {}
     for name, entry in data.items():
         kind = entry.get("kind")

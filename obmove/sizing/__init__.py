@@ -1,0 +1,1 @@
+"""Sizing of flip-flops against mismatch."""

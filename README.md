@@ -1,6 +1,6 @@
 # obmove
 
-obmove moves your own 1.8 V SKY130 standard cells from the PDK's 2.72 um hd row onto a 4.07 um thick-oxide row for 5 V, with the devices `sky130_fd_pr__nfet_g5v0d10v5` and `sky130_fd_pr__pfet_g5v0d10v5` at L >= 0.5 um. obmove is a Python package that reads and writes Magic `.mag` files and drives Magic, KLayout and ngspice in batch. Today it retargets, exports and characterises cells. The sizing loop against mismatch, the routed test block and the remaining cells and benches of the plan are not built yet, and each of them is a row of `signoff/pending`.
+obmove moves your own 1.8 V SKY130 standard cells from the PDK's 2.72 um hd row onto a 4.07 um thick-oxide row for 5 V, with the devices `sky130_fd_pr__nfet_g5v0d10v5` and `sky130_fd_pr__pfet_g5v0d10v5` at L >= 0.5 um. obmove is a Python package that reads and writes Magic `.mag` files and drives Magic, KLayout and ngspice in batch. Today it retargets, exports and characterises cells, and runs the first part of the sizing loop against mismatch: the Monte Carlo and the regression that name the devices setting tgff_1's worst-case delay. The second part of the sizing loop, the routed test block and the remaining cells and benches of the plan are not built yet, and each of them is a row of `signoff/pending`.
 
 The repository holds the tool and two libraries built with it.
 
@@ -53,6 +53,8 @@ Run these commands from the repository's root.
 | `make signoff-hv` | retargets, exports and characterises the `obm_hv` cells and runs `signoff run signoff/obm_hv.toml` |
 | `make lef-hv` | copies the rebuilt LEF into the committed `lef/hv/` |
 | `make lib-hv` | copies the rebuilt `obm_hv` Liberty into `lib/hv/`, regenerates the `specify` blocks and writes `sizing/tgff_1.toml` |
+| `make size` | extracts the `obm_hv` cells and runs `obmove size` on `obm_hv__tgff_1`: 40 dies at tt and ss, the regression of each edge, the objective and the cross-check with Liberty, into `build/size/tgff_1/` (`doc/sizing.rst`) |
+| `make size-full` | the same with 300 dies a corner, into `build/full/size/tgff_1/`; not part of CI |
 | `make benches` | the check of the PDK's mismatch sigma for the latch NMOS of pufbit_1 against 40 drawn dies, the CLK capacitance cross-check and the second simulation of the pin energies of tgff_1 in both libraries, and the comparison of tgff_1 with the PDK's dfxtp_1 |
 | `make pending` | prints `signoff/pending` |
 | `make clean` | removes `build/`, the Python environment included |
@@ -70,7 +72,7 @@ You set these on the command line, as in `make check JOBS=2`.
 
 ### Running obmove by hand
 
-The Makefile calls obmove for you. To run it yourself, call the command that the Python environment installs, `build/venv/bin/obmove`, after a first `make unit` has created it. `obmove` alone is not on your PATH. `build/venv/bin/obmove --help` lists the commands `export`, `retarget` and `char`, and `build/venv/bin/obmove COMMAND --help` gives the options of each. When a command cannot run, it prints a line that starts with `COMMAND: FAILED:`, or `COMMAND CELL: FAILED:` for one cell, names the file, option or cell at fault, and exits with status 1.
+The Makefile calls obmove for you. To run it yourself, call the command that the Python environment installs, `build/venv/bin/obmove`, after a first `make unit` has created it. `obmove` alone is not on your PATH. `build/venv/bin/obmove --help` lists the commands `export`, `retarget`, `char` and `size`, and `build/venv/bin/obmove COMMAND --help` gives the options of each. When a command cannot run, it prints a line that starts with `COMMAND: FAILED:`, or `COMMAND CELL: FAILED:` for one cell, names the file, option or cell at fault, and exits with status 1.
 
 ### Magic's DRC count
 
@@ -106,14 +108,14 @@ The export writes the GDS with Magic and then widens the implants, the NPC and t
 
 | Path | Contents |
 |---|---|
-| `obmove/` | the package: `mag.py`, `template.py`, `magic.py`, `folders.py`, `retarget/`, `char/`, `puf.py` and `release.py` (the balance and reset-release benches of pufbit_1, which `signoff` runs), `cli.py`, `tcl/` |
+| `obmove/` | the package: `mag.py`, `template.py`, `magic.py`, `folders.py`, `retarget/`, `char/`, `sizing/` (the Monte Carlo, search, regression and Liberty cross-check of `obmove size`), `puf.py` and `release.py` (the balance and reset-release benches of pufbit_1, which `signoff` runs), `cli.py`, `tcl/` |
 | `cells/lv/` | source layouts, their drawing scripts, schematics and Verilog models |
 | `cells/hv/` | target schematics and Verilog models; the target layouts are built |
 | `templates/`, `rules/` | row templates and the retarget rule table |
 | `lef/lv/`, `lef/hv/` | committed LEF views, rebuilt and compared by `signoff`, and the `obm_hv` site |
 | `lib/lv/`, `lib/hv/` | committed Liberty of `obm_lv` at tt_025C_1v80 and ss_100C_1v60 and of `obm_hv` at tt_025C_5v00 and ss_100C_4v50, written by `obmove char` |
-| `sizing/` | the limits of the sizing loop, `tgff_1.toml`, written by `benches/tgff_limits.py` |
+| `sizing/` | the limits of the sizing loop, `tgff_1.toml`, written by `benches/tgff_limits.py`, and the Monte Carlo bench settings `tgff_1.bench.toml` |
 | `benches/` | the project's own benches: `clk_capacitance.py`, `flop_energy.py`, `flop_comparison.py`, `tgff_limits.py`, `reference_errors.py`, the cause study `pufbit_causes.py`, the designer's estimate `pufbit_nodes.py` and the study `reference_inv_1.py` |
 | `signoff/` | sign-off configurations, among them `char_reference.toml` for the characteriser, and the pending list |
 | `tests/` | unit tests, `cases/` (the project's own inputs), `fixtures/` (files taken from elsewhere), `faults/` (planted test bugs) |
-| `doc/` | templates, the retargeter, characterisation, cells, results and the design review |
+| `doc/` | templates, the retargeter, characterisation, sizing, cells, results and the design review |
