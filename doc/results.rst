@@ -9,11 +9,10 @@ CI time
 -------
 
 The command ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` ran on a clean
-clone of main at the commit that gives the first capture of a flop a
-flops first in a characterisation, in issue 15, so it used two cores and built its
-Python environment from nothing. No other job ran on the machine. The times
-are those that ``make check`` prints for each stage, rounded to tenths of a
-minute. The run passed.
+clone of main at the commit that adds ``obmove size``, in issue 16, so it used
+two cores and built its Python environment from nothing. No other job ran on
+the machine. The times are those that ``make check`` prints for each stage,
+rounded to tenths of a minute. The run passed.
 
 .. list-table::
    :header-rows: 1
@@ -22,46 +21,53 @@ minute. The run passed.
      - What it runs
      - Time
    * - unit
-     - Python environment set-up, then ``pytest`` (576 tests)
-     - 3.3 min
+     - Python environment set-up, then ``pytest`` (667 tests)
+     - 3.4 min
    * - reference
      - ``signoff extract`` of the PDK's inv_1, buf_2 and dfxtp_1,
        ``obmove char`` of them, ``signoff run signoff/char_reference.toml``
        and ``benches/reference_errors.py``
-     - 1.9 min
+     - 1.6 min
    * - char_lv
      - export of five cells, ``signoff extract`` of those and the PDK's
        dfxtp_1, then ``obmove char`` of the five cells at two corners
-     - 2.8 min
+     - 2.2 min
    * - obm_lv
      - ``signoff run signoff/obm_lv.toml`` with its four faults
-     - 1.7 min
+     - 1.2 min
    * - char_hv
      - retarget and export of five cells, ``signoff extract``, then
        ``obmove char`` of the five cells at two corners
-     - 3.2 min
+     - 2.3 min
    * - obm_hv
-     - ``signoff run signoff/obm_hv.toml`` with its five faults, each of
-       which builds the cells again from a patched copy
-     - 2.8 min
+     - ``signoff run signoff/obm_hv.toml`` with its six faults, five of
+       which build the cells again from a patched copy
+     - 2.1 min
+   * - size
+     - ``obmove size``, 40 dies of tgff_1 at tt and ss
+     - 9.4 min
    * - benches
      - the sigma check of both latch devices, ``benches/clk_capacitance.py``,
        ``benches/flop_energy.py`` and ``benches/flop_comparison.py``
-     - 3.2 min
+     - 3.0 min
    * - pending
      - prints ``signoff/pending``
      - 0.0 min
    * - Whole run
      - ``.ci/run``, which calls ``make check``
-     - 18.8 min
+     - 25.3 min
 
-Before issue 15 the same command took 42.8 minutes, of which char_lv and
-char_hv took 16.4 and 15.0. They now take 6.0 minutes together, against the
-5 minutes that the plan gives them, which is the row
-``plan:ci:char_five_minutes`` of ``signoff/pending``. The longest job of
-each is tgff_1 at the slow corner, which alone takes about 2.5 minutes of a
-core. The run one commit earlier, which started the flops in the order of
-the cells, took 19.9 minutes, with 7.7 minutes in the two stages.
+The size stage holds the sizing Monte Carlo to the 10 minutes that the plan
+gives it on two cores. Each of its two sessions, one a corner, runs on its own
+core. The tt session searched in four rounds and the ss session in five, and
+a round took 70 to 109 s. A later round takes longer than the first, since
+the dies' D edges then lie apart and each is a breakpoint of the transient.
+On a busier host the stage can exceed its 10 minutes.
+
+The characterisation stages char_lv and char_hv took 4.5 minutes together in
+this run, within the 5 minutes that the plan gives them, so the row
+``plan:ci:char_five_minutes`` left ``signoff/pending``. The run of issue 15
+had measured 6.0 minutes for the same stages on a busier host.
 
 The CI budget is 60 minutes on two cores.
 
@@ -1069,3 +1075,50 @@ The PDK's ``sky130_fd_sc_hd__dfxtp_1`` is 7.36 um by 2.72 um in its LEF,
 which is 20.0192 um2. ``obm_lv__tgff_1`` is 32.5312 um2, 1.62 times as
 large. The cause is the single band of poly pads of the lv272 row, finding
 B4 of ``doc/design_review.rst``.
+
+
+Sizing Monte Carlo of the hv tgff_1
+-----------------------------------
+
+``make size`` runs ``obmove size`` on the extracted copied-width
+``obm_hv__tgff_1`` with 40 dies of seed 11 at tt_025C_5v00 and ss_100C_4v50.
+``doc/sizing.rst`` gives the bench, the checks and the full tables. These
+are the main figures of that run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Edge
+     - Least D-to-Q, mean and sigma
+     - Kept devices, by share of the variance
+     - R-squared
+   * - tt
+     - rise
+     - 716.53 ps, 3.38 ps
+     - mn1
+     - 0.355
+   * - tt
+     - fall
+     - 892.00 ps, 3.90 ps
+     - mp1, mp5
+     - 0.555
+   * - ss
+     - rise
+     - 1009.78 ps, 4.74 ps
+     - mn1, mn5, mp2
+     - 0.657
+   * - ss
+     - fall
+     - 1194.04 ps, 5.85 ps
+     - mp1, mp5, mn2
+     - 0.756
+
+The objective of Equation (10) of Process Variation Aware D-Flip-Flop Design
+using Regression Analysis is 1159.61 ps at tt and 1586.37 ps at ss by the
+sample. The input clocked inverter sets the worst-case delay most at both
+corners, and no clock-buffer device is kept. The 300-die run of ``make
+size-full`` keeps the second clock-buffer stage's mp9 for the rising edge, with
+1.5 % of the variance. The nominal die's least D-to-Q
+lies 6.5 to 7.8 % above the sum of Liberty's setup and clock-to-Q, below the
+ceiling that Liberty's setup rule allows.

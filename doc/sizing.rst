@@ -96,7 +96,7 @@ Path currents
 The PDK's ``g5v0d10v5`` mismatch is a shift of each device's threshold,
 ``delvto``. The Monte Carlo session holds one twin of each path beside the
 dies, with its gates and drain at the supply (NMOS) or at ground (PMOS), so
-that |Vgs| = |Vds| = VDD. For each die, the session reads the ``delvto`` of
+that ``|Vgs| = |Vds| = VDD``. For each die, the session reads the ``delvto`` of
 the die's devices, sets each twin device to it with ``alter``, reads it back,
 runs an operating point and reads the current of the twin's source. A series
 stack is one path, and the PMOS stands for the transmission gate, as in the
@@ -195,8 +195,12 @@ and a short one makes the latch slow to resolve. The run finds each die's
 minimum on a 1 ps grid of offsets and fits a parabola through the lowest point
 and its two neighbours. The speed is the inverse of the parabola's vertex.
 
-One transient tests every die at once, each at its own offsets, so the search
-runs in rounds.
+The issue asks for a coarse sweep and then 1 ps steps around the
+population's minimum. One transient tests every die at once, each at its own
+offsets, so the search runs in rounds, and the nominal die's coarse sweep and
+search stand in for the population's. Over the 40 dies of seed 11 at tt the
+mean offset of the least rise D-to-Q was 82.4 ps against the nominal die's
+82 ps, with a sigma of 5.5 ps over the dies.
 
 1. The first round tests each die 4 ps either side of the nominal die's
    offset, which places the minimum better than 1 ps steps can on a flat
@@ -208,7 +212,7 @@ runs in rounds.
 3. A die whose lowest point has both neighbours is done. It tests the same
    points again while other dies go on, and its first result stands.
 
-The search stops after eight rounds with the dies that are not done named. A
+The search stops after six rounds with the dies that are not done named. A
 lowest point beside a failed capture also stops the run, because its minimum
 would lie on the slope of the failure.
 
@@ -497,15 +501,64 @@ Both are stacks of two 0.42 um devices that write the master node m1 on their
 own. After them come the latch inverters that pass the new value on, the
 slave-latch inverter (mp5 when D falls, and mn5 when D rises at ss) and the
 master-latch inverter (mn2 when D falls and mp2 when D rises, both at ss).
-Each kept device lies on the path of its own edge. The output inverter,
-the largest devices of the cell, is not among them.
+Each kept device lies on the path of its own edge. The output inverter, the
+largest devices of the cell, is not among them at 40 dies and carries 2 to 8 %
+of the variance at 300 dies.
 
-The clock buffers (mn8, mp8, mn9 and mp9) are not among the kept devices at
-either corner. mp9 came closest, with p-values of 0.002 at tt and 0.004 at ss
-for the rising edge, against the limit of 0.001. At the least D-to-Q the
-delay of the internal clocks adds to the clock-to-Q and takes the same from
-the setup, so a buffer matters only to second order there. 40 dies cannot
-rule out a buffer that carries about a tenth of the spread (see Regression).
+The clock buffers (mn8, mp8, mn9 and mp9) are not among the kept devices of
+the 40-die run at either corner. mp9 came closest, with p-values of 0.002 at
+tt and 0.004 at ss for the rising edge, against the limit of 0.001. The
+300-die run below keeps mp9 for the rising edge at both corners, with 1.5 %
+of the variance and an elasticity of 0.07 to 0.08, against 0.47 to 0.59 for
+mn1. The second clock-buffer stage's pull-up thus matters a little, and the
+other three buffer devices do not show at 300 dies either. At the least
+D-to-Q the delay of the internal clocks adds to the clock-to-Q and takes the
+same from the setup, so a buffer matters only to second order there.
+
+300 dies
+~~~~~~~~
+
+``make size-full`` ran the same bench with 300 dies a corner, in eight
+sessions of seeds 11 to 18, six at a time. It took 1634 s of simulation. With
+seven times the dies it keeps the smaller terms too. This table gives every
+kept term, by share of the variance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Edge
+     - Kept terms, with their share
+     - R-squared
+   * - tt
+     - rise
+     - mn1 0.287, mn5 0.104, mp4 0.068, mp2 0.062, mp7 0.057, mp5 0.033
+       (negative), mp1 0.033 (negative), mn2 0.018 (negative), mp9 0.015
+     - 0.683
+   * - tt
+     - fall
+     - mp1 0.395, mp5 0.114, mn2 0.098, mp2 0.045 (negative), mn1 0.041
+       (negative), mn7 0.020
+     - 0.704
+   * - ss
+     - rise
+     - mn1 0.278, mn5 0.155, mp4 0.106, mp2 0.097, mp7 0.079, mp5 0.032
+       (negative), mp1 0.016 (negative), mp9 0.015, mn2 0.014 (negative)
+     - 0.804
+   * - ss
+     - fall
+     - mp1 0.467, mn2 0.140, mp5 0.138, mp2 0.040 (negative), mn7 0.022,
+       mn1 0.022 (negative), mn5 0.009 (negative), mp4 0.008
+     - 0.809
+
+The devices of the 40-die run lead at 300 dies too. After them come the
+transmission gate mp4 and the output inverter (mp7 when D rises, mn7 when it
+falls), each on the path of its edge. A term marked negative is a device of
+the other edge's path, whose stronger current slows the edge. The mean and
+sigma of the least D-to-Q were 716.52 and 3.98 ps (rise) and 891.08 and
+4.40 ps (fall) at tt, and 1009.50 and 5.40 ps and 1192.80 and 6.39 ps at ss.
+The objective was 1161.20 ps by the sample and 1158.43 ps by the regression
+at tt, and 1587.73 ps and 1585.70 ps at ss.
 
 Speed and objective
 ~~~~~~~~~~~~~~~~~~~

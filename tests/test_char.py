@@ -132,7 +132,7 @@ def test_commands_after_end_stop(divider):
         divider.run([TRANSIENT])
     message = str(caught.value)
     print(f"commands after the end: {message}")
-    assert "ngspice stopped before the commands were sent" in message
+    assert "ngspice stopped before the commands ran" in message
     assert str(divider.deck) in message
 
 

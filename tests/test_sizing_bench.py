@@ -227,3 +227,12 @@ def test_a_seed_draws_the_same_mismatch_at_tt_and_ss(tmp_path):
         for name, value in typical[copy].items():
             assert value - typical_shift[name] == pytest.approx(slow[copy][name] - slow_shift[name], abs=1e-6)
     print(f"check: ss shifts delvto of {next(iter(slow_shift))} by {next(iter(slow_shift.values())) * 1000:.1f} mV")
+
+
+def test_bench_with_a_device_in_no_variable_stops_before_ngspice(tmp_path):
+    print("check: a Monte Carlo bench whose variables leave out a device stops before any session starts")
+    bench = read_bench(BENCH)
+    bench.left_out = {}
+    with pytest.raises(SizingError, match="devices in no variable mn4"):
+        benches.FlopBench(bench, SCHEMATIC, TT, 2, tmp_path / "runs", "left_out", twins=True)
+    assert not (tmp_path / "runs").exists()

@@ -69,14 +69,17 @@ class Session:
             rest = self.process.stdout.read()
             self.log.write(rest)
             self.log.flush()
-            self.fail_ended("ngspice stopped before the commands were sent", rest.splitlines())
+            self.fail_ended("ngspice stopped before the commands ran", rest.splitlines())
 
         # Read until the marker, which a dead process never prints
         lines = []
         while True:
             line = self.process.stdout.readline()
+            # Name an ended process that printed nothing alike, whether or not the pipe took the commands
             if not line:
                 self.log.flush()
+                if not lines:
+                    self.fail_ended("ngspice stopped before the commands ran", lines)
                 self.fail_ended(f"ngspice ended during commands {self.count}", lines)
             self.log.write(line)
             if line.strip() == marker:

@@ -4,10 +4,11 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from obmove.char.common import CharError, Corner, model_lines, subckt_ports
+from obmove.char.common import POWER_PORTS, CharError, Corner, model_lines, subckt_ports
 from obmove.char.ngspice import Session, SimulationError, parse_values
 from obmove.sizing import sweep
-from obmove.sizing.paths import die_delvto, match_devices, path_chain, read_devices, twin_delvto, twin_lines
+from obmove.sizing.paths import (check_variables, die_delvto, match_devices, path_chain, read_devices, twin_delvto,
+                                 twin_lines)
 from obmove.sizing.sweep import UNKNOWN, SizingError
 
 # Step transients at most this far; benches/size_step.py found that a 5 ps step moves every die by
@@ -83,8 +84,11 @@ class FlopBench:
         self.devices = read_devices(text, bench.cell)
         schematic = read_devices(Path(bench.schematic).read_text(), bench.cell)
         self.matched = match_devices(schematic, self.devices)
-        self.chains = {variable: path_chain([self.matched[name] for name in names], variable)
-                       for variable, names in bench.variables.items()} if twins else {}
+        self.chains = {}
+        if twins:
+            check_variables(bench, self.matched)
+            self.chains = {variable: path_chain([self.matched[name] for name in names], variable)
+                           for variable, names in bench.variables.items()}
 
         # Write the deck: models, the copies with loads, and the twins
         lines = [f"* {bench.cell}: {copies} copies at {corner.name}"] + model_lines(corner)
@@ -97,9 +101,8 @@ class FlopBench:
         except CharError as error:
             raise SizingError(str(error)) from None
         for die in range(copies):
-            connections = {bench.clock: "clk", bench.data: f"d{die}", bench.output: f"q{die}"}
-            nodes = [connections.get(port) or ("vdd" if port in ("VPWR", "VPB") else "0" if port in ("VGND", "VNB")
-                                               else None) for port in ports]
+            connections = {bench.clock: "clk", bench.data: f"d{die}", bench.output: f"q{die}", **POWER_PORTS}
+            nodes = [connections.get(port) for port in ports]
             if None in nodes:
                 raise SizingError(f"{bench.cell}: port {ports[nodes.index(None)]} has no connection in the bench")
             lines += [f"vd{die} d{die} 0 pwl(0 0 1n 0)", f"xdie{die} {' '.join(nodes)} {bench.cell}",
@@ -110,6 +113,7 @@ class FlopBench:
             lines += twin
             self.sources[variable] = source
         self.session = Session("\n".join(lines + [".end", ""]), run_dir, name)
+
         # Save the outputs and the twins' source currents only
         saved = [f"v(q{die})" for die in range(copies)] + [f"{source}#branch" for source in self.sources.values()]
         self.session.run(["save " + " ".join(saved)])
