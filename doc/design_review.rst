@@ -536,9 +536,9 @@ cases and what became of each.
        ngspice processes, and each part prints the CPU time of its ngspice
        process. tgff_1 took 103 s and 106 s at the typical corners. CI's
        two characterisation stages took 6.0 minutes against 5 in the run of
-       issue 15, and 4.5 minutes in the quieter run of issue 16, after which
-       the row ``plan:ci:char_five_minutes`` left ``signoff/pending``.
-       ``doc/results.rst`` gives the stage times.
+       issue 15, and 4.5 and 5.2 minutes in the two runs of issue 16, which
+       is the row ``plan:ci:char_five_minutes``. ``doc/results.rst`` gives
+       the stage times.
    * - 10
      - The midpoint check covers the slew axis only, and a midpoint that
        joins or leaves a table changes its index between rebuilds.

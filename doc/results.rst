@@ -57,6 +57,11 @@ rounded to tenths of a minute. The run passed.
      - ``.ci/run``, which calls ``make check``
      - 25.3 min
 
+The same command at the next commit, which changed docs, a test and two
+checks of the bench, passed in 27.3 minutes. Its size stage took 9.6 minutes
+and its characterisation stages 5.2 minutes, and the other stages took up to
+0.8 minutes longer than in the table.
+
 The size stage holds the sizing Monte Carlo to the 10 minutes that the plan
 gives it on two cores. Each of its two sessions, one a corner, runs on its own
 core. The tt session searched in four rounds and the ss session in five, and
@@ -65,9 +70,9 @@ the dies' D edges then lie apart and each is a breakpoint of the transient.
 On a busier host the stage can exceed its 10 minutes.
 
 The characterisation stages char_lv and char_hv took 4.5 minutes together in
-this run, within the 5 minutes that the plan gives them, so the row
-``plan:ci:char_five_minutes`` left ``signoff/pending``. The run of issue 15
-had measured 6.0 minutes for the same stages on a busier host.
+this run and 5.2 minutes in the next, against the 5 minutes that the plan
+gives them. The run of issue 15 had measured 6.0 minutes. The row
+``plan:ci:char_five_minutes`` of ``signoff/pending`` stays open.
 
 The CI budget is 60 minutes on two cores.
 
