@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from obmove.char.common import POWER_PORTS, CharError, Corner, model_lines, subckt_ports
-from obmove.char.ngspice import Session, SimulationError, parse_values
+from obmove.char.ngspice import Session, parse_values
 from obmove.sizing import sweep
 from obmove.sizing.paths import (check_variables, die_delvto, match_devices, path_chain, read_devices, twin_delvto,
                                  twin_lines)

@@ -80,8 +80,8 @@ def vertex(first, second, third):
     return (x0 + x1) / 2 - slope_left / (2 * curvature)
 
 
-def next_offsets(points, start, count=ROUND_POINTS):
-    """Return the count offsets to test next for one die and edge, count odd.
+def next_offsets(points, start):
+    """Return the ROUND_POINTS offsets to test next for one die and edge.
 
     The first round tests FIRST_SPACING_PS either side of the start, which
     places each die's minimum better than 1 ps steps can on a flat curve. A
@@ -92,7 +92,7 @@ def next_offsets(points, start, count=ROUND_POINTS):
     bracketed die tests around its lowest point again, which measures how well
     a point repeats.
     """
-    half = count // 2
+    half = ROUND_POINTS // 2
     found = bracket(points)
     if found is not None:
         return [found[1] + step * GRID_PS for step in range(-half, half + 1)]
@@ -113,10 +113,10 @@ def next_offsets(points, start, count=ROUND_POINTS):
     above = [offset for offset in measured if offset > lowest]
     missing = [offset for offset in (lowest - GRID_PS, lowest + GRID_PS) if offset not in measured]
 
-    # Step away from a lowest point whose one neighbour is known, count new points towards the other
+    # Step away from a lowest point whose one neighbour is known, towards the other
     if len(missing) == 1:
         side = -1 if missing[0] < lowest else 1
-        return sorted(lowest + side * step * GRID_PS for step in range(1, count + 1))
+        return sorted(lowest + side * step * GRID_PS for step in range(1, ROUND_POINTS + 1))
 
     # Centre 1 ps steps on the parabola's guess: near an inner lowest point, so that both its
     # neighbours stay in, and up to MAX_JUMP_PS past a lowest point at an end
@@ -150,7 +150,7 @@ def search(measure, starts, rounds):
     for _ in range(rounds):
         if all(bracket(points[key]) is not None for key in starts):
             break
-        wanted = {key: next_offsets(points[key], starts[key], ROUND_POINTS) for key in starts}
+        wanted = {key: next_offsets(points[key], starts[key]) for key in starts}
         results = measure(wanted)
         for key, offsets in wanted.items():
             delays = results[key]
