@@ -11,7 +11,7 @@ from obmove.char.common import Corner
 from obmove.sizing import bench as benches
 from obmove.sizing.paths import (check_variables, match_devices, path_chain, read_bench, read_devices,
                                  twin_lines)
-from obmove.sizing.run import TWIN_CORRELATION, sessions, twin_correlations
+from obmove.sizing.run import REPEAT_LIMIT_PS, TWIN_CORRELATION, repeat_check, sessions, twin_correlations
 from obmove.sizing.sweep import SizingError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -236,3 +236,22 @@ def test_bench_with_a_device_in_no_variable_stops_before_ngspice(tmp_path):
     with pytest.raises(SizingError, match="devices in no variable mn4"):
         benches.FlopBench(bench, SCHEMATIC, TT, 2, tmp_path / "runs", "left_out", twins=True)
     assert not (tmp_path / "runs").exists()
+
+
+@pytest.mark.parametrize("first, second, verdict", [
+    (700.0, 700.0 + REPEAT_LIMIT_PS - 0.001, "pass"), (700.0, 700.0 + REPEAT_LIMIT_PS + 0.001, "FAIL"),
+    (700.0 + REPEAT_LIMIT_PS - 0.001, 700.0, "pass"), (700.0 + REPEAT_LIMIT_PS + 0.001, 700.0, "FAIL")])
+def test_repeat_limit_in_both_orders(first, second, verdict):
+    print(f"check: a die measured at {first:.3f} and {second:.3f} ps is a {verdict}")
+    lines, held = repeat_check([("die 0 rise measured twice", first, second)], "case")
+    assert held is (verdict == "pass")
+    assert lines[0].endswith(verdict)
+
+
+def test_repeat_check_without_a_repeat_or_with_a_missing_delay_fails():
+    print("check: no die measured twice, or a repeat without a delay, stops the run")
+    with pytest.raises(SizingError, match="no die was measured twice"):
+        repeat_check([("nominal die rise, in the Monte Carlo session and alone", 700.0, 700.0)], "case")
+    for value in (None, float("nan"), "unknown"):
+        with pytest.raises(SizingError, match="not two delays"):
+            repeat_check([("die 0 rise measured twice", 700.0, value)], "case")

@@ -177,26 +177,34 @@ def analyse(corner, bench, nominal, settled, dies, seeds, twice, nominal_copy, t
                      f"{least:.2f} ps against a ceiling of {highest:.2f} ps, {verdict}")
         held = held and verdict == "pass"
 
-    # Compare the copy that took the nominal delvto with the nominal session
+    # Compare the copy that took the nominal delvto with the nominal session, and each die measured twice
     if not nominal_copy:
         raise SizingError(f"{corner.name}: no copy measured the nominal die inside the Monte Carlo session")
-    for edge in benches.EDGES:
-        difference = abs(nominal_copy[edge][1] - nominal[edge][1])
-        verdict = "pass" if difference < REPEAT_LIMIT_PS else "FAIL"
-        held = held and verdict == "pass"
-        lines.append(f"  nominal die {edge} in the Monte Carlo session: {nominal_copy[edge][1]:.3f} ps against "
-                     f"{nominal[edge][1]:.3f} ps alone, difference {difference:.3f} ps against {REPEAT_LIMIT_PS} ps, "
-                     f"{verdict}")
+    pairs = [(f"nominal die {edge}, in the Monte Carlo session and alone", nominal_copy[edge][1], nominal[edge][1])
+             for edge in benches.EDGES]
+    pairs += [(f"die {index} {edge} measured twice", first, second) for index, edge, first, second in twice]
+    repeat_report, repeats_held = repeat_check(pairs, corner.name)
+    return lines + repeat_report, held and repeats_held
 
-    # Compare each die measured twice
-    if not twice:
-        raise SizingError(f"{corner.name}: no die was measured twice")
-    for index, edge, first, second in twice:
+
+def repeat_check(pairs, label):
+    """Return report lines and whether the two least delays of each pair lie within REPEAT_LIMIT_PS.
+
+    pairs holds (name, first, second) in ps. No pair, or one whose delay is
+    no finite number, stops the run, since a repeat that was not measured
+    proves nothing.
+    """
+    if not any(name.endswith("measured twice") for name, _, _ in pairs):
+        raise SizingError(f"{label}: no die was measured twice")
+    lines, held = [], True
+    for name, first, second in pairs:
+        if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in (first, second)):
+            raise SizingError(f"{label}: {name} gave {first} and {second}, not two delays")
         difference = abs(first - second)
         verdict = "pass" if difference < REPEAT_LIMIT_PS else "FAIL"
         held = held and verdict == "pass"
-        lines.append(f"  die {index} {edge} measured twice: {first:.3f} and {second:.3f} ps, "
-                     f"difference {difference:.3f} ps against {REPEAT_LIMIT_PS} ps, {verdict}")
+        lines.append(f"  {name}: {first:.3f} and {second:.3f} ps, difference {difference:.3f} ps against "
+                     f"{REPEAT_LIMIT_PS} ps, {verdict}")
     return lines, held
 
 
