@@ -36,6 +36,14 @@ Summary
      - ties the n-well to VPWR and the substrate to VGND
      - 0.46 um
      - 1
+   * - ``obm_lv__fill_1``
+     - continues the rails, the n-well and the implant bands across one site
+     - 0.46 um
+     - 1
+   * - ``obm_lv__fill_2``
+     - the same across two sites
+     - 0.92 um
+     - 2
    * - ``obm_lv__tgff_1``
      - Q takes D on the rising edge of CLK
      - 11.96 um
@@ -164,6 +172,33 @@ Its implants are the other way round from a logic cell. PSDM covers the p-tap
 and NSDM covers the n-tap. The p-tap starts at ``taps.ptap_bottom``, so the
 PSDM that Magic grows around it begins where the NSDM band of a flipped
 neighbouring row ends, and the implants of the two rows meet edge to edge.
+
+
+Fill cells
+----------
+
+fill_1 and fill_2 close the gaps of one and two sites that placement leaves
+between cells. Each has only the rails with an mcon on every site, the n-well
+of the row and the ports VGND and VPWR, as the tap cell has, and no device.
+Its LEF class is CORE SPACER, so a placer uses it only to fill.
+
+A fill cell carries every implant band of its row from side to side, and the
+export draws them, because Magic grows implants only around diffusion. On the
+hv407 row this matters. Every hv logic cell draws HVNTM and HVI to both sides,
+so a gap of one site, 0.48 um, would leave them 0.48 um apart, where hvntm.2
+and hvi.2 ask 0.7 um. The n-well of a gap would break nwell.2a in the same
+way. The implant bands of a fill cell are those of ``[implants]`` in
+``doc/templates.rst``, and they meet a neighbour's bands edge to edge.
+
+The fill cells were moved onto the hv407 row with the first routed block and
+before the other cells of the plan, because that block cannot pass DRC
+without them (``doc/design_review.rst``, case T1). The rule table keeps their
+site counts, since they have no shape that compaction could hold
+(``[fixed_sites]`` in ``doc/retarget.rst``).
+
+An HVNTM band of 0.48 um alone breaks hvntm.1, which asks 0.7 um. fill_1
+therefore must not stand between two cells without HVNTM, that is between two
+taps, and the hv block ends its rows with fill_2 (``doc/block.rst``).
 
 
 Flip-flop tgff_1
@@ -453,14 +488,14 @@ files are committed beside their scripts. After you change a script, run
 ``make draw-lv`` and commit the new ``.mag``. ``tests/test_drawing.py`` fails
 when a committed ``.mag`` differs from its script's output.
 
-inv_1, tie and tap are drawn by hand in their ``.mag`` files.
+inv_1, tie, tap, fill_1 and fill_2 are drawn by hand in their ``.mag`` files.
 
 
 Target cells
 ------------
 
-inv_1, tie, tap, tgff_1 and pufbit_1 of ``obm_hv`` are moved from their
-source cells onto the hv407 row. Their layout is ``build/mag/hv/obm_hv__NAME.mag``, which the
+inv_1, tie, tap, fill_1, fill_2, tgff_1 and pufbit_1 of ``obm_hv`` are moved
+from their source cells onto the hv407 row. Their layout is ``build/mag/hv/obm_hv__NAME.mag``, which the
 retargeter writes and which is not committed. Their schematics take the
 widths that the rule table gives, the source W with a floor of 0.42 um, and
 L = 0.50 um. The ports and their directions are those of the source cells.
@@ -481,6 +516,14 @@ L = 0.50 um. The ports and their directions are those of the source cells.
      - 5
      - HI 0, LO 2
    * - ``obm_hv__tap``
+     - 0.96 um
+     - 2
+     -
+   * - ``obm_hv__fill_1``
+     - 0.48 um
+     - 1
+     -
+   * - ``obm_hv__fill_2``
      - 0.96 um
      - 2
      -

@@ -207,6 +207,18 @@ graph, so the compacted width can never exceed the uncompacted width.
 in ``tests/cases/retarget/``.
 
 
+Cells of a fixed site count
+---------------------------
+
+``[fixed_sites]`` in the rule table names the cells whose width in sites is
+their function, with that count. fill_1 and fill_2 are listed with 1 and 2.
+A fill cell has only its rails and n-well, which the retargeter draws anew
+across the target width, so no shape of it bounds the width, and without the
+entry fill_2 would come out as wide as fill_1. The compaction adds a lower
+bound of that many sites on the right side and stops when the cell needs
+more.
+
+
 Symmetric cells
 ---------------
 
@@ -261,6 +273,12 @@ A stop prints the cell and the reason and writes nothing.
      - both shapes, their gap and the rule
    * - A positive cycle
      - every edge and arc on the cycle
+   * - A cell that ``[fixed_sites]`` names and that needs more sites
+     - the cell, its width and its sites
+   * - A cell that no shape gives a width and ``[fixed_sites]`` does not name
+     - the cell and ``[fixed_sites]``
+   * - A cell that both ``[fixed_sites]`` and ``[symmetric]`` name
+     - the cell and both tables
    * - An output path equal to the source
      - the source path
 

@@ -284,6 +284,10 @@ The ``markers`` section gives bands that the export step draws over the full
 width of every cell, whether or not the cell has a device under them. On
 lv272 this is the HVTP band that matches the PDK's hd cells.
 
+A cell without diffusion and tap, such as a fill cell, also gets every band of
+the ``implants`` section over its full width, so that it continues the
+implants of the cells on both sides across the gap that it fills.
+
 The export step does this because Magic grows each implant only around the
 cell's own diffusion. That leaves gaps between the implants of abutting cells
 that break the 0.38 um nsdm.1 and psdm.1 spacing rules of the signoff DRC

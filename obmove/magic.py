@@ -25,6 +25,8 @@ WIDENED_LAYERS = {
 # keep-out, so a region of them inside its band is clipped at the cell sides,
 # where the neighbour's band continues it
 CLIPPED_LAYERS = ("hvntm", "hvi")
+# The PDK's GDS layers of diffusion and tap
+DIFFUSION_LAYERS = ((65, 20), (65, 44))
 N_IMPLANTS = ("nsdm",)
 P_IMPLANTS = ("psdm",)
 
@@ -156,7 +158,8 @@ def extend_implants(raw_gds, out_gds, cell_name, width_um, template):
     A region that lies inside its template band is widened to the whole band,
     so that rows that share a rail and cells that abut meet without a gap.
     Any other region, such as the tap cell's, is widened in x only. A marker
-    band, such as HVTP on the lv272 row, is drawn in every cell.
+    band, such as HVTP on the lv272 row, is drawn in every cell, and a cell
+    without diffusion, such as a fill cell, gets every implant band too.
     """
     # Read the raw GDS, which klayout reports as RuntimeError when it is missing or garbled
     layout = db.Layout()
@@ -178,6 +181,10 @@ def extend_implants(raw_gds, out_gds, cell_name, width_um, template):
     if width <= 0:
         raise ExportError(f"{cell_name} has no width")
 
+    # Find a cell without diffusion, such as a fill cell, which carries every band
+    # of its row so that it continues its neighbours' implants across a gap
+    bare = all(top.shapes(layout.layer(*layer)).is_empty() for layer in DIFFUSION_LAYERS)
+
     # Widen every implant layer, and draw each marker over its band
     widened = {}
     for name, (layer_number, datatype) in WIDENED_LAYERS.items():
@@ -185,11 +192,12 @@ def extend_implants(raw_gds, out_gds, cell_name, width_um, template):
         region = db.Region(top.shapes(index)).merged()
         implant_band = template.implants.get(name)
         marker_band = template.markers.get(name)
-        if region.is_empty() and marker_band is None:
+        drawn_band = marker_band if marker_band is not None else (implant_band if bare else None)
+        if region.is_empty() and drawn_band is None:
             continue
         result = db.Region()
-        if marker_band is not None:
-            result.insert(band_box(marker_band, width, dbu))
+        if drawn_band is not None:
+            result.insert(band_box(drawn_band, width, dbu))
         for polygon in region.each():
             box = polygon.bbox()
 

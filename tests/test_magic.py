@@ -10,16 +10,25 @@ import pytest
 
 from obmove import mag, magic
 from obmove.magic import WIDENED_LAYERS, ExportError, extend_implants
+from obmove.retarget import load_rules, retarget_cell
 from obmove.template import load_template
 
 ROOT = Path(__file__).resolve().parent.parent
 LV272 = ROOT / "templates" / "lv272.toml"
 HV407 = ROOT / "templates" / "hv407.toml"
+RULES = ROOT / "rules" / "lv272_to_hv407.toml"
 CELLS = sorted((ROOT / "cells" / "lv").glob("*.mag"))
 CELL = "obm_lv__test"
 WIDTH = 1.38
 HV_WIDTH = 1.44
 DBU = 0.001
+# The PDK's GDS layers of diffusion, tap, n-well, li1 and met1
+DIFFUSION = (65, 20)
+TAP = (65, 44)
+NWELL = (64, 20)
+LI1 = (67, 20)
+MET1 = (68, 20)
+FILLS = ["obm_lv__fill_1", "obm_lv__fill_2"]
 
 
 @pytest.fixture(scope="module")
@@ -32,13 +41,21 @@ def hv407():
     return load_template(HV407)
 
 
-def write_gds(path, shapes, name=CELL, extra_top=None, subcell=None):
-    """Write one top cell with boxes in micrometres per layer name."""
+def write_gds(path, shapes, name=CELL, extra_top=None, subcell=None, other_layers=None):
+    """Write one top cell with boxes in micrometres per layer name.
+
+    other_layers gives boxes on layers that the implant step does not widen,
+    by GDS layer and datatype.
+    """
     layout = db.Layout()
     layout.dbu = DBU
     top = layout.create_cell(name)
     for layer_name, boxes in shapes.items():
         index = layout.layer(*WIDENED_LAYERS[layer_name])
+        for box in boxes:
+            top.shapes(index).insert(db.DBox(*box))
+    for layer, boxes in (other_layers or {}).items():
+        index = layout.layer(*layer)
         for box in boxes:
             top.shapes(index).insert(db.DBox(*box))
 
@@ -75,9 +92,9 @@ def same(actual, expected):
     return (actual ^ expected).is_empty()
 
 
-def widen(tmp_path, template, shapes, width=WIDTH):
+def widen(tmp_path, template, shapes, width=WIDTH, other_layers=None):
     """Widen a made-up cell and return its regions."""
-    raw = write_gds(tmp_path / "raw.gds", shapes)
+    raw = write_gds(tmp_path / "raw.gds", shapes, other_layers=other_layers)
     out = tmp_path / "out.gds"
     extend_implants(raw, out, CELL, width, template)
     return read_regions(out)
@@ -94,7 +111,10 @@ def test_nsdm_inside_band_becomes_band(tmp_path, template):
 
 def test_tap_psdm_widened_in_x_only(tmp_path, template):
     print("check: the tap cell's p-tap psdm keeps its y range 0.19 to 0.92")
-    regions = widen(tmp_path, template, {"psdm": [(0.02, 0.19, 0.44, 0.92)]}, width=0.46)
+
+    # Give the cell its p-tap, without which it would count as a cell without diffusion
+    regions = widen(tmp_path, template, {"psdm": [(0.02, 0.19, 0.44, 0.92)]}, width=0.46,
+                    other_layers={TAP: [(0.145, 0.315, 0.315, 0.795)]})
     assert same(regions["psdm"], box_region(0, 0.19, 0.46, 0.92)), regions["psdm"]
 
 
@@ -127,6 +147,83 @@ def test_hvtp_band_in_cell_without_hvtp(tmp_path, template):
     bottom, top = template.markers["hvtp"]
     regions = widen(tmp_path, template, {"nsdm": [(0.375, 0.11, 1.345, 1.01)]})
     assert same(regions["hvtp"], box_region(0, bottom, WIDTH, top)), regions["hvtp"]
+
+
+# Cells without diffusion
+
+def fill_layers(template, width):
+    """Return the n-well, li1 rails and met1 rails of a made-up fill cell on a template's row."""
+    height = template.height
+    return {NWELL: [(0, template.nwell.bottom, width, template.nwell.top)],
+            LI1: [(0, -0.085, width, 0.085), (0, height - 0.085, width, height + 0.085)],
+            MET1: [(0, -0.24, width, 0.24), (0, height - 0.24, width, height + 0.24)]}
+
+
+def every_band(template):
+    """Return the implant and marker bands of a template by layer."""
+    return {**template.implants, **template.markers}
+
+
+@pytest.mark.parametrize("name, width, implants, marker", [
+    ("lv272", 0.46, ["nsdm", "psdm", "npc"], "hvtp"),
+    ("hv407", 0.48, ["nsdm", "psdm", "npc", "hvntm"], "hvi"),
+])
+def test_cell_without_diffusion_gets_every_band(tmp_path, name, width, implants, marker):
+    template = load_template(ROOT / "templates" / f"{name}.toml")
+    print(f"check: a {name} cell without diffusion gets the bands of {', '.join(implants)} "
+          f"and {marker} from 0 to {width}")
+    assert sorted(template.implants) == sorted(implants)
+    assert list(template.markers) == [marker]
+
+    # Widen a made-up fill cell of one site
+    regions = widen(tmp_path, template, {}, width=width, other_layers=fill_layers(template, width))
+
+    # Check each band at its template y range, and nothing on the layers the row lacks
+    for layer in WIDENED_LAYERS:
+        band = every_band(template).get(layer)
+        if band is None:
+            assert regions[layer].is_empty(), (layer, regions[layer])
+            continue
+        print(f"  {layer} from {band[0]} to {band[1]} um")
+        assert same(regions[layer], box_region(0, band[0], width, band[1])), (layer, regions[layer])
+
+
+@pytest.mark.parametrize("layer", [DIFFUSION, TAP], ids=["diffusion", "tap"])
+@pytest.mark.parametrize("name, width", [("lv272", WIDTH), ("hv407", HV_WIDTH)])
+def test_cell_with_diffusion_gets_only_its_marker(tmp_path, name, width, layer):
+    template = load_template(ROOT / "templates" / f"{name}.toml")
+    marker, (bottom, top) = next(iter(template.markers.items()))
+    print(f"check: a {name} cell with one small rectangle on {layer[0]}/{layer[1]} and no implant "
+          f"gets the {marker} band and no implant band")
+
+    # Add one small rectangle to a made-up fill cell
+    other_layers = fill_layers(template, width) | {layer: [(0.4, 0.6, 0.7, 0.9)]}
+    regions = widen(tmp_path, template, {}, width=width, other_layers=other_layers)
+
+    # Check the marker band alone
+    for implant in template.implants:
+        assert regions[implant].is_empty(), (implant, regions[implant])
+    assert same(regions[marker], box_region(0, bottom, width, top)), regions[marker]
+
+
+@pytest.mark.parametrize("name, width", [("lv272", WIDTH), ("hv407", HV_WIDTH)])
+def test_cell_with_diffusion_gets_no_band_it_has_no_region_of(tmp_path, name, width):
+    template = load_template(ROOT / "templates" / f"{name}.toml")
+    bottom, top = template.implants["nsdm"]
+    print(f"check: a {name} cell with one n-diffusion and its nsdm gets the nsdm band only")
+
+    # Draw nsdm around the diffusion, inside the nsdm band
+    diffusion = (0.4, bottom + 0.3, 0.7, bottom + 0.6)
+    nsdm = (0.275, bottom + 0.175, 0.825, bottom + 0.725)
+    regions = widen(tmp_path, template, {"nsdm": [nsdm]}, width=width,
+                    other_layers={DIFFUSION: [diffusion]})
+
+    # Check nsdm is its band and the other implants are absent
+    assert same(regions["nsdm"], box_region(0, bottom, width, top)), regions["nsdm"]
+    for implant in template.implants:
+        if implant != "nsdm":
+            assert regions[implant].is_empty(), (implant, regions[implant])
+    print(f"  absent: {', '.join(implant for implant in template.implants if implant != 'nsdm')}")
 
 
 # Clipping of HVNTM and HVI on hv407
@@ -293,6 +390,38 @@ def test_export_inv_nsdm_is_band(exports, template):
     print(f"check: the nsdm of {name} is the band {bottom} to {top} from 0 to {width}")
     nsdm = read_regions(result.gds, name)["nsdm"]
     assert same(nsdm, box_region(0, bottom, width, top)), nsdm
+
+
+@pytest.mark.parametrize("name", FILLS)
+def test_export_fill_draws_every_band(exports, template, name):
+    result = exports[name][0]
+    width = cell_width(ROOT / "cells" / "lv" / f"{name}.mag")
+    print(f"check: the exported {name} carries every lv272 band from 0 to {width}")
+    regions = read_regions(result.gds, name)
+    for layer, (bottom, top) in every_band(template).items():
+        print(f"  {layer} from {bottom} to {top} um")
+        assert same(regions[layer], box_region(0, bottom, width, top)), (layer, regions[layer])
+
+
+@pytest.mark.parametrize("name, sites", [("obm_lv__fill_1", 1), ("obm_lv__fill_2", 2)])
+def test_export_hv_fill_draws_every_band(tmp_path, hv407, name, sites):
+    width = sites * 0.48
+    print(f"check: {name} retargeted and exported on hv407 is {width:.2f} um wide with every hv407 band")
+
+    # Retarget the fill and export it with the hv407 template
+    rules = load_rules(RULES, ROOT)
+    moved = retarget_cell(ROOT / "cells" / "lv" / f"{name}.mag", rules, tmp_path / "mag",
+                          tmp_path / "work", run_magic=False)
+    result = magic.export_cell(moved.path, tmp_path / "gds" / f"{moved.name}.gds",
+                               tmp_path / "lef" / f"{moved.name}.lef", hv407, tmp_path / "work")
+    assert f"SIZE {width:.3f} BY 4.070 ;" in result.lef.read_text()
+
+    # Check every implant and marker band
+    regions = read_regions(result.gds, moved.name)
+    for layer, (bottom, top) in every_band(hv407).items():
+        print(f"  {layer} from {bottom} to {top} um")
+        assert same(regions[layer], box_region(0, bottom, width, top)), (layer, regions[layer])
+    assert regions["hvtp"].is_empty()
 
 
 @pytest.mark.parametrize("mag_path", CELLS, ids=lambda path: path.stem)

@@ -14,7 +14,7 @@ from obmove.retarget.cell import compact_cell, map_and_stretch
 ROOT = Path(__file__).resolve().parent.parent
 RULES = ROOT / "rules" / "lv272_to_hv407.toml"
 CASES = ROOT / "tests" / "cases" / "retarget"
-SOURCE_CELLS = ["inv_1", "tie", "tap", "tgff_1", "pufbit_1"]
+SOURCE_CELLS = ["inv_1", "tie", "tap", "fill_1", "fill_2", "tgff_1", "pufbit_1"]
 FACING = sorted(path.name for path in CASES.glob("obm_lv__facing_pins_*.mag"))
 
 # List each bad case with the words its message must contain
@@ -28,6 +28,9 @@ FAILING = [
     ("obm_lv__contact_on_gate.mag", ["positive cycle", "polycont (0.785 0.885 0.935 1.020)",
                                      "nmos (0.785 0.235 0.935 0.885)", "gate length", "licon.1"]),
 ]
+
+# List each fill cell with its site count in [fixed_sites]
+FILLS = [("fill_1", 1), ("fill_2", 2)]
 
 # List each case of shapes that only a [[width]] rule holds, with its group, and each
 # shape by layer, a target y inside it in um, least width and least area by the PDK
@@ -133,6 +136,72 @@ def test_bad_input_stops_and_writes_nothing(tmp_path, rules, name, words):
     assert not out_dir.exists() or not any(out_dir.iterdir())
 
 
+@pytest.mark.parametrize("name, sites", FILLS, ids=[case[0] for case in FILLS])
+def test_fill_takes_its_fixed_sites(tmp_path, rules, name, sites):
+    width_um = sites * 0.48
+    print(f"check: obm_lv__{name} comes out {width_um:.2f} um wide, {sites} hv407 sites")
+    assert rules.fixed_sites[f"obm_lv__{name}"] == sites
+    result = retarget_cell(ROOT / "cells" / "lv" / f"obm_lv__{name}.mag", rules, tmp_path,
+                           tmp_path / "work", run_magic=False)
+    print(f"  {result.name}: {result.width_um:.2f} um, raw {result.raw_width_um:.2f} um")
+    assert result.width_um == pytest.approx(width_um)
+    assert result.raw_width_um == pytest.approx(width_um)
+
+    # Check the written box and that the rails span it
+    cell = mag.read_mag(result.path)
+    assert cell.properties["FIXED_BBOX"] == f"0 0 {sites * 96} 814"
+    rails = [rect for rect in cell.layers["metal1"] if rect.x1 == 0 and rect.x2 == sites * 96]
+    assert len(rails) == 2
+
+
+def test_tap_past_its_fixed_site_stops(tmp_path, rules):
+    print("check: the tap, which needs 0.83 um, stops at 1 fixed site and names the cell and the site")
+    out_dir = tmp_path / "out"
+    rules.fixed_sites["obm_lv__tap"] = 1
+    try:
+        with pytest.raises(RetargetError) as caught:
+            retarget_cell(ROOT / "cells" / "lv" / "obm_lv__tap.mag", rules, out_dir,
+                          tmp_path / "work", run_magic=False)
+    finally:
+        del rules.fixed_sites["obm_lv__tap"]
+    message = str(caught.value)
+    print(f"  message: {message}")
+    assert "obm_lv__tap" in message
+    assert "needs 0.830 um" in message
+    assert "more than its 1 fixed sites of 0.48 um" in message
+    assert not out_dir.exists() or not any(out_dir.iterdir())
+
+
+@pytest.mark.parametrize("sites", [2, 3])
+def test_tap_takes_fixed_sites_it_fits(tmp_path, rules, sites):
+    print(f"check: the tap, which needs 0.83 um, comes out {sites} sites wide at {sites} fixed sites")
+    rules.fixed_sites["obm_lv__tap"] = sites
+    try:
+        result = retarget_cell(ROOT / "cells" / "lv" / "obm_lv__tap.mag", rules, tmp_path,
+                               tmp_path / "work", run_magic=False)
+    finally:
+        del rules.fixed_sites["obm_lv__tap"]
+    print(f"  {result.width_um:.2f} um wide")
+    assert result.width_um == pytest.approx(sites * 0.48)
+    assert result.raw_width_um == pytest.approx(sites * 0.48)
+
+
+def test_unnamed_fill_stops(tmp_path, rules):
+    print("check: a copy of fill_1 under a name that [fixed_sites] lacks stops and names the table")
+    source = tmp_path / "obm_lv__spacer_1.mag"
+    source.write_text((ROOT / "cells" / "lv" / "obm_lv__fill_1.mag").read_text())
+    assert source.stem not in rules.fixed_sites
+    out_dir = tmp_path / "out"
+    with pytest.raises(RetargetError) as caught:
+        retarget_cell(source, rules, out_dir, tmp_path / "work", run_magic=False)
+    message = str(caught.value)
+    print(f"  message: {message}")
+    assert "obm_lv__spacer_1" in message
+    assert "no shape sets the cell's width" in message
+    assert "[fixed_sites]" in message
+    assert not out_dir.exists() or not any(out_dir.iterdir())
+
+
 def test_output_over_source_stops(tmp_path, rules):
     print("check: an output path equal to the source stops")
     source = tmp_path / "obm_lv__inv_1.mag"
@@ -188,6 +257,27 @@ def test_mirror_one_step_off_stops(tmp_path, rules):
     assert "no mirror image" in str(caught.value)
     assert "nmos (0.785 0.235 0.935 0.885)" in str(caught.value)
     assert not any(tmp_path.glob("*.mag"))
+
+
+def test_symmetric_cell_past_its_fixed_site_stops(tmp_path, rules):
+    print("check: a symmetric case given fixed sites stops, since its halves set its width")
+
+    # Name the case in [symmetric] and in [fixed_sites]
+    rules.symmetric["obm_lv__mirror_pair"] = 1.38
+    rules.fixed_sites["obm_lv__mirror_pair"] = 1
+    out_dir = tmp_path / "out"
+    try:
+        with pytest.raises(RetargetError) as caught:
+            result = retarget_cell(CASES / "obm_lv__mirror_pair.mag", rules, out_dir,
+                                   tmp_path / "work", run_magic=False)
+            print(f"  came out {result.width_um:.2f} um wide, against 1 fixed site of 0.48 um")
+    finally:
+        del rules.symmetric["obm_lv__mirror_pair"]
+        del rules.fixed_sites["obm_lv__mirror_pair"]
+    print(f"  message: {caught.value}")
+    assert "obm_lv__mirror_pair" in str(caught.value)
+    assert "1 fixed sites" in str(caught.value)
+    assert not out_dir.exists() or not any(out_dir.iterdir())
 
 
 def test_pufbit_halves_mirror(tmp_path, rules):

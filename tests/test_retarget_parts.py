@@ -7,7 +7,7 @@ import pytest
 
 from obmove import mag
 from obmove.retarget.compact import (LEFT_SIDE, RIGHT_SIDE, Arc, Graph, GraphBuilder, Pin,
-                                     PositiveCycle, assign_columns, column_arcs, left,
+                                     PositiveCycle, assign_columns, column_arcs, compact, left,
                                      round_up, right)
 from obmove.retarget.layout import Layout, RetargetError, Shape
 from obmove.retarget.rules import RulesError, load_rules
@@ -18,6 +18,8 @@ ROOT = Path(__file__).resolve().parent.parent
 RULES = ROOT / "rules" / "lv272_to_hv407.toml"
 CASES = Path(__file__).resolve().parent / "cases" / "retarget_rules"
 UNIT_UM = 0.005
+# The hv407 site of 0.48 um in internal units
+SITE = 96
 
 # List each bad rule table with the words its message must contain
 FAILING = [
@@ -30,6 +32,13 @@ FAILING = [
     ("up_to_below_value.toml", ["[[enclosure]] 1", "source_up_to 0.03", "below its value"]),
     ("keepout_unknown_name.toml", ["[[keepout]] 3", "'ntap'", "hv407.toml", "lacks"]),
     ("broken_syntax.toml", ["cannot read rule table"]),
+    ("fixed_sites_zero.toml", ["[fixed_sites] obm_lv__fill_1", "whole number", "at least 1", "got 0"]),
+    ("fixed_sites_negative.toml", ["[fixed_sites] obm_lv__fill_1", "at least 1", "got -1"]),
+    ("fixed_sites_fraction.toml", ["[fixed_sites] obm_lv__fill_2", "whole number", "got 1.5"]),
+    ("fixed_sites_boolean.toml", ["[fixed_sites] obm_lv__fill_1", "whole number", "got True"]),
+    ("fixed_sites_string.toml", ["[fixed_sites] obm_lv__fill_2", "whole number", "got '2'"]),
+    ("fixed_sites_not_table.toml", ["[fixed_sites] must map cell names to site counts"]),
+    ("fixed_sites_symmetric.toml", ["[fixed_sites] obm_lv__pufbit_1", "also in [symmetric]"]),
 ]
 
 
@@ -72,6 +81,10 @@ def test_real_table_loads(rules):
     assert keepouts["diffusion"].rule == "hv407 keepout.diffusion"
     print(f"keep-outs: ntap {keepouts['ntap'].value} um, diffusion {keepouts['diffusion'].value} um")
 
+    # Check the fill cells' site counts
+    assert rules.fixed_sites == {"obm_lv__fill_1": 1, "obm_lv__fill_2": 2}
+    print(f"fixed sites: {rules.fixed_sites}")
+
 
 @pytest.mark.parametrize("name, words", FAILING, ids=[case[0] for case in FAILING])
 def test_bad_table_stops(name, words):
@@ -97,6 +110,22 @@ def test_limit_table_loads():
     first = table.of_kind("enclosure")[0]
     assert first.source_up_to == first.value == 0.04
     print(f"{path.name}: loads, {path.read_text().splitlines()[0]}")
+
+
+def test_one_fixed_site_loads():
+    path = CASES / "fixed_sites_one.toml"
+    print(f"check: {path.name} loads with one fixed site, the least count")
+    table = load_rules(path, ROOT)
+    assert table.fixed_sites == {"obm_lv__fill_1": 1, "obm_lv__fill_2": 1}
+    assert all(type(count) is int for count in table.fixed_sites.values())
+    print(f"  {path.read_text().splitlines()[0]}")
+
+
+def test_table_without_fixed_sites_loads():
+    path = CASES / "up_to_equal_value.toml"
+    print(f"check: {path.name}, which has no [fixed_sites], loads with none")
+    assert "[fixed_sites]" not in path.read_text()
+    assert load_rules(path, ROOT).fixed_sites == {}
 
 
 def test_missing_table():
@@ -433,3 +462,69 @@ def test_tighten_refuses_a_width_too_small():
     graph.arc(3, RIGHT_SIDE, 0, "keep-out")
     with pytest.raises(RetargetError, match="no placement"):
         graph.tighten([], 50, [])
+
+
+# Fixed sites
+
+def test_fixed_sites_hold_an_empty_cell(rules, monkeypatch):
+    print("check: a cell with no shapes and 3 fixed sites comes out 3 sites wide")
+    monkeypatch.setitem(rules.fixed_sites, "obm_lv__test", 3)
+    result = compact(layout_of([]), [], rules)
+    print(f"  raw {result.raw_width}, rounded {result.width} internal units")
+    assert result.raw_width == result.width == 3 * SITE
+    assert result.width <= result.uncompacted_width
+
+
+def test_empty_cell_without_fixed_sites_stops(rules):
+    print("check: a cell with no shapes and no [fixed_sites] entry stops")
+    assert "obm_lv__test" not in rules.fixed_sites
+    with pytest.raises(RetargetError) as caught:
+        compact(layout_of([]), [], rules)
+    message = str(caught.value)
+    print(f"  message: {message}")
+    assert "obm_lv__test" in message
+    assert "no shape sets the cell's width" in message
+    assert "[fixed_sites]" in message
+
+
+def test_fixed_sites_widen_a_narrow_cell(rules, monkeypatch):
+    print("check: a met1 pad that needs one site comes out 2 sites wide with 2 fixed sites")
+
+    # Draw a pad whose m1.6 area and m1 keep-outs need 0.48 um, one site
+    pad = shape(0, 100, 200, 140, 249, layer="metal1")
+    result = compact(layout_of([pad]), [], rules)
+    assert result.raw_width == SITE
+
+    # Fix the cell at two sites
+    monkeypatch.setitem(rules.fixed_sites, "obm_lv__test", 2)
+    result = compact(layout_of([pad]), [], rules)
+    positions = result.positions
+    print(f"  raw {result.raw_width}, pad from {positions[left(pad)]} to {positions[right(pad)]}")
+    assert result.raw_width == result.width == 2 * SITE
+    assert positions[RIGHT_SIDE] == 2 * SITE
+    for arc in result.graph.arcs:
+        assert positions[arc.head] - positions[arc.tail] >= arc.weight, arc.reason
+
+
+# The m1.6 area of 0.083 um2 gives a met1 pad 0.245 um tall a width of 0.34 um, and one
+# 0.240 um tall 0.35 um; with 0.07 um keep-outs on both sides that is 0.48 and 0.49 um
+def test_cell_of_exactly_its_fixed_site_passes(rules, monkeypatch):
+    print("check: a met1 pad that needs exactly 0.48 um fits its 1 fixed site")
+    pad = shape(0, 100, 200, 140, 249, layer="metal1")
+    monkeypatch.setitem(rules.fixed_sites, "obm_lv__test", 1)
+    result = compact(layout_of([pad]), [], rules)
+    print(f"  raw {result.raw_width}, rounded {result.width} internal units")
+    assert result.raw_width == result.width == SITE
+
+
+def test_cell_one_step_past_its_fixed_site_stops(rules, monkeypatch):
+    print("check: a met1 pad that needs 0.49 um stops against its 1 fixed site, naming both")
+    pad = shape(0, 100, 200, 140, 248, layer="metal1")
+    monkeypatch.setitem(rules.fixed_sites, "obm_lv__test", 1)
+    with pytest.raises(RetargetError) as caught:
+        compact(layout_of([pad]), [], rules)
+    message = str(caught.value)
+    print(f"  message: {message}")
+    assert "obm_lv__test" in message
+    assert "needs 0.490 um" in message
+    assert "1 fixed sites of 0.48 um" in message

@@ -154,6 +154,10 @@ def compact_cell(layout, devices, rules, source_name):
     Return the compaction, each shape's final x and each pin label's column.
     """
     if source_name in rules.symmetric:
+        # Refuse fixed sites here too, since the mirrored compaction never reads them
+        if source_name in rules.fixed_sites:
+            raise RetargetError(f"{source_name}: [symmetric] sets its width by its halves, so it cannot "
+                                f"also take {rules.fixed_sites[source_name]} fixed sites")
         result = compact_mirrored(layout, devices, rules, rules.symmetric[source_name])
         return result, result.final, result.label_columns
     result = compaction.compact(layout, devices, rules)

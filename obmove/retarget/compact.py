@@ -476,11 +476,22 @@ def compact(layout, devices, rules, graph=None):
     spacing = max([layout.units(rule.value) for rule in rules.of_kind("spacing")
                    if all(pin_layers <= rules.groups[name] for name in rule.groups)], default=0)
 
+    # Hold a cell whose site count is its function, such as a fill cell, at that count
+    sites = rules.fixed_sites.get(layout.name)
+    if sites is not None:
+        graph.arc(LEFT_SIDE, RIGHT_SIDE, sites * site, f"{sites} fixed sites")
+
     # Solve, give pins their columns, and solve again
     first = graph.solve()
     assign_columns(pins, first, template, layout, spacing=spacing)
     positions = graph.solve(column_arcs(pins, layout, template))
     raw_width = positions[RIGHT_SIDE]
+    if raw_width == -math.inf:
+        raise RetargetError(f"{layout.name}: no shape sets the cell's width; name its site count "
+                            "in [fixed_sites] of the rule table")
+    if sites is not None and raw_width > sites * site:
+        raise RetargetError(f"{layout.name}: needs {raw_width * layout.unit_um:.3f} um, more than "
+                            f"its {sites} fixed sites of {template.site.width:.2f} um")
     shapes = [shape for shape in layout.shapes if shape.role == "shape"]
     positions = graph.tighten(column_arcs(pins, layout, template), round_up(raw_width, site), shapes)
 

@@ -8,7 +8,7 @@ from obmove.template import GRID_UM, Template, TemplateError, load_template
 
 TOP_KEYS = {"source_template", "target_template", "source_prefix", "target_prefix", "layers",
             "device", "groups", "planes", "width", "exact", "spacing", "enclosure", "overhang",
-            "keepout", "symmetric"}
+            "keepout", "symmetric", "fixed_sites"}
 DEVICE_KEYS = {"source_layer", "source_model", "target_layer", "target_model", "band", "length",
                "min_width"}
 ENTRY_KEYS = {
@@ -59,6 +59,7 @@ class RuleTable:
     planes: dict[str, frozenset[str]]
     rules: list[Rule] = field(default_factory=list)
     symmetric: dict[str, float] = field(default_factory=dict)
+    fixed_sites: dict[str, int] = field(default_factory=dict)
 
     def of_kind(self, kind):
         """Return the rules of one kind in file order."""
@@ -165,7 +166,7 @@ def load_rules(path, root=None):
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise RulesError(f"{path}: cannot read rule table: {error}") from None
     _check_keys(path, "", data, TOP_KEYS - {"width", "exact", "spacing", "enclosure", "overhang",
-                                            "keepout", "symmetric"}, TOP_KEYS)
+                                            "keepout", "symmetric", "fixed_sites"}, TOP_KEYS)
 
     # Load the two templates
     try:
@@ -212,9 +213,20 @@ def load_rules(path, root=None):
     symmetric = {name: _length(path, f"[symmetric] {name}", value, allow_zero=False)
                  for name, value in symmetric.items()}
 
+    # Read the cells whose site count is their function
+    fixed_sites = data.get("fixed_sites", {})
+    if not isinstance(fixed_sites, dict):
+        _fail(path, "[fixed_sites] must map cell names to site counts")
+    for name, count in fixed_sites.items():
+        if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+            _fail(path, f"[fixed_sites] {name} must be a whole number of sites of at least 1, got {count!r}")
+        if name in symmetric:
+            _fail(path, f"[fixed_sites] {name} is also in [symmetric], whose halves set its width")
+
     # Read the rules
     table = RuleTable(path, source, target, data["source_prefix"], data["target_prefix"],
-                      dict(layers), devices, groups, planes, symmetric=symmetric)
+                      dict(layers), devices, groups, planes, symmetric=symmetric,
+                      fixed_sites=dict(fixed_sites))
     for kind in ENTRY_KEYS:
         entries = data.get(kind, [])
         if not isinstance(entries, list):

@@ -1,0 +1,5 @@
+* obm_lv__fill_2 schematic
+
+* The cell has no devices. It continues the rails, the n-well and the implant bands across 2 sites of a row.
+.subckt obm_lv__fill_2 VGND VPWR
+.ends
