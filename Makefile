@@ -16,8 +16,9 @@ LV_GDS := $(LV_NAMES:%=build/gds/lv/%.gds)
 LV_CHAR_CELLS := obm_lv__inv_1 obm_lv__tie obm_lv__tap obm_lv__tgff_1 obm_lv__pufbit_1
 JOBS ?= $(shell nproc)
 
-# Cells that are moved onto the hv407 row so far
-HV_CELLS := inv_1 tie tap tgff_1 pufbit_1
+# Cells that are moved onto the hv407 row so far, and those of them that obmove char characterises
+HV_CELLS := inv_1 tie tap fill_1 fill_2 tgff_1 pufbit_1
+HV_CHAR_NAMES := inv_1 tie tap tgff_1 pufbit_1
 HV_RULES := rules/lv272_to_hv407.toml
 HV_MAG := $(HV_CELLS:%=build/mag/hv/obm_hv__%.mag)
 HV_GDS := $(HV_CELLS:%=build/gds/hv/obm_hv__%.gds)
@@ -27,7 +28,7 @@ RETARGET_CODE := $(wildcard obmove/retarget/*.py) obmove/mag.py obmove/template.
 REFERENCE_CELLS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__dfxtp_1
 REFERENCE_LEF := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef
 
-.PHONY: all check unit char-reference signoff-reference draw-lv export-lv extract-lv char-lv lib-lv signoff-lv lef-lv retarget-hv export-hv extract-hv char-hv lib-hv signoff-hv lef-hv size size-full benches pending clean
+.PHONY: all check unit char-reference signoff-reference draw-lv export-lv extract-lv char-lv lib-lv signoff-lv lef-lv retarget-hv export-hv extract-hv char-hv lib-hv signoff-hv lef-hv block-lv block-hv block-netlists size size-full benches pending clean
 
 # Build what exists and sign it off
 all: signoff-lv signoff-hv
@@ -83,7 +84,7 @@ lib-lv: char-lv
 	$(VENV_PYTHON) cells/lv/write_specify.py --lib lib/lv/obm_lv__tt_025C_1v80.lib cells/lv/obm_lv__inv_1.v cells/lv/obm_lv__tgff_1.v
 
 # Sign off the source library
-signoff-lv: char-lv
+signoff-lv: char-lv block-lv
 	signoff run signoff/obm_lv.toml
 
 # Move a source cell onto the hv407 row
@@ -104,7 +105,7 @@ lef-hv: export-hv
 	cp build/lef/hv/*.lef lef/hv/
 
 # Extract and characterise the target cells at every corner of their sign-off
-HV_CHAR_CELLS := $(HV_CELLS:%=obm_hv__%)
+HV_CHAR_CELLS := $(HV_CHAR_NAMES:%=obm_hv__%)
 HV_EXTRACTED := build/extracted/hv.stamp
 $(HV_EXTRACTED): $(HV_GDS) signoff/obm_hv.toml
 	signoff extract signoff/obm_hv.toml $(HV_CHAR_CELLS)
@@ -128,8 +129,43 @@ lib-hv: char-hv
 	$(VENV_PYTHON) benches/tgff_limits.py --schematic cells/hv/obm_hv__tgff_1.spice --lib lib/hv/obm_hv__tt_025C_5v00.lib --out sizing/tgff_1.toml
 
 # Sign off the target library
-signoff-hv: char-hv
+signoff-hv: char-hv block-hv
 	signoff run signoff/obm_hv.toml
+
+# Write the structural netlist of idcap in each library
+block-netlists:
+	$(PYTHON) block/write_idcap.py --prefix obm_lv__ --out block/obm_lv/idcap.v
+	$(PYTHON) block/write_idcap.py --prefix obm_hv__ --out block/obm_hv/idcap.v
+
+# Place and route idcap, write its GDS, check it against its netlist and time it.
+# A failed step removes the GDS, so that signoff never judges a stale block.
+BLOCK_CODE := block/route.tcl block/timing.tcl block/idcap.sdc block/platform.py $(wildcard obmove/block/*.py) \
+	obmove/template.py $(VENV)/.installed
+RC_RULES := $(FLOW_HOME)/platforms/sky130hd/rcx_patterns.rules
+define route_block
+	rm -rf build/block/$(1)
+	mkdir -p build/block/$(1)
+	$(VENV_PYTHON) block/platform.py block/$(1).toml --out build/block/$(1)/platform.tcl
+	cd build/block/$(1) && BLOCK_PLATFORM=platform.tcl BLOCK_OUT=. BLOCK_SDC=$(CURDIR)/block/idcap.sdc \
+		BLOCK_RC_RULES=$(RC_RULES) openroad -exit -no_init $(CURDIR)/block/route.tcl > route.log 2>&1; \
+		status=$$?; grep '^route:' route.log; \
+		if [ $$status -ne 0 ]; then tail -20 route.log; echo "route: FAILED, see build/block/$(1)/route.log"; exit 1; fi
+	$(VENV_PYTHON) -m obmove.block.gds block/$(1).toml --def build/block/$(1)/idcap.def --out $@
+	$(VENV_PYTHON) -m obmove.block.instances block/$(1).toml --odb build/block/$(1)/idcap.odb
+	$(VENV_PYTHON) -m obmove.block.timing block/$(1).toml --config signoff/$(1).toml --block-dir build/block/$(1)
+endef
+
+build/block/obm_lv/idcap.gds: block/obm_lv.toml block/obm_lv/idcap.v $(BLOCK_CODE) $(LV_GDS) \
+		$(wildcard lef/lv/*.lef) $(wildcard lib/lv/*.lib) signoff/obm_lv.toml templates/lv272.toml
+	$(call route_block,obm_lv)
+
+build/block/obm_hv/idcap.gds: block/obm_hv.toml block/obm_hv/idcap.v $(BLOCK_CODE) $(HV_GDS) \
+		$(wildcard lef/hv/*.lef) lef/obm_hv_site.lef $(wildcard lib/hv/*.lib) signoff/obm_hv.toml templates/hv407.toml
+	$(call route_block,obm_hv)
+
+block-lv: build/block/obm_lv/idcap.gds
+
+block-hv: build/block/obm_hv/idcap.gds
 
 # Extract the PDK's hd cells as char_reference.toml does, and characterise them
 REFERENCE_EXTRACTED := build/extracted/reference/reference.stamp
@@ -195,8 +231,10 @@ check:
 	$(call stage,unit,unit)
 	$(call stage,reference,signoff-reference)
 	$(call stage,char_lv,char-lv)
+	$(call stage,block_lv,block-lv)
 	$(call stage,obm_lv,signoff-lv)
 	$(call stage,char_hv,char-hv)
+	$(call stage,block_hv,block-hv)
 	$(call stage,obm_hv,signoff-hv)
 	$(call stage,size,size)
 	$(call stage,benches,benches)

@@ -30,12 +30,11 @@ Findings of the review
        hd cells. Covered for the five cells of ``obm_hv`` (inv_1, tie, tap,
        tgff_1 and pufbit_1): the drc and abutment checks of ``signoff run
        signoff/obm_hv.toml``, and the HVNTM and HVI cases of
-       ``tests/test_magic.py``. Open in both libraries for inv_1, fill_1,
-       inv_1, since neither library draws its fill cells yet (rows
-       ``plan:cell:obm_lv__fill_1``, ``plan:cell:obm_lv__fill_2``,
-       ``plan:cell:obm_hv__fill_1`` and ``plan:cell:obm_hv__fill_2`` of
-       ``signoff/pending``). It stays open until the fill cells are moved
-       with the first routed block (finding T1 of the plan's review).
+       ``tests/test_magic.py``. Covered for inv_1, fill_1, inv_1 and inv_1,
+       fill_2, inv_1 in both libraries: the drc check of ``signoff run``
+       places each fill cell between two inv_1 and passes, and the routed
+       check passes on the block, which holds both fill cells beside every
+       other cell.
    * - R2
      - A p-tap at the 0.15 um keep-out breaks diff/tap.15b beside an MV
        n-diffusion, and its top must keep 0.76 um from MV diffusion in the
@@ -111,7 +110,13 @@ Findings of the review
      - degrades
      - Every block instance is dont_touch, and the flow fails on a changed
        instance count.
-     - Open. The block is not built.
+     - The block flow, ``block/route.tcl``, runs no resizer and no clock-tree
+       synthesis, so nothing marks instances dont_touch. The instance and
+       wiring check ``python -m obmove.block.instances`` compares the routed
+       database with ``block/obm_LIB/idcap.v`` both ways and fails on a
+       missing, changed or added instance, or on a net that joins other
+       pins. ``tests/test_block_instances.py`` removes and adds one instance.
+       The matched chains are not built yet.
    * - R11
      - One ngspice process per table point needs about 4.5 hours on 2 cores.
      - blocks
@@ -261,6 +266,27 @@ sign-off, and while the first cells were moved onto the hv407 row.
        with the width fixed.
      - The met1 of hv pufbit_1 and tgff_1 in ``build/mag/hv/``, and the drc,
        lvs and abutment checks of ``signoff run signoff/obm_hv.toml``.
+   * - B12
+     - The plan names fill_1 as the end cell of each hv row. OpenROAD's
+       ``tapcell`` can place a tap against an end cell, and the tap has no
+       HVNTM, so a fill_1 there leaves an HVNTM island 0.48 um wide, where
+       hvntm.1 asks 0.7 um. The review of the block (case 2 below) found
+       such a tap at three core widths of a block of stand-in cells. In the
+       idcap block with fill_1 ends no tap touched an end cell, and its
+       routed check passed.
+     - degrades
+     - The end cell is fill_2, 0.96 um wide, whose band stands alone.
+     - ``block/obm_hv.toml``, and the routed check of ``signoff run
+       signoff/obm_hv.toml``.
+   * - B13
+     - ``tapcell`` puts taps twice as close in the first and last rows, 13.44
+       um apart in the hv block, which leaves 12.48 um between them, less
+       than hv tgff_1 at 16.32 um. A floorplan dense enough to need those
+       gaps fails detailed placement.
+     - degrades
+     - The block is placed at 40 % utilisation, and a failed placement stops
+       the flow.
+     - ``make block-hv``, whose ``check_placement`` passes.
 
 
 Survivors of the fault draw
@@ -371,7 +397,10 @@ is built yet, so each stands as a rule for that part and as a row of
        6.00 um and the nearest tracks are at 5.75 and 6.21 um.
      - ``block/platform.py`` sets the li1 and met2 vertical tracks from the
        hv407 template's pin columns, and the user guide states them.
-     - Not built yet. Row ``plan:block:idcap_obm_hv``.
+     - Built. ``block/platform.py`` writes the tracks from the row template,
+       ``doc/block.rst`` states them, and ``tests/test_block_flow.py`` fails
+       when a written figure differs from the template. The router left no
+       violation in the hv block.
 
 
 Review of the identity bit benches
@@ -654,3 +683,90 @@ cases and what became of each.
        draws the same delvto at tt_mm and ss_mm, less each corner's own
        shift, and seeds 11 and 12 correlate below 3 over the square root of
        the device count.
+
+
+Review of the routed block
+--------------------------
+
+Before the block flow was built past its first trial, a reviewer who had only
+issue 17, the plan and a description of the intended design read it for
+faults. The reviewer ran small cases of its own with the PDK's KLayout deck,
+OpenROAD and OpenSTA on stand-in cells, LEF and Liberty that it wrote, and
+did not read the project's files. These are its cases and what became of each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 50
+
+   * - Case
+     - What it found
+     - State
+   * - 1
+     - hv fill_1 alone is 0.48 um wide, so its n-well, HVI and HVNTM break
+       nwell.1, hvi.1 and hvntm.1 in the deck.
+     - Not changed. A fill cell is placed only between other cells, and the
+       drc check of ``signoff run signoff/obm_hv.toml`` judges each fill
+       cell between two inv_1, where it passes. Where fill_1 could stand
+       alone, at a row end, fill_2 stands instead (case 2).
+   * - 2
+     - ``tapcell`` put a tap against the right end cell at core widths of
+       15.36, 28.80 and 29.28 um, which leaves a fill_1 end cell as an HVNTM
+       island (hvntm.1).
+     - Fixed. The hv end cell is fill_2 (B12).
+   * - 3
+     - A fill cell's HVNTM band and a logic cell's HVNTM at its side must
+       have the same height, or the pair leaves a notch (hvntm.2) or a bump
+       (hvntm.1).
+     - Holds by the export's design. The export widens every HVNTM region
+       that lies inside the template's band to the whole band, in logic
+       cells and fill cells alike, so every hv cell meets its neighbour with
+       the band of ``templates/hv407.toml``. ``tests/test_magic.py`` covers
+       the widening, and the routed check passes on the hv block.
+   * - 4
+     - The first and last rows get taps twice as often, which leaves no room
+       there for a tgff_1 of 31 sites or more at ordinary utilisation.
+     - Recorded as B13. The block is placed at 40 % utilisation, where it
+       passes, and a failed placement stops the flow.
+   * - 5
+     - OpenSTA's list of unconstrained endpoints does not see wiring: a D
+       pin moved to another bit's net, or a floating bit Q, leaves it
+       unchanged, and a tie-driven port is in neither list.
+     - Fixed. The instance check also compares the pins that each net joins,
+       from the routed database, and ``tests/test_block_instances.py`` moves
+       a D pin and leaves a Q floating. ``doc/block.rst`` says that Q[16],
+       driven by the tie, is in neither list.
+   * - 6
+     - The tie cell had nothing to drive.
+     - Fixed. Its LO drives Q[16] until the arbiter bit joins the block.
+   * - 7
+     - The capture protocol took only the decision and setup times, and left
+       out the RST path through two inverters, its slew at the bits, the
+       wire load on each bit's Q and the RST high time.
+     - Fixed in part. N now adds RST's delay to the last bit and its whole
+       edge there, from the routed block at each corner, and
+       ``doc/block.rst`` states the RST high time. The release bench was
+       run once more at the block's RST edge and Q load, whose result
+       ``doc/results.rst`` gives, but the signed-off rows keep the bench's
+       own ramp and load.
+   * - 8
+     - The instance check could be fooled: escaped names, masters only, a
+       list from the routing script rather than the signed-off database, no
+       count of taps.
+     - Fixed in part. The check reads the database that ``[routed]`` names,
+       compares full cell names and the wiring, and the block's instance
+       names are plain. It does not count taps, which the routed check of
+       ``signoff`` judges.
+   * - 9
+     - ``detailed_route -bottom_routing_layer`` stops in this OpenROAD,
+       ``place_pins`` needs tracks on met3 to met5, and VPB and VNB need a
+       global connection.
+     - Fixed in ``block/route.tcl`` and ``block/platform.py``.
+   * - 10
+     - ``report_checks`` shows one path, the clock must be propagated after
+       the SPEF is read, and the unbuffered CLK and RST nets need slew and
+       load checks.
+     - Fixed. ``block/timing.tcl`` prints the slack of every endpoint,
+       propagates the clock after reading the SPEF, and reports the worst
+       max slew and max capacitance slack, which
+       ``python -m obmove.block.timing`` holds at zero or above.
+

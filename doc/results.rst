@@ -1127,3 +1127,183 @@ size-full`` keeps the second clock-buffer stage's mp9 for the rising edge, with
 1.5 % of the variance. The nominal die's least D-to-Q
 lies 6.5 to 7.8 % above the sum of Liberty's setup and clock-to-Q, below the
 ceiling that Liberty's setup rule allows.
+
+
+Routed block idcap
+------------------
+
+``make block-lv`` and ``make block-hv`` placed and routed ``idcap`` in each
+library (``doc/block.rst``), and ``signoff run signoff/obm_lv.toml`` and
+``signoff run signoff/obm_hv.toml`` passed the routed check of each, with no
+DRC error in KLayout's deck or in Magic's rules and 646 devices matched by
+LVS. Each flow ran on one thread and took about 5 s from the platform to the
+timing report.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - obm_lv
+     - obm_hv
+   * - Die
+     - 54.69 um square
+     - 72.845 um square
+   * - Rows
+     - 16
+     - 15
+   * - Logic instances
+     - 35
+     - 35
+   * - Taps
+     - 27
+     - 34
+   * - End cells, fill_2
+     - none
+     - 30
+   * - Fill cells, fill_2 and fill_1
+     - 430 and 32
+     - 498 and 25
+   * - Signal wire
+     - 863 um, 195 vias
+     - 1294 um, 191 vias
+   * - Router violations
+     - 0
+     - 0
+
+The logic cells cover 872 um2 in obm_lv and 1682 um2 in obm_hv, 1.93 times
+as much, and the die of obm_hv is 1.77 times as large.
+
+
+Block timing
+~~~~~~~~~~~~
+
+``python -m obmove.block.timing``, which ``make block-lv`` and
+``make block-hv`` run, timed each routed block in OpenROAD's OpenSTA with its
+own Liberty, ``block/idcap.sdc`` (50 MHz) and the parasitics that OpenRCX
+extracted with sky130hd's RC rules. The SPEF is one extraction for all
+corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Worst setup slack
+     - Worst hold slack
+     - Max slew slack
+     - Max capacitance slack
+     - Unconstrained endpoints
+   * - tt_025C_1v80
+     - 15.247 ns
+     - 4.310 ns
+     - 1.000 ns
+     - 0.110 pF
+     - the 16 capture D pins
+   * - ss_100C_1v60
+     - 14.901 ns
+     - 4.628 ns
+     - 1.000 ns
+     - 0.110 pF
+     - the 16 capture D pins
+   * - tt_025C_5v00
+     - 15.142 ns
+     - 4.381 ns
+     - 0.840 ns
+     - 0.070 pF
+     - the 16 capture D pins
+   * - ss_100C_4v50
+     - 14.904 ns
+     - 4.592 ns
+     - 0.990 ns
+     - 0.070 pF
+     - the 16 capture D pins
+
+Every timed path runs from a capture flop's CLK to its Q port. As a hand
+check of the worst setup path at ss_100C_4v50, the slack is the period less
+the uncertainty, the output delay and the arrival at Q[0]. The arrival is the
+clock's 0.004 ns on its routed net, the 0.001 ns of the Q wire, and the
+clock to Q that bilinear interpolation of ``cell_fall`` of tgff_1 in
+``lib/hv/obm_hv__ss_100C_4v50.lib`` gives at the 0.508 ns CLK slew and the
+13 fF load that OpenSTA reports, 0.891 ns. That is 20 - 0.2 - 4 - 0.896 =
+14.904 ns, as OpenSTA reports. The worst hold path rises, and ``cell_rise``
+at 0.506 ns and 7 fF gives 0.789 ns, so its slack is 0.792 + 3.8 = 4.592 ns,
+again as reported. The smallest capacitance slack is that of ``rst_drive``,
+the inv_1 that drives the 16 RST pins.
+
+
+Capture protocol
+~~~~~~~~~~~~~~~~
+
+The first capture edge of CLK must come at least N periods of 20 ns after RST
+falls at the block's port (``doc/block.rst``). The same run gave these terms.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - RST fall to the last bit
+     - Whole RST edge at the bits
+     - Decision bound
+     - Largest setup
+     - Sum
+     - N
+   * - tt_025C_1v80
+     - 0.488 ns
+     - 0.552 ns
+     - 2 ns
+     - 0.710 ns
+     - 3.751 ns
+     - 1
+   * - ss_100C_1v60
+     - 0.674 ns
+     - 0.832 ns
+     - 2 ns
+     - 1.015 ns
+     - 4.521 ns
+     - 1
+   * - tt_025C_5v00
+     - 0.913 ns
+     - 1.480 ns
+     - 5 ns
+     - 0.615 ns
+     - 8.008 ns
+     - 1
+   * - ss_100C_4v50
+     - 1.143 ns
+     - 1.943 ns
+     - 5 ns
+     - 0.667 ns
+     - 8.753 ns
+     - 1
+
+So the first capture edge may come one period after RST falls, in both
+libraries at every corner.
+
+The decision bound is the release bench's, measured with its own RST ramp
+and Q load. ``signoff sim`` of ``pufbit_release`` was run once more with the
+block's RST edge and Q load, that is the whole edge of the table at ss and
+the D pin capacitance plus the largest wire capacitance of a ``bit_value``
+net in the SPEF. It is a study and no row of the sign-off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Library
+     - RST ramp and Q load of the study
+     - Decision at tt and ss
+     - Slowest of 40 samples at tt
+     - Bound
+   * - obm_lv
+     - 0.9 ns, 3.9 fF
+     - 0.84 ns, 1.49 ns
+     - 0.79 ns
+     - 2 ns
+   * - obm_hv
+     - 2.1 ns, 5.9 fF
+     - 1.19 ns, 1.48 ns
+     - 1.33 ns
+     - 5 ns
+
+Every release in the study decided and gave the same bit from both stored
+states. In obm_lv the decision at ss took 1.49 ns against 1.17 ns with the
+bench's own ramp and load, which leaves 1.34 times the decision under the
+bound.

@@ -1,13 +1,13 @@
 # obmove
 
-obmove moves your own 1.8 V SKY130 standard cells from the PDK's 2.72 um hd row onto a 4.07 um thick-oxide row for 5 V, with the devices `sky130_fd_pr__nfet_g5v0d10v5` and `sky130_fd_pr__pfet_g5v0d10v5` at L >= 0.5 um. obmove is a Python package that reads and writes Magic `.mag` files and drives Magic, KLayout and ngspice in batch. Today it retargets, exports and characterises cells, and runs the first part of the sizing loop against mismatch: the Monte Carlo and the regression that name the devices setting tgff_1's worst-case delay. The second part of the sizing loop, the routed test block and the remaining cells and benches of the plan are not built yet, and each of them is a row of `signoff/pending`.
+obmove moves your own 1.8 V SKY130 standard cells from the PDK's 2.72 um hd row onto a 4.07 um thick-oxide row for 5 V, with the devices `sky130_fd_pr__nfet_g5v0d10v5` and `sky130_fd_pr__pfet_g5v0d10v5` at L >= 0.5 um. obmove is a Python package that reads and writes Magic `.mag` files and drives Magic, KLayout and ngspice in batch. Today it retargets, exports and characterises cells, places and routes a test block of them, and runs the first part of the sizing loop against mismatch: the Monte Carlo and the regression that name the devices setting tgff_1's worst-case delay. The second part of the sizing loop and the remaining cells and benches of the plan are not built yet, and each of them is a row of `signoff/pending`.
 
 The repository holds the tool and two libraries built with it.
 
 | Library | Row template | Site | Supply | State |
 |---|---|---|---|---|
-| `obm_lv`, the source cells | `templates/lv272.toml` | the PDK's `unithd`, 0.46 um | 1.80 V | inv_1, tie, tap, tgff_1 and pufbit_1 drawn and in layout sign-off, with Liberty at tt and ss |
-| `obm_hv`, the product | `templates/hv407.toml` | `obm_hv`, 0.48 um, in `lef/obm_hv_site.lef` | 5.00 V | inv_1, tie, tap, tgff_1 and pufbit_1 retargeted and in layout sign-off, with Liberty at tt and ss |
+| `obm_lv`, the source cells | `templates/lv272.toml` | the PDK's `unithd`, 0.46 um | 1.80 V | inv_1, tie, tap, fill_1, fill_2, tgff_1 and pufbit_1 drawn and in layout sign-off, with Liberty at tt and ss, routed in the block `idcap` |
+| `obm_hv`, the product | `templates/hv407.toml` | `obm_hv`, 0.48 um, in `lef/obm_hv_site.lef` | 5.00 V | inv_1, tie, tap, fill_1, fill_2, tgff_1 and pufbit_1 retargeted and in layout sign-off, with Liberty at tt and ss, routed in the block `idcap` |
 
 The plan of every cell, view and check that is not built yet stands in `signoff/pending`.
 
@@ -18,6 +18,7 @@ obmove runs on a machine that has these tools on its PATH and the PDK under `$PD
 | Tool | Used for |
 |---|---|
 | OpenSTA (`sta`), Icarus Verilog, Yosys | reading the Liberty and Verilog views in the unit tests |
+| OpenROAD, and OpenROAD-flow-scripts' flow folder in `$FLOW_HOME` | placing, routing and timing the block `idcap`, with sky130hd's KLayout layer map and RC rules from the flow folder |
 | `signoff` | the project's sign-off of every library |
 | Magic | drawing, GDS and LEF export, DRC counts while you draw |
 | Netgen | LVS, through `signoff` |
@@ -35,7 +36,7 @@ Run these commands from the repository's root.
 | Command | What it does |
 |---|---|
 | `make` | builds every view that exists and signs it off |
-| `make check` | the test command: unit tests, the characteriser's reference on the PDK's own hd cells, the characterisation and sign-off of `obm_lv` and of `obm_hv`, the benches, then the pending list |
+| `make check` | the test command: unit tests, the characteriser's reference on the PDK's own hd cells, the characterisation, routed block and sign-off of `obm_lv` and of `obm_hv`, the benches, then the pending list |
 | `make unit` | the unit tests alone |
 | `make draw-lv` | runs the drawing scripts `cells/lv/draw_*.py`, which overwrite the `.mag` files they draw |
 | `make export-lv` | writes the GDS and LEF of the `obm_lv` cells into `build/gds/lv/` and `build/lef/lv/` |
@@ -43,16 +44,19 @@ Run these commands from the repository's root.
 | `make signoff-reference` | runs `signoff run signoff/char_reference.toml`, which holds those tables to the PDK's own Liberty, and prints the median error of each table |
 | `make extract-lv` | exports the `obm_lv` cells and extracts them and the PDK's dfxtp_1 with `signoff extract` into `build/extracted/` |
 | `make char-lv` | extracts the `obm_lv` cells and characterises them with `obmove char` into `build/lib/lv/` |
-| `make signoff-lv` | exports and characterises the `obm_lv` cells and runs `signoff run signoff/obm_lv.toml` |
+| `make signoff-lv` | exports and characterises the `obm_lv` cells, routes the block and runs `signoff run signoff/obm_lv.toml` |
 | `make lef-lv` | copies the rebuilt LEF into the committed `lef/lv/` |
 | `make lib-lv` | copies the rebuilt Liberty into the committed `lib/lv/` and regenerates the `specify` blocks of the Verilog models |
 | `make retarget-hv` | moves the source cells named in `HV_CELLS` onto the hv407 row, into `build/mag/hv/` |
 | `make export-hv` | retargets the `obm_hv` cells and writes their GDS and LEF into `build/gds/hv/` and `build/lef/hv/` |
 | `make extract-hv` | exports the `obm_hv` cells and extracts them with `signoff extract` into `build/extracted/` |
 | `make char-hv` | extracts the `obm_hv` cells and characterises them with `obmove char` into `build/lib/hv/` |
-| `make signoff-hv` | retargets, exports and characterises the `obm_hv` cells and runs `signoff run signoff/obm_hv.toml` |
+| `make signoff-hv` | retargets, exports and characterises the `obm_hv` cells, routes the block and runs `signoff run signoff/obm_hv.toml` |
 | `make lef-hv` | copies the rebuilt LEF into the committed `lef/hv/` |
 | `make lib-hv` | copies the rebuilt `obm_hv` Liberty into `lib/hv/`, regenerates the `specify` blocks and writes `sizing/tgff_1.toml` |
+| `make block-lv` | places and routes the block `idcap` of `obm_lv` into `build/block/obm_lv/`, writes its GDS, checks it against `block/obm_lv/idcap.v` and times it at tt and ss (`doc/block.rst`) |
+| `make block-hv` | the same for `obm_hv`, into `build/block/obm_hv/` |
+| `make block-netlists` | rewrites the committed netlists `block/obm_lv/idcap.v` and `block/obm_hv/idcap.v` with `block/write_idcap.py` |
 | `make size` | extracts the `obm_hv` cells and runs `obmove size` on `obm_hv__tgff_1`: 40 dies at tt and ss, the regression of each edge, the objective and the cross-check with Liberty, into `build/size/tgff_1/` (`doc/sizing.rst`) |
 | `make size-full` | the same with 300 dies a corner, into `build/full/size/tgff_1/`; not part of CI |
 | `make benches` | the check of the PDK's mismatch sigma for the latch NMOS of pufbit_1 against 40 drawn dies, the CLK capacitance cross-check and the second simulation of the pin energies of tgff_1 in both libraries, and the comparison of tgff_1 with the PDK's dfxtp_1 |
@@ -102,13 +106,14 @@ The export writes the GDS with Magic and then widens the implants, the NPC and t
 
 ## Moving a cell to the 5 V row
 
-`build/venv/bin/obmove retarget --rules rules/lv272_to_hv407.toml cells/lv/obm_lv__NAME.mag` writes `build/mag/hv/obm_hv__NAME.mag`, and `make retarget-hv` runs it on every cell of `HV_CELLS`. It maps the devices to the thick-oxide models, stretches the cell to the 4.07 um row and compacts it in x under the target rules, and it never writes the source. `doc/retarget.rst` describes the three steps, the rule table and the messages. You write the hv schematic `cells/hv/obm_hv__NAME.spice` by hand with the widths that the rule table gives, and add the cell to `HV_CELLS` in the Makefile and to `signoff/obm_hv.toml`.
+`build/venv/bin/obmove retarget --rules rules/lv272_to_hv407.toml cells/lv/obm_lv__NAME.mag` writes `build/mag/hv/obm_hv__NAME.mag`, and `make retarget-hv` runs it on every cell of `HV_CELLS`. It maps the devices to the thick-oxide models, stretches the cell to the 4.07 um row and compacts it in x under the target rules, and it never writes the source. `doc/retarget.rst` describes the three steps, the rule table and the messages. You write the hv schematic `cells/hv/obm_hv__NAME.spice` by hand with the widths that the rule table gives, and add the cell to `HV_CELLS` in the Makefile, to `HV_CHAR_NAMES` as well when `obmove char` characterises it, and to `signoff/obm_hv.toml`.
 
 ## Repository
 
 | Path | Contents |
 |---|---|
-| `obmove/` | the package: `mag.py`, `template.py`, `magic.py`, `folders.py`, `retarget/`, `char/`, `sizing/` (the Monte Carlo, search, regression and Liberty cross-check of `obmove size`), `puf.py` and `release.py` (the balance and reset-release benches of pufbit_1, which `signoff` runs), `cli.py`, `tcl/` |
+| `obmove/` | the package: `mag.py`, `template.py`, `magic.py`, `folders.py`, `retarget/`, `char/`, `sizing/` (the Monte Carlo, search, regression and Liberty cross-check of `obmove size`), `puf.py` and `release.py` (the balance and reset-release benches of pufbit_1, which `signoff` runs), `block/` (the GDS, instance check and timing of the routed block), `cli.py`, `tcl/` |
+| `block/` | the block `idcap`: its netlist generator and netlists, the flow files of both libraries, the platform writer, the OpenROAD scripts of place and route and of timing, and the SDC |
 | `cells/lv/` | source layouts, their drawing scripts, schematics and Verilog models |
 | `cells/hv/` | target schematics and Verilog models; the target layouts are built |
 | `templates/`, `rules/` | row templates and the retarget rule table |
@@ -118,4 +123,4 @@ The export writes the GDS with Magic and then widens the implants, the NPC and t
 | `benches/` | the project's own benches: `clk_capacitance.py`, `flop_energy.py`, `flop_comparison.py`, `tgff_limits.py`, `reference_errors.py`, the cause study `pufbit_causes.py`, the designer's estimate `pufbit_nodes.py` and the study `reference_inv_1.py` |
 | `signoff/` | sign-off configurations, among them `char_reference.toml` for the characteriser, and the pending list |
 | `tests/` | unit tests, `cases/` (the project's own inputs), `fixtures/` (files taken from elsewhere), `faults/` (planted test bugs) |
-| `doc/` | templates, the retargeter, characterisation, sizing, cells, results and the design review |
+| `doc/` | templates, the retargeter, characterisation, sizing, cells, the routed block, results and the design review |
