@@ -4,7 +4,9 @@
 # corner, the SDC and the extracted parasitics. Read the database in OpenROAD,
 # whose OpenSTA knows the supply nets and the physical-only cells.
 read_db $::env(TIMING_DB)
-read_liberty $::env(TIMING_LIBERTY)
+foreach liberty $::env(TIMING_LIBERTY) {
+    read_liberty $liberty
+}
 read_sdc $::env(TIMING_SDC)
 read_spef $::env(TIMING_SPEF)
 set_propagated_clock [all_clocks]

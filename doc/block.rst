@@ -94,7 +94,8 @@ The block is therefore used by a protocol that static timing cannot see.
 number of periods that covers four times in series:
 
 - the delay of RST's fall from the first inverter's input to the last bit,
-  from the routed block's static timing;
+  from the routed block's static timing (the wire from the port to that
+  input adds less than 1 ps in both blocks);
 - the rest of that falling edge at the bits, taken as its 20 to 80 % slew
   over 0.6, which is the whole edge;
 - the release bench's bound on the decision time, the ``max`` of

@@ -192,7 +192,7 @@ way. The implant bands of a fill cell are those of ``[implants]`` in
 
 The fill cells were moved onto the hv407 row with the first routed block and
 before the other cells of the plan, because that block cannot pass DRC
-without them (``doc/design_review.rst``, case T1). The rule table keeps their
+without them (``doc/design_review.rst``, case B14). The rule table keeps their
 site counts, since they have no shape that compaction could hold
 (``[fixed_sites]`` in ``doc/retarget.rst``).
 

@@ -287,6 +287,20 @@ sign-off, and while the first cells were moved onto the hv407 row.
      - The block is placed at 40 % utilisation, and a failed placement stops
        the flow.
      - ``make block-hv``, whose ``check_placement`` passes.
+   * - B14
+     - The hv block of the central cells alone cannot pass DRC. Placement
+       leaves gaps of whole sites between cells, and every hv cell draws its
+       n-well, HVI and HVNTM to both sides, so a gap of one site, 0.48 um,
+       breaks nwell.2a (1.27 um), hvi.2 and hvntm.2 (0.7 um) and the HV
+       n-well spacing (2.0 um). The tap is two sites wide and cannot close an
+       odd gap. This is finding T1 of the plan's review.
+     - blocks
+     - fill_1 and fill_2 are drawn in obm_lv and moved to obm_hv with the
+       first routed block, before the other cells of the plan. They have no
+       devices, carry every band of the row, and keep their site counts.
+     - The drc check of ``signoff run`` in both libraries, which places each
+       fill cell between two inv_1, and the routed check, whose blocks hold
+       about 450 to 530 fill cells.
 
 
 Survivors of the fault draw

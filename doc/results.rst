@@ -9,10 +9,10 @@ CI time
 -------
 
 The command ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` ran on a clean
-clone of main at the commit that adds ``obmove size``, in issue 16, so it used
-two cores and built its Python environment from nothing. No other job ran on
-the machine. The times are those that ``make check`` prints for each stage,
-rounded to tenths of a minute. The run passed.
+clone of main at the commit that adds the routed block, in issue 17, so it
+used two cores and built its Python environment from nothing. No other job
+ran on the machine. The times are those that ``make check`` prints for each
+stage, rounded to tenths of a minute. The run passed.
 
 .. list-table::
    :header-rows: 1
@@ -21,58 +21,68 @@ rounded to tenths of a minute. The run passed.
      - What it runs
      - Time
    * - unit
-     - Python environment set-up, then ``pytest`` (667 tests)
-     - 3.4 min
+     - Python environment set-up, then ``pytest`` (873 tests)
+     - 4.5 min
    * - reference
      - ``signoff extract`` of the PDK's inv_1, buf_2 and dfxtp_1,
        ``obmove char`` of them, ``signoff run signoff/char_reference.toml``
        and ``benches/reference_errors.py``
-     - 1.6 min
+     - 1.8 min
    * - char_lv
-     - export of five cells, ``signoff extract`` of those and the PDK's
-       dfxtp_1, then ``obmove char`` of the five cells at two corners
-     - 2.2 min
+     - export of seven cells, ``signoff extract`` of five of them and the
+       PDK's dfxtp_1, then ``obmove char`` of the five cells at two corners
+     - 2.5 min
+   * - block_lv
+     - place and route, GDS, instance and wiring check and timing of the
+       obm_lv block
+     - 0.1 min
    * - obm_lv
-     - ``signoff run signoff/obm_lv.toml`` with its four faults
-     - 1.2 min
+     - ``signoff run signoff/obm_lv.toml`` with its four faults and the
+       routed check, which took 30 s
+     - 1.7 min
    * - char_hv
-     - retarget and export of five cells, ``signoff extract``, then
-       ``obmove char`` of the five cells at two corners
-     - 2.3 min
+     - retarget and export of seven cells, ``signoff extract`` of five,
+       then ``obmove char`` of the five cells at two corners
+     - 3.3 min
+   * - block_hv
+     - the same as block_lv for obm_hv
+     - 0.1 min
    * - obm_hv
      - ``signoff run signoff/obm_hv.toml`` with its six faults, five of
-       which build the cells again from a patched copy
-     - 2.1 min
+       which build the cells again from a patched copy, and the routed
+       check, which took 31 s
+     - 3.4 min
    * - size
      - ``obmove size``, 40 dies of tgff_1 at tt and ss
-     - 9.4 min
+     - 11.5 min
    * - benches
      - the sigma check of both latch devices, ``benches/clk_capacitance.py``,
        ``benches/flop_energy.py`` and ``benches/flop_comparison.py``
-     - 3.0 min
+     - 3.4 min
    * - pending
      - prints ``signoff/pending``
      - 0.0 min
    * - Whole run
      - ``.ci/run``, which calls ``make check``
-     - 25.3 min
+     - 32.3 min
 
-The same command at the next commit, which changed docs, a test and two
-checks of the bench, passed in 27.3 minutes. Its size stage took 9.6 minutes
-and its characterisation stages 5.2 minutes, and the other stages took up to
-0.8 minutes longer than in the table.
+The routing, DRC and LVS of both blocks took 1.2 minutes together: the two
+block stages and the routed checks inside the two sign-off stages. The plan
+gives them 10 minutes.
 
-The size stage holds the sizing Monte Carlo to the 10 minutes that the plan
-gives it on two cores. Each of its two sessions, one a corner, runs on its own
-core. The tt session searched in four rounds and the ss session in five, and
-a round took 70 to 109 s. A later round takes longer than the first, since
-the dies' D edges then lie apart and each is a breakpoint of the transient.
-On a busier host the stage can exceed its 10 minutes.
+The size stage took 11.5 minutes, against the plan's 10 and against 8.7 to
+9.6 minutes in the runs of issue 16. Nothing that it runs changed in this
+issue, so the host ran slower during this run than during those. The unit
+stage took 4.5 minutes against 3.4 to 3.7, with 873 tests against 673. Each
+of the size stage's two
+sessions, one a corner, runs on its own core, and a round of its search
+takes longer when the dies' D edges lie apart, since each is a breakpoint of
+the transient.
 
-The characterisation stages char_lv and char_hv took 4.5 minutes together in
-this run and 5.2 minutes in the next, against the 5 minutes that the plan
-gives them. The run of issue 15 had measured 6.0 minutes. The row
-``plan:ci:char_five_minutes`` of ``signoff/pending`` stays open.
+The characterisation stages char_lv and char_hv took 5.8 minutes together,
+against the 5 minutes that the plan gives them, and 4.5 to 6.0 minutes in
+earlier runs. The row ``plan:ci:char_five_minutes`` of ``signoff/pending``
+stays open.
 
 The CI budget is 60 minutes on two cores.
 

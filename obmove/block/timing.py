@@ -254,9 +254,9 @@ def run_corner(corner, block_dir, sdc, out_dir):
         raise TimingError("openroad is not on PATH")
     environment = dict(os.environ, TIMING_DB=str(block_dir / "idcap.odb"), TIMING_SDC=str(sdc),
                        TIMING_SPEF=str(block_dir / "idcap.spef"), TIMING_LIBERTY=" ".join(corner["lib"]))
-    for name in ("TIMING_DB", "TIMING_SPEF", "TIMING_LIBERTY"):
-        if not Path(environment[name]).is_file():
-            raise TimingError(f"no file {environment[name]}")
+    for path in [environment["TIMING_DB"], environment["TIMING_SPEF"], sdc, *corner["lib"]]:
+        if not Path(path).is_file():
+            raise TimingError(f"no file {path}")
     script = Path(__file__).resolve().parents[2] / "block" / "timing.tcl"
     log = out_dir / f"timing_{corner['name']}.log"
     command = ["openroad", "-exit", "-no_init", str(script)]
