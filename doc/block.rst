@@ -138,8 +138,8 @@ You route the block of one library with ``make block-lv`` or
      - ``python -m obmove.block.timing``
      - ``timing.txt``, ``timing_CORNER.log``
 
-A step that fails stops the run with a line that ends in ``FAILED`` and names
-its cause, and make removes ``idcap.gds``, so that ``signoff`` never judges a
+A step that fails stops the run with a line that holds ``FAILED`` and names
+its cause or its log, and make removes ``idcap.gds``, so that ``signoff`` never judges a
 stale block.
 
 The block flow file of each library, ``block/obm_lv.toml`` and
