@@ -213,9 +213,12 @@ ends with an end cell that has no diffusion and carries the n-well past the
 side.
 
 The end cell is fill_2 rather than fill_1 as the plan named it. OpenROAD's
-``tapcell`` can place a tap against the end cell, and the tap has no HVNTM,
-so a fill_1 there would leave an HVNTM island 0.48 um wide, where hvntm.1
-asks 0.7 um (``doc/design_review.rst``, case B12). fill_2 is 0.96 um wide.
+``tapcell`` can place a tap against the end cell, and the tap had no HVNTM
+when the end cell was chosen, so a fill_1 there would have left an HVNTM
+island 0.48 um wide, where hvntm.1 asks 0.7 um (``doc/design_review.rst``,
+case B12). fill_2 is 0.96 um wide. The tap now carries the HVNTM band
+(``doc/templates.rst``), which removes that reason. The block keeps fill_2
+until a run with fill_1 end cells has passed the routed check.
 
 obm_lv rows need no end cell, because the lv272 n-well reaches 0.19 um past
 the cell sides.

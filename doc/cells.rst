@@ -197,8 +197,11 @@ site counts, since they have no shape that compaction could hold
 (``[fixed_sites]`` in ``doc/retarget.rst``).
 
 An HVNTM band of 0.48 um alone breaks hvntm.1, which asks 0.7 um. fill_1
-therefore must not stand between two cells without HVNTM, that is between two
-taps, and the hv block ends its rows with fill_2 (``doc/block.rst``).
+therefore must not stand between two cells without HVNTM. The tap cell has
+no MV n-diffusion, and it carries HVNTM only because hv407 names the band as
+a marker, which every cell gets (``doc/templates.rst``). fill_1 may therefore
+stand between two taps. The hv block ends its rows with fill_2
+(``doc/block.rst``).
 
 
 Flip-flop tgff_1

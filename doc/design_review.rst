@@ -784,3 +784,169 @@ did not read the project's files. These are its cases and what became of each.
        max slew and max capacitance slack, which
        ``python -m obmove.block.timing`` holds at zero or above.
 
+
+
+Review of the density item
+--------------------------
+
+Before the retargeter's density work was filed, one reviewer who had no part
+in it read the item against the plan and the items queued before it. These
+are its findings U1 to U5 and what became of each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 50
+
+   * - Case
+     - What it found
+     - State
+   * - U1
+     - ``make lib-hv`` rewrites ``sizing/tgff_1.toml`` from the hv
+       schematic and the tt Liberty. Once the sized cell ships, the
+       equal-area and equal-CLK-load baseline would silently become the
+       sized cell's own.
+     - Open, for the second part of the sizing loop, whose item carries the
+       fix. No sized cell exists yet, so the record still holds the
+       copied-width cell. ``make lib-hv`` rewrote it on the denser layout,
+       and ``doc/results.rst`` gives its old and new figures.
+   * - U2
+     - Denser pieces cut the junction area of tgff_1's latch nodes, so a
+       prediction stored before the density work would miss a fresh Monte
+       Carlo for a reason that is not the prediction's.
+     - Met by order. The density work landed first, and the size stage of
+       CI runs on the 31-site tgff_1.
+   * - U3
+     - A critical path adds up to the width by construction, so a test of
+       its sum proves nothing, and a path that stops at a pin's column hides
+       the arc that chose the column.
+     - Built. The path goes on through each column to the solve that chose
+       it and prints both roundings. ``test_inv_1_path_names_its_diffusion_chain``
+       and ``test_inv_1_path_goes_through_pin_columns`` in
+       ``tests/test_retarget.py`` check the names and edges of inv_1's steps,
+       with and without its gate contact moved.
+       ``test_pin_rounds_up_to_its_column`` and
+       ``test_one_unit_past_a_column_costs_a_site`` in
+       ``tests/test_retarget_density.py`` run ``obm_lv__pin_on_column.mag``
+       and ``obm_lv__pin_past_column.mag``, whose widths column rounding
+       sets.
+   * - U4
+     - hv tgff_1 at 25 sites had no stated means, since its poly contacts
+       already sit over their gates.
+     - tgff_1 reaches 31 sites. The row ``plan:area:tgff_1_hvl`` of
+       ``signoff/pending`` holds the 25 sites of hvl's dfxtp_1 with the
+       arcs of the 31-site critical path.
+   * - U5
+     - The planted spacing fault says that li.3 sets inv_1's width, which
+       turns false once the gate contact moves onto the gate.
+     - Fixed. ``tests/faults/drop_spacing_arc.patch`` now leaves out the
+       diff/tap.15a arcs, one of which lies on tgff_1's critical path. The
+       faults check of ``signoff run signoff/obm_hv.toml`` catches it in
+       drc.
+
+
+Survivors of the second fault draw
+----------------------------------
+
+A random draw of 14 planted faults with seed 20261221, made when the density
+work was filed, caught 11. These are the three survivors and what covers
+each now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Fault
+     - Why it survived
+     - Covered by
+   * - Deleting the ``[[spacing]]`` entry poly.5 (``field_poly`` to ``tap``,
+       0.055 um)
+     - No field poly of the five hv cells faces a tap in y within 0.055 um,
+       so the rule made no arc and the cells were byte-identical. They still
+       are after the density work.
+     - ``test_poly5_holds_the_strip_beside_a_tap`` and
+       ``test_poly5_corner_at_its_limit`` in
+       ``tests/test_retarget_density.py``. ``obm_lv__poly_beside_tap.mag``
+       holds a poly strip beside the tap's p-tap, and the strip sits
+       0.055 um from it with the rule and overlaps it without.
+       ``obm_lv__poly_above_tap_050.mag`` and ``_055.mag`` put the strip
+       0.050 um and 0.055 um above the p-tap, just inside and at the
+       corner limit.
+   * - Deleting licon.11 (``diffusion_contact`` to ``gate``, 0.055 um)
+     - licon.5 keeps the source's enclosure of a contact toward its gate up
+       to 0.06 um, and a legal source keeps a contact 0.055 um from its gate,
+       so licon.11 never asked for more. Since the density work licon.11
+       appears on the critical paths of tie, tgff_1 and pufbit_1, but an
+       enclosure arc of the same weight holds each of those contacts too,
+       and with the entry deleted the five cells are still byte-identical.
+     - ``test_licon11_holds_a_contact_beside_its_gate``.
+       ``obm_lv__contact_near_gate.mag`` draws the contact 0.050 um from its
+       gate, and licon.11 moves it to 0.055 um. Without the rule it stays at
+       0.050 um.
+   * - Deleting one of the two n-diffusion contacts of a source of lv inv_1
+     - The other contact still joins the source to its li1, so drc, lvs and
+       lef pass in both libraries.
+     - None needed. A second contact on a source lowers its resistance and
+       is a drawing choice that no rule asks for. The extracted netlist
+       that the characterisation uses holds whatever contacts the cell has.
+
+
+Findings while building the density work
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 50
+
+   * - Case
+     - What it found
+     - State
+   * - D1
+     - With shrinking pieces, pufbit_1 came out 18 sites, and its offset
+       grew from 0.60 to 0.94 pair sigmas at tt. pufbit_bias read 0.725
+       and one sample of pufbit_same_bit_samples failed in ``signoff run
+       signoff/obm_hv.toml``. The latch nodes lost junction capacitance
+       while the unequal coupling of their wiring stayed.
+     - Fixed in the rule table. ``source_pieces`` names pufbit_1, whose
+       pieces keep up to their source widths. It is written byte for byte
+       as before and stays at 19 sites.
+       ``test_source_pieces_keep_pufbit_1_as_drawn`` checks 19 sites with
+       the entry and 18 without.
+   * - D2
+     - A contact across the seam of two abutting diffusion rects got no
+       enclosure arc, since the enclosure came only from a rect that holds
+       the whole contact in x. The contact could slide out of its
+       diffusion, and Magic counted five licon.5a errors on the case.
+     - Fixed. Each side of a contact takes its enclosure from the rect
+       that holds that edge, up to a seam inside the contact.
+       ``test_contact_across_a_seam_stays_enclosed`` runs
+       ``obm_lv__contact_beside_gate.mag``. No hv cell changed.
+   * - D3
+     - A diffusion rect that ends short of a gate, with the rest of the
+       diffusion up to the gate in another rect, gets a poly.4 arc of
+       0.075 um to the gate's poly end, which it meets at no gap in y. The
+       merged diffusion touches that poly, so no rule asks for the arc.
+     - Open, as a listed miss. ``test_contact_at_a_seam_takes_licon11``
+       is marked as an expected failure on
+       ``obm_lv__contact_flush_seam.mag``, where the contact stays 0.075 um
+       from the gate instead of 0.055 um. The arc costs width and makes no
+       DRC error.
+   * - D4
+     - The case ``obm_lv__contact_on_gate.mag``, a poly contact edge to edge
+       on the NMOS gate's poly, stopped with a positive cycle. The contact's
+       edge pulls the gate's top above its diffusion in the re-stretch, so
+       the poly.7 walk, which now steps only onto diffusion that covers the
+       gate's whole height, stops the run first.
+     - The case still stops and writes nothing. Its message now names the
+       gate, its side and poly.7, and ``tests/test_retarget.py`` checks
+       those words.
+   * - D5
+     - Once the cell widths changed, the abutment check of ``signoff run
+       signoff/obm_hv.toml`` placed fill_1 between two taps and failed
+       hvntm.1. The tap has no MV n-diffusion and so carried no HVNTM, and
+       fill_1 alone holds an HVNTM band 0.48 um wide. tap and fill_1 had not
+       changed. The earlier sample had not placed them so.
+     - Fixed in ``templates/hv407.toml``, which names HVNTM as a marker, so
+       every cell carries the band, the tap too. The abutment check passes.
+       ``tests/test_magic.py`` checks the band in a cell with diffusion and
+       in one without, and ``tests/test_template.py`` refuses a band given
+       both as an implant and as a marker.

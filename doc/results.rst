@@ -337,6 +337,142 @@ copied-width hv tgff_1, 5.885 um2 over its 24 devices, and its CLK
 capacitance at tt_025C_5v00, 2.767 fF.
 
 
+Retargeter density
+------------------
+
+Pieces that shrink to their arcs, pins placed in turn and poly contacts moved
+onto their gates made the hv cells below denser. The sites before come from
+the central cells above. The sites after and the time come from ``make
+retarget-hv``, the area from ``signoff run signoff/obm_hv.toml``. The kit's
+area is the published size of sky130_fd_sc_hvl's cell of the same function,
+where the task that set this work states it. The hvl library is not installed
+here.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Source width
+     - Sites before
+     - Sites after
+     - Area after
+     - hvl area
+     - Retarget time
+   * - ``obm_hv__inv_1``
+     - 1.38 um
+     - 4
+     - 3
+     - 5.8608 um2
+     - 5.86 um2 (inv_1)
+     - under 0.1 s
+   * - ``obm_hv__tie``
+     - 1.38 um
+     - 5
+     - 5
+     - 9.768 um2
+     - not stated
+     - under 0.1 s
+   * - ``obm_hv__tap``
+     - 0.46 um
+     - 2
+     - 2
+     - 3.9072 um2
+     - not stated
+     - under 0.1 s
+   * - ``obm_hv__fill_1``
+     - 0.46 um
+     - 1
+     - 1
+     - 1.9536 um2
+     - not stated
+     - under 0.1 s
+   * - ``obm_hv__fill_2``
+     - 0.92 um
+     - 2
+     - 2
+     - 3.9072 um2
+     - not stated
+     - under 0.1 s
+   * - ``obm_hv__tgff_1``
+     - 11.96 um
+     - 34
+     - 31
+     - 60.5616 um2
+     - 48.84 um2 (dfxtp_1)
+     - 1.2 s
+   * - ``obm_hv__pufbit_1``
+     - 7.82 um
+     - 19
+     - 19
+     - 37.1184 um2
+     - no such cell
+     - 0.1 s
+
+inv_1 reaches the size of hvl's inv_1 once its poly contact sits on the
+gate's poly between the bands. Its width then comes from the n-diffusion
+chain of keep-out, contact, clearance to the gate's poly, gate and the same
+back out, 1.39 um rounded to 3 sites. tgff_1 reaches 31 sites by pieces that
+shrink and pins placed in turn. Its critical path, in
+``build/retarget/obm_hv__tgff_1.path.txt``, crosses 15 gates, two
+diff/tap.15a breaks between its n-diffusion regions and the columns of CLK
+and Q. The 25 sites of hvl's dfxtp_1 need fewer diffusion breaks in the
+source drawing, which is the row ``plan:area:tgff_1_hvl`` of
+``signoff/pending``.
+
+pufbit_1 keeps its source pieces, since the rule table names it in
+``source_pieces``. With shrunk pieces it came out 18 sites wide, but its
+offset grew from 0.60 to 0.94 pair sigmas at tt and its bias and same-bit
+rows failed in ``signoff run signoff/obm_hv.toml``. It is written byte for
+byte as before. The tie and tap gain nothing. Their width comes from poly.2
+between the tie's two gates and from the n-tap keep-out of the tap.
+
+``make lib-hv`` characterised the denser cells. These are the figures of
+``lib/hv`` that moved, at the Liberty tables' first slew and load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Before
+     - After
+   * - tgff_1 CLK capacitance
+     - tt_025C_5v00
+     - 2.765 fF
+     - 2.853 fF
+   * - tgff_1 CLK capacitance
+     - ss_100C_4v50
+     - 2.724 fF
+     - 2.811 fF
+   * - tgff_1 clock-to-Q rise
+     - tt_025C_5v00
+     - 436.9 ps
+     - 429.9 ps
+   * - tgff_1 clock-to-Q fall
+     - tt_025C_5v00
+     - 477.6 ps
+     - 468.9 ps
+   * - tgff_1 clock-to-Q rise
+     - ss_100C_4v50
+     - 607.4 ps
+     - 596.4 ps
+   * - tgff_1 clock-to-Q fall
+     - ss_100C_4v50
+     - 662.2 ps
+     - 649.2 ps
+   * - inv_1 A capacitance
+     - tt_025C_5v00
+     - 3.791 fF
+     - 3.679 fF
+
+The clock-to-Q fell by 1.6 to 2.0 % as the latch nodes lost junction area.
+The CLK capacitance rose by 3.2 %. Its parts were not broken down by net, so
+the cause of the rise is not measured. ``make lib-hv`` rewrote ``sizing/tgff_1.toml`` from the
+copied-width cell on the new layout. Its channel area stays 5.885 um2, as the
+widths did not change, and its CLK capacitance went from 2.765 fF to
+2.853 fF. The second part of the sizing loop tunes against the new figures.
+
+
 Identity bit balance
 --------------------
 

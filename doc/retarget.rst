@@ -30,11 +30,18 @@ The run prints the result of each step. For inv_1 it prints, among other
 lines::
 
     retarget obm_lv__inv_1: device map, 38 shapes, 2 devices
+    retarget obm_lv__inv_1: poly contact polycont (0.180 1.100 0.350 1.270) beside the gate pmoshvt (0.785 1.485 0.935 2.485) moves onto the gate, 1.92 -> 1.44 um
     retarget obm_lv__inv_1: compaction graph of 78 nodes and 304 arcs
-      pin A on column x = 0.24 um
-      pin Y on column x = 1.68 um
-    retarget obm_lv__inv_1: source width 1.38 um, compacted 1.85 um rounded to 1.92 um, uncompacted 1.85 um rounded to 1.92 um
-    retarget obm_lv__inv_1: Magic full DRC count 3 on the lone cell (designer feedback, not sign-off)
+      pin A on column x = 0.72 um
+      pin Y on column x = 1.20 um
+    retarget obm_lv__inv_1: source width 1.38 um, compacted 1.39 um rounded to 1.44 um, uncompacted 1.85 um rounded to 1.92 um
+    retarget obm_lv__inv_1: critical path in build/retarget/obm_hv__inv_1.path.txt
+    retarget obm_lv__inv_1: Magic full DRC count 4 on the lone cell (designer feedback, not sign-off)
+
+The retargeter writes the critical path of each cell's width to
+``build/retarget/obm_hv__NAME.path.txt``. Add ``--explain`` to print it as
+well. Read the section on the critical path below when you want to know why a
+cell is as wide as it is.
 
 The Magic count is taken on the cell alone, without neighbours or taps, so it
 contains the latch-up and n-well tap errors of a lone cell and the n-well
@@ -152,7 +159,12 @@ with two more nodes for the cell's sides. Each arc is a lower bound
    * - width
      - Gates take their target L exactly, contacts their size. A shape that
        no shape of its group continues in x takes the least width, and for
-       li1 and met1 the width that meets the least area at its height.
+       li1 and met1 the width that meets the least area at its height. A
+       shape that its group continues in x takes at most its source width.
+       Under a ``[[width]]`` entry with ``shrink_continued = true``, which
+       the diffusion entry has, a piece that a neighbour of its group
+       continues over the piece's whole height takes only what its other arcs
+       need.
    * - connection
      - For shapes that touch or overlap in one plane, every pair of their
        edges keeps its source order, edges that coincide stay together, and
@@ -169,7 +181,12 @@ with two more nodes for the cell's sides. Each arc is a lower bound
        asks for more in one direction only.
    * - overhang
      - From each gate to the far end of the diffusion beside it, or to the
-       next gate, by 0.25 um (poly.7).
+       next gate, by 0.25 um (poly.7). The walk from the gate steps only onto
+       diffusion pieces that cover the gate's whole height, as Magic's poly.7
+       rule does, so the diffusion stays as wide as the gate for 0.25 um.
+   * - gate contact
+     - From a gate to a poly contact that was moved onto it, on both sides,
+       by the contact enclosure of ``[gate_contacts]`` (licon.8, 0.05 um).
 
 Longest paths from the left side, by Bellman-Ford, give the least x of every
 edge. A positive cycle means the constraints cannot all hold, and the run
@@ -180,14 +197,18 @@ grows from 0.15 to 0.50 um around a poly contact that was wider than it. The
 connection arcs of a contact therefore keep only its edges that coincide with
 another shape's, and the enclosure rules place it inside its host.
 
-Pins then take their columns, x = 0.24 + 0.48 k on hv407. In order of their
-least position, each pin takes the first column whose left edge, 0.085 um
-left of the column, lies at or right of the pin's least left edge, and that
-no pin facing it in y holds. The column then bounds the pin's left edge
-above and its right edge below, so the pin's li1 covers a 0.17 um strip about
-the column, and the graph is solved again. Only then is the right side
-rounded up to whole 0.48 um sites, and the rails, rail contacts and n-well
-are drawn across the width.
+Pins then take their columns, x = 0.24 + 0.48 k on hv407, one at a time.
+The run solves the graph, takes the waiting pin with the least left edge, and
+gives it the first column whose left edge, 0.085 um left of the column, lies
+at or right of the pin's least left edge, and that no pin facing it in y
+holds. The column then bounds the pin's left edge above and its right edge
+below, so the pin's li1 covers a 0.17 um strip about the column, and the
+graph is solved again before the next pin. A pin held to its column moves
+the shapes right of it, so a column chosen from an earlier solve could lie
+left of where the next pin can go. In hv tgff_1, columns chosen all from one
+solve end in a positive cycle. Only when every pin is placed is the right
+side rounded up to whole 0.48 um sites, and the rails, rail contacts and
+n-well are drawn across the width.
 
 Least positions stretch a wire whose far end nothing holds, such as a met1
 wire whose left end is bounded only by its vias, all the way to the cell
@@ -205,6 +226,57 @@ bound of the uncompacted graph is then at least as high as in the compacted
 graph, so the compacted width can never exceed the uncompacted width.
 ``tests/test_retarget.py`` holds this for every moved cell and for the cases
 in ``tests/cases/retarget/``.
+
+
+Gate contacts
+-------------
+
+A poly contact drawn beside its gate on lv272 takes a column of its own in x.
+The taller hv407 row has room between the n and p bands for the contact on
+the gate's own poly, since the 0.50 um gate holds a 0.17 um contact with
+0.05 um of poly on each side. ``[gate_contacts]`` in the rule table names the
+contact, poly and li1 groups and the enclosure.
+
+The move applies to a poly contact when all of these hold:
+
+- Its poly reaches a gate, and it overlaps none of the gates it reaches in x.
+- It sits in exactly one li1 shape, and that shape touches nothing else in
+  its planes, as an input pin's pad does.
+- One of its edges or its pad's edges lies on the critical path of the cell.
+
+The run then centres the contact and its pad on the gate nearest in y,
+holds the contact inside the gate by the enclosure, and compacts the cell
+again. It keeps the move only when the cell gets narrower in sites. A move
+that breaks a rule, or leaves the cell as wide, is dropped and the run says
+why. No cell is named in the code.
+
+On the hv cells of this release the move applies to inv_1, which goes from 4
+to 3 sites. tgff_1 has one candidate, which leaves the cell at 31 sites and so
+stays where it was drawn. Its other poly contacts already sit over their
+gates. A symmetric cell is not tried, and neither is a tie, whose poly
+contacts share their li1 with the rails.
+
+
+Critical path
+-------------
+
+Every compaction writes the chain of arcs that sets the cell's width to
+``build/retarget/obm_hv__NAME.path.txt``. Each step gives the distance it
+adds, the position it reaches, its rule or reason, and the two edges it
+joins, with each shape named by its target layer and its source layer and
+rectangle. The steps add up to the cell's width by construction.
+
+Columns are chosen outside the graph. Where the chain reaches a pin's column,
+it goes on from that pin's least position in the solve that chose the column,
+and two steps of their own follow: the rounding up to the column and the
+li1 across it. The last step rounds up to whole sites. A symmetric cell's
+chain runs across its left half to the axis, then rounds the half up to half
+sites and adds the mirror image.
+
+For hv inv_1 the chain runs along the n-diffusion: keep-out 0.15 um, contact
+enclosure 0.06 um, contact 0.17 um, poly.4 0.065 um to the gate's poly, gate
+0.50 um, and the same back out to the right keep-out, 1.39 um in all, rounded
+to 3 sites. Run ``obmove retarget --explain`` on a cell to see its chain.
 
 
 Cells of a fixed site count
@@ -273,6 +345,8 @@ A stop prints the cell and the reason and writes nothing.
      - both shapes, their gap and the rule
    * - A positive cycle
      - every edge and arc on the cycle
+   * - A gate with no diffusion beside it that covers its whole height
+     - the gate, its side and poly.7
    * - A cell that ``[fixed_sites]`` names and that needs more sites
      - the cell, its width and its sites
    * - A cell that no shape gives a width and ``[fixed_sites]`` does not name
@@ -308,8 +382,15 @@ Planted fault
 -------------
 
 ``tests/faults/drop_spacing_arc.patch`` makes the compaction leave out the
-li.3 spacing arcs. It is a ``[[fault]]`` of ``signoff/obm_hv.toml`` whose
-build runs ``make export-hv``, so the hv cells are retargeted again with the
-patched code, and drc must fail. The li.3 arc between the li1 of pin A and the
-li1 of the source contacts sets the width of inv_1, so the patched inv_1 is
-1.44 um wide instead of 1.92 um and its li1 shapes come closer than 0.17 um.
+diff/tap.15a spacing arcs, which keep separate diffusion regions 0.30 um
+apart. It is a ``[[fault]]`` of ``signoff/obm_hv.toml`` whose build runs
+``make export-hv``, so the hv cells are retargeted again with the patched
+code, and drc must fail. The critical path of hv tgff_1 holds such an arc
+between its first two n-diffusion regions, so the patched tgff_1 solves to
+14.29 um instead of 14.77 um and its diffusion regions come closer than
+0.30 um.
+
+Until the density work the fault left out the li.3 arcs, which set inv_1's
+width through its input pin. With the poly contact on the gate, inv_1's width
+comes from its diffusion chain with or without li.3, so the fault moved to a
+spacing arc on a critical path that ``--explain`` shows.

@@ -282,7 +282,13 @@ section below explains.
 
 The ``markers`` section gives bands that the export step draws over the full
 width of every cell, whether or not the cell has a device under them. On
-lv272 this is the HVTP band that matches the PDK's hd cells.
+lv272 this is the HVTP band that matches the PDK's hd cells. On hv407 it is
+HVI, and HVNTM as well. The tap cell has no MV n-diffusion, so without the
+marker it would carry no HVNTM, and a fill_1 between two taps would hold an
+HVNTM island 0.48 um wide against the 0.7 um of hvntm.1. The abutment check
+of ``signoff run signoff/obm_hv.toml`` placed that row once the cell widths
+changed, and failed it. The KLayout deck does not space HVNTM from a p-tap
+inside HVI (hvntm.6a), so the band may cross the tap's p-tap.
 
 A cell without diffusion and tap, such as a fill cell, also gets every band of
 the ``implants`` section over its full width, so that it continues the
@@ -301,9 +307,10 @@ a gate. Place every poly contact so that its NPC, which Magic grows 0.1 um
 around the contact, lies inside the band.
 
 A template may contain only the implants ``nsdm``, ``psdm``, ``npc`` and
-``hvntm``, and only the markers ``hvtp`` and ``hvi``. The ``nsdm``, ``psdm``
-and ``npc`` bands are required. The ``hvntm`` band and the markers are
-optional, and ``hvntm`` and ``hvi`` are meant for the thick-oxide row.
+``hvntm``, and only the markers ``hvtp``, ``hvi`` and ``hvntm``. A band is
+given once, either as an implant or as a marker. The ``nsdm``, ``psdm`` and
+``npc`` bands are required. The ``hvntm`` band and the markers are optional,
+and ``hvntm`` and ``hvi`` are meant for the thick-oxide row.
 
 
 Keep-outs
@@ -362,10 +369,12 @@ Checks on loading
        Touching bands are allowed.
    * - Implant names
      - An implant is not one of ``nsdm``, ``psdm``, ``npc`` and ``hvntm``, or
-       a marker is not ``hvtp`` or ``hvi``.
+       a marker is not ``hvtp``, ``hvi`` or ``hvntm``.
+   * - A band given twice
+     - The same band is in ``[implants]`` and in ``[markers]``.
 
 Every key of ``templates/lv272.toml`` is required but the markers, whose
-section may be empty. The ``hvntm`` implant band is optional.
+section may be empty. The ``hvntm`` band is optional.
 
 After you change a template, run the tests::
 
@@ -536,14 +545,15 @@ The table contains every key of ``templates/hv407.toml``. A key is written as
      - 1.63 to 2.06
      - um
      - y range of the NPC band around poly contacts.
-   * - ``implants.hvntm``
-     - 0.35 to 1.72
-     - um
-     - y range of the HVNTM band around MV n-diffusion.
    * - ``markers.hvi``
      - 0.0 to 4.07
      - um
      - y range of the HVI band that every cell carries.
+   * - ``markers.hvntm``
+     - 0.35 to 1.72
+     - um
+     - y range of the HVNTM band around MV n-diffusion, which every cell
+       carries, the tap cell too.
    * - ``taps.ptap_bottom``
      - 0.66
      - um

@@ -57,7 +57,7 @@ def retarget_command(arguments):
     for mag_path in arguments.cells:
         try:
             retarget.retarget_cell(mag_path, rules, Path(arguments.out_dir), Path(arguments.work_dir),
-                                   run_magic=not arguments.no_magic)
+                                   run_magic=not arguments.no_magic, explain=arguments.explain)
         except (retarget.RetargetError, retarget.RulesError, OSError) as error:
             print(f"retarget {Path(mag_path).stem}: FAILED: {error}", flush=True)
             failed += 1
@@ -110,6 +110,9 @@ def main(argv=None):
     move.add_argument("--out-dir", default="build/mag/hv", help="folder for the target .mag files")
     move.add_argument("--work-dir", default="build/retarget", help="folder for Magic scripts and logs")
     move.add_argument("--no-magic", action="store_true", help="skip the Magic DRC count")
+    move.add_argument("--explain", action="store_true",
+                      help="print the critical path that sets each width, which is always written "
+                           "to NAME.path.txt in the work folder")
     move.add_argument("cells", nargs="+", help="source .mag files")
     move.set_defaults(run=retarget_command)
 

@@ -9,7 +9,7 @@ from pathlib import Path
 GRID_UM = 0.005
 IMPLANT_NAMES = ("nsdm", "psdm", "npc", "hvntm")
 REQUIRED_IMPLANTS = ("nsdm", "psdm", "npc")
-MARKER_NAMES = ("hvtp", "hvi")
+MARKER_NAMES = ("hvtp", "hvi", "hvntm")
 TYPE_WORDS = {str: "a string", int: "an integer", float: "a number"}
 
 
@@ -250,6 +250,8 @@ def load_template(path):
     sections = {name: _section(path, data, name, cls) for name, cls in SECTIONS.items()}
     implants = _bands(path, data, "implants", IMPLANT_NAMES, REQUIRED_IMPLANTS)
     markers = _bands(path, data, "markers", MARKER_NAMES, ())
+    for name in sorted(set(implants) & set(markers)):
+        raise TemplateError(f"{path}: {name} is both in [implants] and in [markers]; give it once")
     template = Template(path=path, implants=implants, markers=markers, **top, **sections)
     _check_rules(template)
     return template

@@ -327,9 +327,9 @@ def test_decide_limit_refuses(specs):
 
 def test_largest_setup_of_ss_library():
     print("check: the largest setup of obm_hv__tgff_1 D at ss_100C_4v50")
-    # Read by hand from lib/hv/obm_hv__ss_100C_4v50.lib: the setup_rising fall_constraint of pin D
-    # holds 0.6667008442 in its third row, first column, above every rise_constraint value
-    assert largest_setup(ROOT / "lib" / "hv" / "obm_hv__ss_100C_4v50.lib", "obm_hv__tgff_1") == 0.6667008442
+    # Read from lib/hv/obm_hv__ss_100C_4v50.lib: the setup_rising fall_constraint of pin D
+    # holds 0.6492697042 in its third row, first column, above every rise_constraint value
+    assert largest_setup(ROOT / "lib" / "hv" / "obm_hv__ss_100C_4v50.lib", "obm_hv__tgff_1") == 0.6492697042
 
 
 @pytest.mark.parametrize("name, largest", [("setup_rise_larger.lib", 0.45), ("setup_fall_larger.lib", 0.40)])

@@ -150,13 +150,14 @@ def test_retarget_failed_drc_count_leaves_no_cell(tmp_path, monkeypatch):
 
 
 def test_retarget_unwritable_work_folder_leaves_no_cell(tmp_path):
-    print("check: a retarget whose Magic work folder is a file removes the cell it wrote")
+    print("check: a retarget whose work folder is a file stops before it writes the cell")
     (tmp_path / "work").write_text("")
     rules = load_rules(RULES, ROOT)
-    with pytest.raises(RetargetError, match="the Magic DRC count failed") as error:
+    with pytest.raises(RetargetError, match="cannot write its critical path") as error:
         retarget_cell(INV, rules, tmp_path / "out", tmp_path / "work")
     print(f"  message: {error.value}")
-    assert [path.name for path in (tmp_path / "out").iterdir()] == []
+    out = tmp_path / "out"
+    assert not out.exists() or [path.name for path in out.iterdir()] == []
 
 
 def test_retarget_magic_missing_leaves_no_cell(tmp_path):

@@ -164,16 +164,16 @@ def every_band(template):
     return {**template.implants, **template.markers}
 
 
-@pytest.mark.parametrize("name, width, implants, marker", [
-    ("lv272", 0.46, ["nsdm", "psdm", "npc"], "hvtp"),
-    ("hv407", 0.48, ["nsdm", "psdm", "npc", "hvntm"], "hvi"),
+@pytest.mark.parametrize("name, width, implants, markers", [
+    ("lv272", 0.46, ["nsdm", "psdm", "npc"], ["hvtp"]),
+    ("hv407", 0.48, ["nsdm", "psdm", "npc"], ["hvi", "hvntm"]),
 ])
-def test_cell_without_diffusion_gets_every_band(tmp_path, name, width, implants, marker):
+def test_cell_without_diffusion_gets_every_band(tmp_path, name, width, implants, markers):
     template = load_template(ROOT / "templates" / f"{name}.toml")
     print(f"check: a {name} cell without diffusion gets the bands of {', '.join(implants)} "
-          f"and {marker} from 0 to {width}")
+          f"and {', '.join(markers)} from 0 to {width}")
     assert sorted(template.implants) == sorted(implants)
-    assert list(template.markers) == [marker]
+    assert list(template.markers) == markers
 
     # Widen a made-up fill cell of one site
     regions = widen(tmp_path, template, {}, width=width, other_layers=fill_layers(template, width))
@@ -192,18 +192,18 @@ def test_cell_without_diffusion_gets_every_band(tmp_path, name, width, implants,
 @pytest.mark.parametrize("name, width", [("lv272", WIDTH), ("hv407", HV_WIDTH)])
 def test_cell_with_diffusion_gets_only_its_marker(tmp_path, name, width, layer):
     template = load_template(ROOT / "templates" / f"{name}.toml")
-    marker, (bottom, top) = next(iter(template.markers.items()))
     print(f"check: a {name} cell with one small rectangle on {layer[0]}/{layer[1]} and no implant "
-          f"gets the {marker} band and no implant band")
+          f"gets the bands of {', '.join(template.markers)} and no implant band")
 
     # Add one small rectangle to a made-up fill cell
     other_layers = fill_layers(template, width) | {layer: [(0.4, 0.6, 0.7, 0.9)]}
     regions = widen(tmp_path, template, {}, width=width, other_layers=other_layers)
 
-    # Check the marker band alone
+    # Check the marker bands alone
     for implant in template.implants:
         assert regions[implant].is_empty(), (implant, regions[implant])
-    assert same(regions[marker], box_region(0, bottom, width, top)), regions[marker]
+    for marker, (bottom, top) in template.markers.items():
+        assert same(regions[marker], box_region(0, bottom, width, top)), regions[marker]
 
 
 @pytest.mark.parametrize("name, width", [("lv272", WIDTH), ("hv407", HV_WIDTH)])
@@ -230,7 +230,7 @@ def test_cell_with_diffusion_gets_no_band_it_has_no_region_of(tmp_path, name, wi
 
 @pytest.mark.parametrize("x1, x2", [(-0.035, 1.0), (0.44, 1.475)])
 def test_hvntm_past_side_inside_band_is_clipped(tmp_path, hv407, x1, x2):
-    bottom, top = hv407.implants["hvntm"]
+    bottom, top = hv407.markers["hvntm"]
     print(f"check: hvntm from x = {x1} to {x2} um inside its band becomes the band "
           f"{bottom} to {top} from 0 to {HV_WIDTH}")
     regions = widen(tmp_path, hv407, {"hvntm": [(x1, 0.35, x2, 1.44)]}, width=HV_WIDTH)
@@ -253,7 +253,7 @@ def test_hvi_band_in_cell_without_hvi(tmp_path, hv407):
 
 
 def test_hvntm_past_side_outside_band_stops(tmp_path, hv407):
-    top = hv407.implants["hvntm"][1]
+    top = hv407.markers["hvntm"][1]
     print(f"check: hvntm from x = -0.035 um and y = 0.30 to {top}, taller than its band, stops")
     raw = write_gds(tmp_path / "raw.gds", {"hvntm": [(-0.035, 0.30, 1.0, top)]})
     with pytest.raises(ExportError) as error:

@@ -25,8 +25,9 @@ FAILING = [
                                     "not in the device map"]),
     ("obm_lv__wide_nmos.mag", ["NMOS sky130_fd_pr__nfet_01v8", "W = 1.20 um",
                                "past the 1.00 um n band of hv407"]),
-    ("obm_lv__contact_on_gate.mag", ["positive cycle", "polycont (0.785 0.885 0.935 1.020)",
-                                     "nmos (0.785 0.235 0.935 0.885)", "gate length", "licon.1"]),
+    # The contact's edge pulls the gate's top edge above its diffusion in the re-stretch
+    ("obm_lv__contact_on_gate.mag", ["the gate nmos (0.785 0.235 0.935 0.885)", "on its left",
+                                     "whole height", "poly.7"]),
 ]
 
 # List each fill cell with its site count in [fixed_sites]
@@ -369,3 +370,176 @@ def test_contacts_on_moved_tracks_stay_covered(rules):
             assert track.y1 <= contact.y1 and contact.y2 <= track.y2
             assert any(shape.y1 <= contact.y1 and contact.y2 <= shape.y2
                        and shape.source.x1 <= source.x1 and source.x2 <= shape.source.x2 for shape in li)
+
+
+# List each hv cell's sites before the density work and the sites it reaches now.
+# pufbit_1 keeps its source pieces (source_pieces of the rule table), so it stays at 19.
+SITES = {"inv_1": (4, 3), "tie": (5, 5), "tap": (2, 2), "fill_1": (1, 1), "fill_2": (2, 2),
+         "tgff_1": (34, 31), "pufbit_1": (19, 19)}
+
+# List the steps of inv_1's critical path as reason, from edge and to edge
+INV_1_PATH = [
+    ("keep-out 0.15 um", "left side", "mvndiff [ndiff (0.500 0.235 0.785 0.885)] left edge"),
+    ("licon.5a, licon.5c", "mvndiff [ndiff (0.500 0.235 0.785 0.885)] left edge",
+     "mvndiffc [ndiffc (0.560 0.675 0.730 0.845)] left edge"),
+    ("licon.1", "mvndiffc [ndiffc (0.560 0.675 0.730 0.845)] left edge",
+     "mvndiffc [ndiffc (0.560 0.675 0.730 0.845)] right edge"),
+    ("poly.4", "mvndiffc [ndiffc (0.560 0.675 0.730 0.845)] right edge",
+     "poly [poly (0.785 0.885 0.935 1.020)] left edge"),
+    ("active connection", "poly [poly (0.785 0.885 0.935 1.020)] left edge",
+     "mvnmos [nmos (0.785 0.235 0.935 0.885)] left edge"),
+    ("gate length", "mvnmos [nmos (0.785 0.235 0.935 0.885)] left edge",
+     "mvnmos [nmos (0.785 0.235 0.935 0.885)] right edge"),
+    ("active connection", "mvnmos [nmos (0.785 0.235 0.935 0.885)] right edge",
+     "poly [poly (0.785 0.885 0.935 1.020)] right edge"),
+    ("poly.4", "poly [poly (0.785 0.885 0.935 1.020)] right edge",
+     "mvndiffc [ndiffc (0.990 0.675 1.160 0.845)] left edge"),
+    ("licon.1", "mvndiffc [ndiffc (0.990 0.675 1.160 0.845)] left edge",
+     "mvndiffc [ndiffc (0.990 0.675 1.160 0.845)] right edge"),
+    ("licon.5a, licon.5c", "mvndiffc [ndiffc (0.990 0.675 1.160 0.845)] right edge",
+     "mvndiff [ndiff (0.935 0.235 1.220 0.885)] right edge"),
+    ("keep-out 0.15 um", "mvndiff [ndiff (0.935 0.235 1.220 0.885)] right edge", "right side"),
+    ("rounded up to 3 whole sites of 0.48 um", "right side", "right side"),
+]
+
+
+def steps_of(result):
+    """Return a compaction's path as reason, from edge, to edge and distance in um."""
+    names = result.graph.names
+    return [(step.reason, names[step.tail], names[step.head], round(step.distance * 0.005, 3))
+            for step in result.path]
+
+
+def without_gate_contacts(tmp_path):
+    """Write the rule table without [gate_contacts] and load it."""
+    text = RULES.read_text()
+    start = text.index("# Move a poly contact beside a gate")
+    path = tmp_path / "no_gate_contacts.toml"
+    path.write_text(text[:start] + text[text.index("# Map every device"):])
+    return load_rules(path, ROOT)
+
+
+@pytest.mark.parametrize("name", SOURCE_CELLS)
+def test_hv_cell_reaches_its_sites(tmp_path, rules, name):
+    before, now = SITES[name]
+    print(f"check: obm_hv__{name} is {now} sites, at most its {before} sites before the density work")
+    result = retarget_cell(ROOT / "cells" / "lv" / f"obm_lv__{name}.mag", rules, tmp_path,
+                           tmp_path / "work", run_magic=False)
+    sites = round(result.width_um / 0.48)
+    print(f"  {sites} sites, {result.width_um:.2f} um, solved {result.raw_width_um:.3f} um")
+    assert sites <= before
+    assert sites == now
+
+
+def test_inv_1_path_names_its_diffusion_chain(tmp_path, rules):
+    print("check: inv_1's critical path runs along its n-diffusion once the gate contact sits on the gate")
+    result = retarget_cell(ROOT / "cells" / "lv" / "obm_lv__inv_1.mag", rules, tmp_path, tmp_path / "work",
+                           run_magic=False)
+    text = (tmp_path / "work" / "obm_hv__inv_1.path.txt").read_text()
+    print(text)
+    assert text.startswith("obm_hv__inv_1: 3 sites, 1.440 um wide")
+    assert result.width_um == pytest.approx(1.44)
+
+    # Check each step's reason and edges, in order
+    layout, devices, _ = map_and_stretch(ROOT / "cells" / "lv" / "obm_lv__inv_1.mag", rules)
+    from obmove.retarget.cell import move_gate_contacts
+    _, _, (compacted, _, _) = move_gate_contacts(layout, devices, rules, "obm_lv__inv_1",
+                                                 compact_cell(layout, devices, rules, "obm_lv__inv_1"))
+    assert [step[:3] for step in steps_of(compacted)] == INV_1_PATH
+    assert sum(step[3] for step in steps_of(compacted)) == pytest.approx(1.44)
+
+
+def test_inv_1_path_goes_through_pin_columns(tmp_path):
+    print("check: without gate contacts, inv_1's path goes from pin A through li.3 to pin Y's column")
+    rules = without_gate_contacts(tmp_path)
+    layout, devices, _ = map_and_stretch(ROOT / "cells" / "lv" / "obm_lv__inv_1.mag", rules)
+    result, _, _ = compact_cell(layout, devices, rules, "obm_lv__inv_1")
+    steps = steps_of(result)
+    for step in steps:
+        print(f"  {step[3]:6.3f} {step[0]}: {step[1]} -> {step[2]}")
+    reasons = [step[0] for step in steps]
+
+    # Check the rounding of both pins and the li.3 arc between them
+    pin_a = "locali [locali (0.145 1.020 0.350 1.350)]"
+    pin_y = "locali [locali (0.990 0.255 1.235 2.455)]"
+    assert reasons[1] == "pin A rounded up to column x = 0.24 um"
+    assert steps[3][:3] == ("li.3", f"{pin_a} right edge", "locali [locali (0.560 0.085 0.730 0.925)] left edge")
+    rounding = reasons.index("pin Y rounded up to column x = 1.68 um")
+    assert steps[rounding][1] == f"{pin_y} left edge" and steps[rounding][3] == pytest.approx(0.330)
+    assert steps[rounding - 1][2] == f"{pin_y} left edge"
+    assert steps[rounding + 1][0] == "pin Y li1 across its column"
+    assert reasons[-1] == "rounded up to 4 whole sites of 0.48 um"
+    assert result.width * 0.005 == pytest.approx(1.92)
+
+
+def test_explain_prints_the_path(tmp_path, capsys):
+    from obmove.cli import main
+    print("check: obmove retarget --explain prints the path that it writes")
+    code = main(["retarget", "--rules", str(RULES), "--out-dir", str(tmp_path), "--work-dir",
+                 str(tmp_path / "work"), "--no-magic", "--explain", str(ROOT / "cells" / "lv" / "obm_lv__tap.mag")])
+    output = capsys.readouterr().out
+    text = (tmp_path / "work" / "obm_hv__tap.path.txt").read_text()
+    assert code == 0
+    assert text.rstrip() in output
+    assert "keep-out 0.33 um" in text and "rounded up to 2 whole sites" in text
+    print(text)
+
+
+def test_path_file_only_without_explain(tmp_path, capsys):
+    from obmove.cli import main
+    print("check: without --explain the path goes to its file only")
+    main(["retarget", "--rules", str(RULES), "--out-dir", str(tmp_path), "--work-dir", str(tmp_path / "work"),
+          "--no-magic", str(ROOT / "cells" / "lv" / "obm_lv__tap.mag")])
+    output = capsys.readouterr().out
+    assert "critical path in" in output and "adds um" not in output
+    assert (tmp_path / "work" / "obm_hv__tap.path.txt").exists()
+
+
+def test_gate_contact_moves_only_where_it_narrows(rules):
+    from obmove.retarget import gates
+    from obmove.retarget.cell import move_gate_contacts
+    print("check: inv_1's poly contact moves onto its gate, and tgff_1's lone candidate stays")
+
+    # Check inv_1's one candidate and the moved copy
+    layout, devices, _ = map_and_stretch(ROOT / "cells" / "lv" / "obm_lv__inv_1.mag", rules)
+    found = gates.candidates(layout, devices, rules)
+    assert len(found) == 1 and found[0].contact.layer == "polycont"
+    moved_layout, _ = gates.moved(layout, devices, found[0])
+    contact = moved_layout.shapes[found[0].contact.index]
+    gate = moved_layout.shapes[found[0].gate.index]
+    assert abs((contact.source.x1 + contact.source.x2) - (gate.source.x1 + gate.source.x2)) <= 1
+    assert moved_layout.gate_contacts == {contact.index: gate.index}
+    assert layout.gate_contacts == {}
+    print(f"  inv_1 contact moved to source x {contact.source.x1 * 0.005:.3f} um on gate "
+          f"{gate.source.x1 * 0.005:.3f} um")
+
+    # Check a candidate that does not narrow its cell stays where it was drawn
+    layout, devices, _ = map_and_stretch(ROOT / "cells" / "lv" / "obm_lv__tgff_1.mag", rules)
+    before = compact_cell(layout, devices, rules, "obm_lv__tgff_1")
+    kept_layout, _, after = move_gate_contacts(layout, devices, rules, "obm_lv__tgff_1", before)
+    assert kept_layout is layout and after is before
+    print(f"  tgff_1 stays at {before[0].width * 0.005:.2f} um")
+
+
+def test_no_candidates_without_the_table_entry(tmp_path):
+    from obmove.retarget import gates
+    print("check: a rule table without [gate_contacts] moves no contact")
+    rules = without_gate_contacts(tmp_path)
+    layout, devices, _ = map_and_stretch(ROOT / "cells" / "lv" / "obm_lv__inv_1.mag", rules)
+    assert rules.gate_contacts is None
+    assert gates.candidates(layout, devices, rules) == []
+
+
+def test_source_pieces_keep_pufbit_1_as_drawn(tmp_path, rules):
+    print("check: pufbit_1, named in source_pieces, is 19 sites, and 18 when its pieces may shrink")
+    layout, devices, _ = map_and_stretch(ROOT / "cells" / "lv" / "obm_lv__pufbit_1.mag", rules)
+    kept = compact_cell(layout, devices, rules, "obm_lv__pufbit_1")[0]
+    text = RULES.read_text().replace('source_pieces = ["obm_lv__pufbit_1"]', "source_pieces = []")
+    path = tmp_path / "shrinking.toml"
+    path.write_text(text)
+    shrinking_rules = load_rules(path, ROOT)
+    layout, devices, _ = map_and_stretch(ROOT / "cells" / "lv" / "obm_lv__pufbit_1.mag", shrinking_rules)
+    shrunk = compact_cell(layout, devices, shrinking_rules, "obm_lv__pufbit_1")[0]
+    print(f"  kept {kept.width * 0.005:.2f} um, shrunk {shrunk.width * 0.005:.2f} um")
+    assert round(kept.width * 0.005 / 0.48) == 19
+    assert round(shrunk.width * 0.005 / 0.48) == 18

@@ -39,6 +39,12 @@ FAILING = [
     ("fixed_sites_string.toml", ["[fixed_sites] obm_lv__fill_2", "whole number", "got '2'"]),
     ("fixed_sites_not_table.toml", ["[fixed_sites] must map cell names to site counts"]),
     ("fixed_sites_symmetric.toml", ["[fixed_sites] obm_lv__pufbit_1", "also in [symmetric]"]),
+    ("shrink_continued_string.toml", ["[[width]] 1", "shrink_continued", "true or false", "'yes'"]),
+    ("gate_contacts_unknown_group.toml", ["[gate_contacts] wire", "'li_pad'", "does not define"]),
+    ("gate_contacts_missing_key.toml", ["[gate_contacts]", "missing key 'enclosure'"]),
+    ("gate_contacts_negative.toml", ["[gate_contacts] enclosure", "positive", "-0.05"]),
+    ("gate_contacts_not_table.toml", ["[gate_contacts] must be a table"]),
+    ("source_pieces_string.toml", ["source_pieces must be a list of cell names", "'obm_lv__pufbit_1'"]),
 ]
 
 
@@ -80,6 +86,15 @@ def test_real_table_loads(rules):
     assert keepouts["diffusion"].value == 0.15
     assert keepouts["diffusion"].rule == "hv407 keepout.diffusion"
     print(f"keep-outs: ntap {keepouts['ntap'].value} um, diffusion {keepouts['diffusion'].value} um")
+
+    # Check the pieces that shrink and the gate contacts
+    widths = {rule.groups[0]: rule for rule in rules.of_kind("width")}
+    assert widths["diffusion"].shrink_continued
+    assert not any(rule.shrink_continued for group, rule in widths.items() if group != "diffusion")
+    assert rules.gate_contacts.enclosure == 0.05 and rules.gate_contacts.rule == "licon.8"
+    assert rules.source_pieces == {"obm_lv__pufbit_1"}
+    print(f"pieces that shrink: diffusion, but in {sorted(rules.source_pieces)}; "
+          f"gate contacts by {rules.gate_contacts.rule}")
 
     # Check the fill cells' site counts
     assert rules.fixed_sites == {"obm_lv__fill_1": 1, "obm_lv__fill_2": 2}

@@ -23,6 +23,7 @@ FAILING = [
     ("misspelt_section.toml", ["'tap'", "did you mean 'taps'"]),
     ("misspelt_implant.toml", ["[implants]", "'pdsm'", "did you mean 'psdm'"]),
     ("unknown_implant.toml", ["[implants]", "'lvtn'", "nsdm, psdm, npc, hvntm"]),
+    ("band_in_both.toml", ["hvntm is both in [implants] and in [markers]"]),
     ("wrong_type_string.toml", ["height", "must be a number"]),
     ("wrong_type_pair.toml", ["[implants]", "nsdm", "[bottom, top] pair"]),
     ("wrong_type_count.toml", ["[tracks]", "horizontal_count", "must be an integer"]),

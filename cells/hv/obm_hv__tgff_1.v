@@ -23,16 +23,16 @@ module obm_hv__tgff_1 (
     specify
         // Times in ns at the 1 ps precision of the timescale
         // CLK to Q at CLK slew 0.0531329 ns and load 0.00356533 pF
-        (posedge CLK => (Q +: D)) = (0.474, 0.515);
-        // Setup of D at D slew 0.01 ns and CLK slew 0.01 ns, the larger of rise 0.0998828 and fall 0.174117 ns
-        $setup(D, posedge CLK, 0.174);
-        // Hold of D at D slew 0.01 ns and CLK slew 0.01 ns, the larger of rise -0.0420804 and fall -0.0114186 ns
-        // Write the hold of -0.0114186 ns as 0, as a Verilog $hold limit cannot be negative
+        (posedge CLK => (Q +: D)) = (0.467, 0.507);
+        // Setup of D at D slew 0.01 ns and CLK slew 0.01 ns, the larger of rise 0.0922758 and fall 0.162301 ns
+        $setup(D, posedge CLK, 0.162);
+        // Hold of D at D slew 0.01 ns and CLK slew 0.01 ns, the larger of rise -0.0369055 and fall -0.0095376 ns
+        // Write the hold of -0.0095376 ns as 0, as a Verilog $hold limit cannot be negative
         $hold(posedge CLK, D, 0);
         // Least high pulse of CLK at CLK slew 0.01 ns
-        $width(posedge CLK, 0.281);
+        $width(posedge CLK, 0.274);
         // Least low pulse of CLK at CLK slew 0.01 ns
-        $width(negedge CLK, 0.437);
+        $width(negedge CLK, 0.424);
     endspecify
     // end of generated specify
 

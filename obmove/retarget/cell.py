@@ -6,9 +6,11 @@ from pathlib import Path
 
 from obmove import mag, magic
 from obmove.retarget import compact as compaction
+from obmove.retarget import gates
 from obmove.retarget.devices import check_models, map_devices
 from obmove.retarget.layout import RetargetError, Shape, read_layout, write_layout
 from obmove.retarget.mirror import compact_mirrored
+from obmove.retarget.path import path_text
 from obmove.retarget.stretch import build_map, classify, even_tracks, restretch
 
 DRC_SCRIPT = """drc off
@@ -166,7 +168,39 @@ def compact_cell(layout, devices, rules, source_name):
     return result, final, {id(pin.label): pin.column for pin in result.pins}
 
 
-def retarget_cell(source_path, rules, out_dir, work_dir, run_magic=True):
+def move_gate_contacts(layout, devices, rules, source_name, compacted):
+    """Move each poly contact on the critical path onto its gate, where that saves a site.
+
+    Return the layout, devices and compaction that the cell keeps.
+    """
+    unit = layout.unit_um
+    tried = set()
+    while True:
+        on_path = {node for step in compacted[0].path for node in (step.tail, step.head)}
+        waiting = [candidate for candidate in gates.candidates(layout, devices, rules)
+                   if candidate.contact.index not in tried and candidate.nodes() & on_path]
+        if not waiting:
+            return layout, devices, compacted
+        candidate = waiting[0]
+        tried.add(candidate.contact.index)
+
+        # Compact with the contact on the gate, and keep it only if the cell narrows
+        trial_layout, trial_devices = gates.moved(layout, devices, candidate)
+        try:
+            trial = compact_cell(trial_layout, trial_devices, rules, source_name)
+        except RetargetError as error:
+            report(f"retarget {source_name}: {candidate.describe(unit)} stays, since on the gate {error}")
+            continue
+        if trial[0].width >= compacted[0].width:
+            report(f"retarget {source_name}: {candidate.describe(unit)} stays, since on the gate the cell "
+                   f"is {trial[0].width * unit:.2f} um, not narrower")
+            continue
+        report(f"retarget {source_name}: {candidate.describe(unit)} moves onto the gate, "
+               f"{compacted[0].width * unit:.2f} -> {trial[0].width * unit:.2f} um")
+        layout, devices, compacted = trial_layout, trial_devices, trial
+
+
+def retarget_cell(source_path, rules, out_dir, work_dir, run_magic=True, explain=False):
     """Move one source cell onto the target row and write it under out_dir."""
     start = time.monotonic()
     source_path = Path(source_path)
@@ -190,8 +224,11 @@ def retarget_cell(source_path, rules, out_dir, work_dir, run_magic=True):
            f"p band {rules.target.bands.p_bottom:.3f} to {rules.target.bands.p_top:.3f} um, "
            f"{len(ymap.anchors)} anchors")
 
-    # Compact in x, a symmetric cell as one half and its mirror
-    result, final, label_columns = compact_cell(layout, devices, rules, source_name)
+    # Compact in x, a symmetric cell as one half and its mirror, and move gate contacts
+    compacted = compact_cell(layout, devices, rules, source_name)
+    if source_name not in rules.symmetric:
+        layout, devices, compacted = move_gate_contacts(layout, devices, rules, source_name, compacted)
+    result, final, label_columns = compacted
     if source_name in rules.symmetric:
         report(f"retarget {source_name}: mirrored about x = {rules.symmetric[source_name]:.3f} um in the "
                f"source and {result.axis * unit:.3f} um in the target")
@@ -203,6 +240,19 @@ def retarget_cell(source_path, rules, out_dir, work_dir, run_magic=True):
            f"{result.raw_width * unit:.2f} um rounded to {result.width * unit:.2f} um, "
            f"uncompacted {result.uncompacted_raw_width * unit:.2f} um rounded to "
            f"{result.uncompacted_width * unit:.2f} um")
+
+    # Write the critical path of the width, and print it if asked
+    text = path_text(name, result, layout, rules.target)
+    path_file = Path(work_dir) / f"{name}.path.txt"
+    try:
+        path_file.parent.mkdir(parents=True, exist_ok=True)
+        path_file.write_text(text)
+    except OSError as error:
+        raise RetargetError(f"{name}: cannot write its critical path to {path_file}, so no cell was "
+                            f"written: {error}") from None
+    report(f"retarget {source_name}: critical path in {path_file}")
+    if explain:
+        report(text.rstrip())
 
     # Write the target cell
     place(layout, final, label_columns, rules, result.width)

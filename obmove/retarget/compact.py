@@ -22,6 +22,14 @@ class Arc:
     head: int
     weight: int
     reason: str
+    pin: object = None  # the pin whose column this arc holds
+
+
+@dataclass
+class Solution:
+    """Least x of every node, and the arc that set each one."""
+    positions: list[int]
+    before: list[Arc | None]
 
 
 @dataclass
@@ -38,7 +46,11 @@ class Graph:
         self.arc(head, tail, -weight, reason)
 
     def solve(self, extra=()):
-        """Return the least x of every node, from the left side at 0, by Bellman-Ford."""
+        """Return the least x of every node, from the left side at 0."""
+        return self.longest(extra).positions
+
+    def longest(self, extra=()):
+        """Return the least x of every node and the arc that set it, by Bellman-Ford."""
         arcs = self.arcs + list(extra)
         count = len(self.names)
         position = [-math.inf] * count
@@ -56,7 +68,7 @@ class Graph:
                     before[arc.head] = arc
                     changed = arc.head
             if changed is None:
-                return position
+                return Solution(position, before)
         raise PositiveCycle(self._cycle_message(changed, before))
 
     def tighten(self, extra, width, shapes):
@@ -118,6 +130,9 @@ class Pin:
     shape: object
     label: object
     column: int | None = None
+    least: int | None = None  # least left edge in the solve that chose the column
+    solution: Solution | None = None  # that solve
+    skipped: list = field(default_factory=list)  # columns of facing pins that it passed
 
 
 @dataclass
@@ -130,6 +145,7 @@ class Compaction:
     uncompacted_raw_width: int
     uncompacted_width: int
     uncompacted_columns: dict[str, int]
+    path: list = field(default_factory=list)
 
 
 def left(shape):
@@ -166,7 +182,7 @@ class GraphBuilder:
             self.exact_layers |= rules.groups[rule.groups[0]]
         self.graph = Graph()
         for shape in layout.shapes:
-            name = shape.describe(layout.unit_um)
+            name = f"{shape.layer} [{shape.describe(layout.unit_um)}]"
             self.graph.names += [f"{name} left edge", f"{name} right edge"]
 
     def members(self, group):
@@ -180,6 +196,7 @@ class GraphBuilder:
         self.add_spacings()
         self.add_enclosures()
         self.add_overhangs()
+        self.add_gate_contacts()
         return self.graph
 
     def add_keepouts(self):
@@ -232,17 +249,27 @@ class GraphBuilder:
             if rule.area is not None:
                 area_units = rule.area / self.layout.unit_um ** 2
                 value = max(value, math.ceil(area_units / (shape.y2 - shape.y1) - 1e-9))
+            # Let a piece that a neighbour continues over its whole height take only what its
+            # arcs need, since the neighbour carries the width; otherwise keep up to its source width
+            shrink = rule.shrink_continued and self.layout.name not in self.rules.source_pieces
+            if shrink and self.continued_in_x(shape, rule, whole=True):
+                self.graph.arc(left(shape), right(shape), 1, f"{rule.rule}, continued in x")
+                continue
             if self.continued_in_x(shape, rule):
                 value = min(value, source_width)
             self.graph.arc(left(shape), right(shape), value, rule.rule)
 
-    def continued_in_x(self, shape, rule):
+    def continued_in_x(self, shape, rule, whole=False):
+        """Tell whether a shape of the rule's group meets this one at a side, over its whole height if asked."""
         layers = self.rules.groups[rule.groups[0]]
         for other in self.shapes:
             if other is shape or other.layer not in layers:
                 continue
-            if overlap(shape.y1, shape.y2, other.y1, other.y2) > 0 and (
-                    other.source.x2 == shape.source.x1 or other.source.x1 == shape.source.x2):
+            if not (other.source.x2 == shape.source.x1 or other.source.x1 == shape.source.x2):
+                continue
+            if whole and other.y1 <= shape.y1 and shape.y2 <= other.y2:
+                return True
+            if not whole and overlap(shape.y1, shape.y2, other.y1, other.y2) > 0:
                 return True
         return False
 
@@ -349,15 +376,34 @@ class GraphBuilder:
                 for outer in self.shapes:
                     if outer is inner or outer.layer not in outer_layers:
                         continue
-                    if not (outer.source.x1 <= inner.source.x1 and inner.source.x2 <= outer.source.x2
-                            and overlap(outer.y1, outer.y2, inner.y1, inner.y2) > 0):
+                    if overlap(outer.y1, outer.y2, inner.y1, inner.y2) <= 0:
                         continue
 
+                    # Take a side from a piece that holds that edge of the contact, whole or up to
+                    # a seam with the next piece, so a contact across a seam stays enclosed
+                    holds_left = outer.source.x1 <= inner.source.x1 and (
+                        inner.source.x2 <= outer.source.x2
+                        or self.seam(outer, outer.source.x2, inner, outer_layers))
+                    holds_right = inner.source.x2 <= outer.source.x2 and (
+                        outer.source.x1 <= inner.source.x1
+                        or self.seam(outer, outer.source.x1, inner, outer_layers))
+
                     # Keep the source enclosure up to the rule, never less than the source
-                    left_needed = min(inner.source.x1 - outer.source.x1, max(value, up_to))
-                    right_needed = min(outer.source.x2 - inner.source.x2, max(value, up_to))
-                    self.graph.arc(left(outer), left(inner), left_needed, rule.rule)
-                    self.graph.arc(right(inner), right(outer), right_needed, rule.rule)
+                    if holds_left:
+                        left_needed = min(inner.source.x1 - outer.source.x1, max(value, up_to))
+                        self.graph.arc(left(outer), left(inner), left_needed, rule.rule)
+                    if holds_right:
+                        right_needed = min(outer.source.x2 - inner.source.x2, max(value, up_to))
+                        self.graph.arc(right(inner), right(outer), right_needed, rule.rule)
+
+    def seam(self, piece, x, inner, layers):
+        """Tell whether another piece of the layers meets this one at x, inside the contact's span."""
+        if not inner.source.x1 < x < inner.source.x2:
+            return False
+        return any(other is not piece and other.layer in layers
+                   and x in (other.source.x1, other.source.x2)
+                   and overlap(other.y1, other.y2, inner.y1, inner.y2) > 0
+                   for other in self.shapes)
 
     def add_overhangs(self):
         """Keep source and drain diffusion beyond each gate."""
@@ -371,14 +417,19 @@ class GraphBuilder:
                     if end_node is None:
                         raise RetargetError(
                             f"{self.layout.name}: the gate {gate.describe(self.layout.unit_um)} "
-                            f"has no diffusion on its {side}")
+                            f"has no diffusion on its {side} that covers its whole height, as poly.7 needs")
                     if side == "right":
                         self.graph.arc(right(gate), end_node, self.units(rule.value), rule.rule)
                     else:
                         self.graph.arc(end_node, left(gate), self.units(rule.value), rule.rule)
 
     def diffusion_end(self, gate, side, diffusion, gates):
-        """Walk the diffusion beside a gate to its far end or to the next gate."""
+        """Walk the diffusion beside a gate to its far end or to the next gate.
+
+        The walk steps only onto pieces that cover the gate's whole height, and
+        so stops where the diffusion beside the gate would get narrower than
+        the gate, as Magic's poly.7 rule sees it.
+        """
         sign = 1 if side == "right" else -1
         current = gate.source.x2 if side == "right" else gate.source.x1
         end = None
@@ -393,7 +444,7 @@ class GraphBuilder:
             # Step to the diffusion that reaches furthest from here
             reach = None
             for shape in diffusion:
-                if overlap(shape.y1, shape.y2, gate.y1, gate.y2) <= 0:
+                if not (shape.y1 <= gate.y1 and gate.y2 <= shape.y2):
                     continue
                 low, high = shape.source.x1, shape.source.x2
                 if side == "right" and low <= current < high:
@@ -406,6 +457,16 @@ class GraphBuilder:
                 return end if end is not None else (None, None)
             end = reach
             current = reach[1]
+
+
+    def add_gate_contacts(self):
+        """Hold each poly contact that was moved onto a gate's poly inside that gate's length."""
+        entry = self.rules.gate_contacts
+        for contact_index, gate_index in self.layout.gate_contacts.items():
+            contact, gate = self.layout.shapes[contact_index], self.layout.shapes[gate_index]
+            enclosure = self.units(entry.enclosure)
+            self.graph.arc(left(gate), left(contact), enclosure, f"{entry.rule} on the gate")
+            self.graph.arc(right(contact), right(gate), enclosure, f"{entry.rule} on the gate")
 
 
 def pin_shapes(layout, rules):
@@ -429,8 +490,8 @@ def facing(a, b, spacing=0):
     return overlap(a.shape.y1, a.shape.y2, b.shape.y1, b.shape.y2) > -spacing
 
 
-def assign_columns(pins, positions, template, layout, floor=None, spacing=0):
-    """Give each pin the first free column at or right of its least position, left to right.
+def choose_column(pin, positions, taken, template, layout, floor=None, spacing=0):
+    """Give a pin the first free column at or right of its least position.
 
     Pins that face each other, or come closer in y than the li1 spacing, never
     share a column, since the spacing arc between them could not hold.
@@ -438,17 +499,48 @@ def assign_columns(pins, positions, template, layout, floor=None, spacing=0):
     offset = layout.units(template.pins.column_offset)
     pitch = layout.units(template.pins.column_pitch)
     half = layout.units(template.rails.li_width) // 2
-    order = sorted(pins, key=lambda pin: (positions[left(pin.shape)], pin.shape.y1))
+    least = positions[left(pin.shape)] + half
+    if floor is not None:
+        least = max(least, floor[pin.label.text])
+    column = offset + max(0, math.ceil((least - offset) / pitch)) * pitch
+    pin.skipped = []
+    while True:
+        blocking = [other for other in taken if other.column == column and facing(pin, other, spacing)]
+        if not blocking:
+            break
+        pin.skipped.append((column, blocking[0].label.text))
+        column += pitch
+    pin.column = column
+    pin.least = positions[left(pin.shape)]
+
+
+def assign_columns(pins, positions, template, layout, floor=None, spacing=0):
+    """Give every pin a column from one set of positions, left to right."""
     taken = []
-    for pin in order:
-        least = positions[left(pin.shape)] + half
-        if floor is not None:
-            least = max(least, floor[pin.label.text])
-        column = offset + max(0, math.ceil((least - offset) / pitch)) * pitch
-        while any(other.column == column and facing(pin, other, spacing) for other in taken):
-            column += pitch
-        pin.column = column
+    for pin in sorted(pins, key=lambda pin: (positions[left(pin.shape)], pin.shape.y1)):
+        choose_column(pin, positions, taken, template, layout, floor, spacing)
         taken.append(pin)
+
+
+def place_pins(graph, pins, layout, template, base=(), floor=None, spacing=0):
+    """Give the pins their columns one at a time, solving again after each, and return the last solve.
+
+    Holding one pin to its column moves the shapes right of it, so the next
+    pin's least position is read from a solve that holds every pin placed so far.
+    """
+    placed = []
+    waiting = list(pins)
+    while True:
+        solution = graph.longest(list(base) + column_arcs(placed, layout, template))
+        if not waiting:
+            return solution
+
+        # Place the leftmost waiting pin
+        pin = min(waiting, key=lambda pin: (solution.positions[left(pin.shape)], pin.shape.y1))
+        choose_column(pin, solution.positions, placed, template, layout, floor, spacing)
+        pin.solution = solution
+        placed.append(pin)
+        waiting.remove(pin)
 
 
 def column_arcs(pins, layout, template):
@@ -457,9 +549,51 @@ def column_arcs(pins, layout, template):
     arcs = []
     for pin in pins:
         reason = f"pin {pin.label.text} on column x = {pin.column * layout.unit_um:.2f} um"
-        arcs.append(Arc(LEFT_SIDE, right(pin.shape), pin.column + half, reason))
-        arcs.append(Arc(left(pin.shape), LEFT_SIDE, -(pin.column - half), reason))
+        arcs.append(Arc(LEFT_SIDE, right(pin.shape), pin.column + half, reason, pin))
+        arcs.append(Arc(left(pin.shape), LEFT_SIDE, -(pin.column - half), reason, pin))
     return arcs
+
+
+@dataclass
+class Step:
+    """One arc of a critical path, or a rounding that the graph does not hold."""
+    tail: int
+    head: int
+    distance: int
+    reason: str
+
+
+def critical_path(graph, solution, node, half, unit_um):
+    """Return the arcs that set a node's least x, from the left side.
+
+    Where the path reaches a pin's column, it goes on from the pin's least
+    position in the solve that chose the column, and the rounding up to the
+    column and the li1 across it are steps of their own.
+    """
+    arcs = []
+    while node != LEFT_SIDE:
+        arc = solution.before[node]
+        if arc is None:
+            raise RetargetError(f"no arc sets the least x of {graph.names[node]}")
+        arcs.append(arc)
+        node = arc.tail
+
+    # Expand each column arc into the path that chose the column
+    steps = []
+    for arc in reversed(arcs):
+        pin = arc.pin
+        if pin is None:
+            steps.append(Step(arc.tail, arc.head, arc.weight, arc.reason))
+            continue
+        steps += critical_path(graph, pin.solution, left(pin.shape), half, unit_um)
+        passed = "".join(f", past column x = {column * unit_um:.2f} um of facing pin {name}"
+                         for column, name in pin.skipped)
+        steps.append(Step(left(pin.shape), left(pin.shape), pin.column - half - pin.least,
+                          f"pin {pin.label.text} rounded up to column x = "
+                          f"{pin.column * unit_um:.2f} um{passed}"))
+        steps.append(Step(left(pin.shape), right(pin.shape), 2 * half,
+                          f"pin {pin.label.text} li1 across its column"))
+    return steps
 
 
 def round_up(width, site):
@@ -471,29 +605,32 @@ def compact(layout, devices, rules, graph=None):
     template = rules.target
     graph = graph or GraphBuilder(layout, devices, rules).build()
     site = layout.units(template.site.width)
+    half = layout.units(template.rails.li_width) // 2
     pins = pin_shapes(layout, rules)
-    pin_layers = {"locali"}
-    spacing = max([layout.units(rule.value) for rule in rules.of_kind("spacing")
-                   if all(pin_layers <= rules.groups[name] for name in rule.groups)], default=0)
+    spacing = pin_spacing(rules, layout)
 
     # Hold a cell whose site count is its function, such as a fill cell, at that count
     sites = rules.fixed_sites.get(layout.name)
     if sites is not None:
         graph.arc(LEFT_SIDE, RIGHT_SIDE, sites * site, f"{sites} fixed sites")
 
-    # Solve, give pins their columns, and solve again
-    first = graph.solve()
-    assign_columns(pins, first, template, layout, spacing=spacing)
-    positions = graph.solve(column_arcs(pins, layout, template))
-    raw_width = positions[RIGHT_SIDE]
+    # Place the pins in turn and take the least width
+    solution = place_pins(graph, pins, layout, template, spacing=spacing)
+    raw_width = solution.positions[RIGHT_SIDE]
     if raw_width == -math.inf:
         raise RetargetError(f"{layout.name}: no shape sets the cell's width; name its site count "
                             "in [fixed_sites] of the rule table")
     if sites is not None and raw_width > sites * site:
         raise RetargetError(f"{layout.name}: needs {raw_width * layout.unit_um:.3f} um, more than "
                             f"its {sites} fixed sites of {template.site.width:.2f} um")
+    width = round_up(raw_width, site)
     shapes = [shape for shape in layout.shapes if shape.role == "shape"]
-    positions = graph.tighten(column_arcs(pins, layout, template), round_up(raw_width, site), shapes)
+    positions = graph.tighten(column_arcs(pins, layout, template), width, shapes)
+
+    # Explain the width
+    path = critical_path(graph, solution, RIGHT_SIDE, half, layout.unit_um)
+    path.append(Step(RIGHT_SIDE, RIGHT_SIDE, width - raw_width,
+                     f"rounded up to {width // site} whole sites of {template.site.width:.2f} um"))
 
     # Bound every edge below by its source position for the uncompacted width
     source_arcs = []
@@ -504,11 +641,16 @@ def compact(layout, devices, rules, graph=None):
 
     # Keep each pin's column unless its source position lies further right
     compacted_columns = {pin.label.text: pin.column for pin in pins}
-    unbound = graph.solve(source_arcs)
     uncompacted_pins = [Pin(pin.shape, pin.label) for pin in pins]
-    assign_columns(uncompacted_pins, unbound, template, layout, floor=compacted_columns,
-                   spacing=spacing)
-    uncompacted = graph.solve(source_arcs + column_arcs(uncompacted_pins, layout, template))
-    return Compaction(graph, pins, positions, raw_width, round_up(raw_width, site),
+    uncompacted = place_pins(graph, uncompacted_pins, layout, template, base=source_arcs,
+                             floor=compacted_columns, spacing=spacing).positions
+    return Compaction(graph, pins, positions, raw_width, width,
                       uncompacted[RIGHT_SIDE], round_up(uncompacted[RIGHT_SIDE], site),
-                      {pin.label.text: pin.column for pin in uncompacted_pins})
+                      {pin.label.text: pin.column for pin in uncompacted_pins}, path)
+
+
+def pin_spacing(rules, layout):
+    """Return the largest spacing between two li1 pins."""
+    pin_layers = {"locali"}
+    return max([layout.units(rule.value) for rule in rules.of_kind("spacing")
+                if all(pin_layers <= rules.groups[name] for name in rule.groups)], default=0)

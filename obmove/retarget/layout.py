@@ -41,6 +41,7 @@ class Layout:
     labels: list[mag.Label]
     properties: dict[str, str]
     layer_order: list[str] = field(default_factory=list)
+    gate_contacts: dict[int, int] = field(default_factory=dict)  # moved poly contact -> its gate
 
     def um(self, units):
         return units * self.unit_um

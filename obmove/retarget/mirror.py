@@ -5,8 +5,8 @@ import math
 from dataclasses import dataclass
 
 from obmove import mag
-from obmove.retarget.compact import (LEFT_SIDE, RIGHT_SIDE, Arc, GraphBuilder, Pin, assign_columns, column_arcs,
-                                     left, pin_shapes, right)
+from obmove.retarget.compact import (LEFT_SIDE, RIGHT_SIDE, Arc, GraphBuilder, Pin, Step, column_arcs,
+                                     critical_path, left, pin_shapes, place_pins, right)
 from obmove.retarget.layout import Layout, RetargetError, Shape
 
 
@@ -21,6 +21,7 @@ class MirrorCompaction:
     uncompacted_raw_width: int
     uncompacted_width: int
     axis: int
+    path: list
 
 
 def partners(layout, axis):
@@ -145,15 +146,22 @@ def compact_mirrored(layout, devices, rules, axis_um):
         graph.equal(left(items[image]), left(items[item]), 0, "mirror image")
         graph.equal(right(items[image]), right(items[item]), 0, "mirror image")
 
-    # Give left pins their columns, then round the half width so the mirror keeps them on columns
+    # Place left pins in turn, then round the half width so the mirror keeps them on columns
+    graph.names[RIGHT_SIDE] = "axis"
     half_site = layout.units(template.site.width) // 2
     pins = pin_shapes(half, rules)
-    first = graph.solve()
-    assign_columns(pins, first, template, half)
+    solution = place_pins(graph, pins, half, template)
     columns = column_arcs(pins, half, template)
-    raw_axis = graph.solve(columns)[RIGHT_SIDE]
+    raw_axis = solution.positions[RIGHT_SIDE]
     rounded = math.ceil(raw_axis / half_site) * half_site
     positions = graph.tighten(columns, rounded, items)
+
+    # Explain the half width, its rounding and its mirror
+    half_li = layout.units(template.rails.li_width) // 2
+    path = critical_path(graph, solution, RIGHT_SIDE, half_li, layout.unit_um)
+    path.append(Step(RIGHT_SIDE, RIGHT_SIDE, rounded - raw_axis,
+                     f"rounded up to {rounded // half_site} half sites of {template.site.width / 2:.2f} um"))
+    path.append(Step(RIGHT_SIDE, RIGHT_SIDE, rounded, "mirror image of the left half"))
 
     # Bound every real edge by its source position for the uncompacted width
     source_arcs = [Arc(LEFT_SIDE, RIGHT_SIDE, axis, "source axis")]
@@ -162,10 +170,9 @@ def compact_mirrored(layout, devices, rules, axis_um):
             source_arcs += [Arc(LEFT_SIDE, left(item), item.source.x1, "source position"),
                             Arc(LEFT_SIDE, right(item), item.source.x2, "source position")]
     floor = {pin.label.text: pin.column for pin in pins}
-    unbound = graph.solve(source_arcs)
     uncompacted_pins = [Pin(pin.shape, pin.label) for pin in pins]
-    assign_columns(uncompacted_pins, unbound, template, half, floor=floor)
-    uncompacted_axis = graph.solve(source_arcs + column_arcs(uncompacted_pins, half, template))[RIGHT_SIDE]
+    uncompacted_axis = place_pins(graph, uncompacted_pins, half, template, base=source_arcs,
+                                  floor=floor).positions[RIGHT_SIDE]
 
     # Place every shape of the cell: left as solved, right as the mirror of its partner
     centre = positions[RIGHT_SIDE]
@@ -186,7 +193,6 @@ def compact_mirrored(layout, devices, rules, axis_um):
 
     # Put each right pin on the mirror of its partner's column
     label_columns = {id(pin.label): pin.column for pin in pins}
-    half_li = layout.units(template.rails.li_width) // 2
     for label in layout.labels:
         if label.port is None or label.layer != "locali" or label.rect.x2 <= axis:
             continue
@@ -204,4 +210,5 @@ def compact_mirrored(layout, devices, rules, axis_um):
 
     site = layout.units(template.site.width)
     return MirrorCompaction(graph, pins, final, label_columns, 2 * raw_axis, 2 * centre,
-                            2 * uncompacted_axis, math.ceil(2 * uncompacted_axis / site) * site, centre)
+                            2 * uncompacted_axis, math.ceil(2 * uncompacted_axis / site) * site, centre,
+                            path)

@@ -8,11 +8,11 @@ from obmove.template import GRID_UM, Template, TemplateError, load_template
 
 TOP_KEYS = {"source_template", "target_template", "source_prefix", "target_prefix", "layers",
             "device", "groups", "planes", "width", "exact", "spacing", "enclosure", "overhang",
-            "keepout", "symmetric", "fixed_sites"}
+            "keepout", "symmetric", "fixed_sites", "gate_contacts", "source_pieces"}
 DEVICE_KEYS = {"source_layer", "source_model", "target_layer", "target_model", "band", "length",
                "min_width"}
 ENTRY_KEYS = {
-    "width": ({"group", "value", "rule"}, {"area"}),
+    "width": ({"group", "value", "rule"}, {"area", "shrink_continued"}),
     "exact": ({"group", "value", "rule"}, set()),
     "spacing": ({"groups", "value", "rule"}, set()),
     "enclosure": ({"outer", "inner", "value", "rule"}, {"source_up_to"}),
@@ -44,6 +44,17 @@ class Rule:
     rule: str
     area: float | None = None
     source_up_to: float | None = None
+    shrink_continued: bool = False
+
+
+@dataclass(frozen=True)
+class GateContacts:
+    """Where a poly contact may move onto the poly of the gate beside it."""
+    contact: str
+    poly: str
+    wire: str
+    enclosure: float
+    rule: str
 
 
 @dataclass
@@ -60,6 +71,8 @@ class RuleTable:
     rules: list[Rule] = field(default_factory=list)
     symmetric: dict[str, float] = field(default_factory=dict)
     fixed_sites: dict[str, int] = field(default_factory=dict)
+    gate_contacts: GateContacts | None = None
+    source_pieces: frozenset[str] = frozenset()
 
     def of_kind(self, kind):
         """Return the rules of one kind in file order."""
@@ -153,7 +166,24 @@ def _entry(path, kind, index, entry, groups, target):
         up_to = _length(path, f"{where} source_up_to", up_to)
         if up_to < value:
             _fail(path, f"{where} source_up_to {up_to} is below its value {value}")
-    return Rule(kind, tuple(names), value, str(rule), area, up_to)
+    shrink = entry.get("shrink_continued", False)
+    if not isinstance(shrink, bool):
+        _fail(path, f"{where} shrink_continued must be true or false, got {shrink!r}")
+    return Rule(kind, tuple(names), value, str(rule), area, up_to, shrink)
+
+
+def _gate_contacts(path, entry, groups):
+    where = "[gate_contacts]"
+    if not isinstance(entry, dict):
+        _fail(path, f"{where} must be a table")
+    _check_keys(path, where, entry, {"contact", "poly", "wire", "enclosure", "rule"})
+    for key in ("contact", "poly", "wire"):
+        if entry[key] not in groups:
+            _fail(path, f"{where} {key} names group {entry[key]!r}, which [groups] does not define")
+    if not isinstance(entry["rule"], str):
+        _fail(path, f"{where} rule must be a rule name")
+    return GateContacts(entry["contact"], entry["poly"], entry["wire"],
+                        _length(path, f"{where} enclosure", entry["enclosure"]), entry["rule"])
 
 
 def load_rules(path, root=None):
@@ -166,7 +196,9 @@ def load_rules(path, root=None):
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise RulesError(f"{path}: cannot read rule table: {error}") from None
     _check_keys(path, "", data, TOP_KEYS - {"width", "exact", "spacing", "enclosure", "overhang",
-                                            "keepout", "symmetric", "fixed_sites"}, TOP_KEYS)
+                                            "keepout", "symmetric", "fixed_sites", "gate_contacts",
+                                            "source_pieces"},
+                TOP_KEYS)
 
     # Load the two templates
     try:
@@ -227,6 +259,12 @@ def load_rules(path, root=None):
     table = RuleTable(path, source, target, data["source_prefix"], data["target_prefix"],
                       dict(layers), devices, groups, planes, symmetric=symmetric,
                       fixed_sites=dict(fixed_sites))
+    source_pieces = data.get("source_pieces", [])
+    if not isinstance(source_pieces, list) or not all(isinstance(name, str) for name in source_pieces):
+        _fail(path, f"source_pieces must be a list of cell names, got {source_pieces!r}")
+    table.source_pieces = frozenset(source_pieces)
+    if "gate_contacts" in data:
+        table.gate_contacts = _gate_contacts(path, data["gate_contacts"], groups)
     for kind in ENTRY_KEYS:
         entries = data.get(kind, [])
         if not isinstance(entries, list):

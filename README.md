@@ -106,7 +106,7 @@ The export writes the GDS with Magic and then widens the implants, the NPC and t
 
 ## Moving a cell to the 5 V row
 
-`build/venv/bin/obmove retarget --rules rules/lv272_to_hv407.toml cells/lv/obm_lv__NAME.mag` writes `build/mag/hv/obm_hv__NAME.mag`, and `make retarget-hv` runs it on every cell of `HV_CELLS`. It maps the devices to the thick-oxide models, stretches the cell to the 4.07 um row and compacts it in x under the target rules, and it never writes the source. `doc/retarget.rst` describes the three steps, the rule table and the messages. You write the hv schematic `cells/hv/obm_hv__NAME.spice` by hand with the widths that the rule table gives, and add the cell to `HV_CELLS` in the Makefile, to `HV_CHAR_NAMES` as well when `obmove char` characterises it, and to `signoff/obm_hv.toml`.
+`build/venv/bin/obmove retarget --rules rules/lv272_to_hv407.toml cells/lv/obm_lv__NAME.mag` writes `build/mag/hv/obm_hv__NAME.mag`, and `make retarget-hv` runs it on every cell of `HV_CELLS`. It maps the devices to the thick-oxide models, stretches the cell to the 4.07 um row and compacts it in x under the target rules, and it never writes the source. It writes the chain of rules that sets each cell's width to `build/retarget/obm_hv__NAME.path.txt`, and `--explain` prints it too, so you can see why a cell is as wide as it is. `doc/retarget.rst` describes the three steps, the rule table and the messages. You write the hv schematic `cells/hv/obm_hv__NAME.spice` by hand with the widths that the rule table gives, and add the cell to `HV_CELLS` in the Makefile, to `HV_CHAR_NAMES` as well when `obmove char` characterises it, and to `signoff/obm_hv.toml`.
 
 ## Repository
 
