@@ -9,10 +9,13 @@ CI time
 -------
 
 The command ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` ran on a clean
-clone of main at the commit that adds the routed block, in issue 17, so it
-used two cores and built its Python environment from nothing. No other job
-ran on the machine. The times are those that ``make check`` prints for each
-stage, rounded to tenths of a minute. The run passed.
+clone of main at the commit of the retargeter density work, so it used two
+cores and built its Python environment from nothing. During its unit to
+obm_lv stages a run of ``make size`` and two benches were pinned to the other
+six cores of the machine, and nothing else ran while its later stages ran.
+The times are those that ``make check`` prints for each stage, rounded to
+tenths of a minute. The run passed. The last column gives the run of issue
+17 for comparison.
 
 .. list-table::
    :header-rows: 1
@@ -20,66 +23,82 @@ stage, rounded to tenths of a minute. The run passed.
    * - Stage
      - What it runs
      - Time
+     - Issue 17
    * - unit
-     - Python environment set-up, then ``pytest`` (873 tests)
+     - Python environment set-up, then ``pytest`` (906 tests and one
+       expected failure)
+     - 4.9 min
      - 4.5 min
    * - reference
      - ``signoff extract`` of the PDK's inv_1, buf_2 and dfxtp_1,
        ``obmove char`` of them, ``signoff run signoff/char_reference.toml``
        and ``benches/reference_errors.py``
+     - 2.4 min
      - 1.8 min
    * - char_lv
      - export of seven cells, ``signoff extract`` of five of them and the
        PDK's dfxtp_1, then ``obmove char`` of the five cells at two corners
+     - 3.0 min
      - 2.5 min
    * - block_lv
      - place and route, GDS, instance and wiring check and timing of the
        obm_lv block
      - 0.1 min
+     - 0.1 min
    * - obm_lv
      - ``signoff run signoff/obm_lv.toml`` with its four faults and the
-       routed check, which took 30 s
+       routed check
+     - 1.5 min
      - 1.7 min
    * - char_hv
      - retarget and export of seven cells, ``signoff extract`` of five,
        then ``obmove char`` of the five cells at two corners
+     - 2.6 min
      - 3.3 min
    * - block_hv
      - the same as block_lv for obm_hv
+     - 0.2 min
      - 0.1 min
    * - obm_hv
      - ``signoff run signoff/obm_hv.toml`` with its six faults, five of
        which build the cells again from a patched copy, and the routed
-       check, which took 31 s
+       check
+     - 3.4 min
      - 3.4 min
    * - size
      - ``obmove size``, 40 dies of tgff_1 at tt and ss
+     - 11.9 min
      - 11.5 min
    * - benches
      - the sigma check of both latch devices, ``benches/clk_capacitance.py``,
        ``benches/flop_energy.py`` and ``benches/flop_comparison.py``
+     - 3.5 min
      - 3.4 min
    * - pending
      - prints ``signoff/pending``
      - 0.0 min
+     - 0.0 min
    * - Whole run
      - ``.ci/run``, which calls ``make check``
+     - 33.3 min
      - 32.3 min
 
-The routing, DRC and LVS of both blocks took 1.2 minutes together: the two
-block stages and the routed checks inside the two sign-off stages. The plan
-gives them 10 minutes.
+The run took 1.0 minute more than that of issue 17. The unit stage grew by
+0.4 minutes with 33 more tests, and the reference and char_lv stages, which
+nothing in this work changed, by 0.5 minutes each, which the jobs on the other
+cores may explain. The denser hv cells need no more characterisation time:
+char_hv took 0.7 minutes less. ``obmove retarget`` took 1.2 s on tgff_1 and
+under 0.2 s on each other cell.
 
-The size stage took 11.5 minutes, against the plan's 10 and against 8.7 to
-9.6 minutes in the runs of issue 16. Nothing that it runs changed in this
-issue, so the host ran slower during this run than during those. The unit
-stage took 4.5 minutes against 3.4 to 3.7, with 873 tests against 673. Each
-of the size stage's two
+The routing, DRC and LVS of both blocks stay near a minute together, against
+the plan's 10.
+
+The size stage took 11.9 minutes, against the plan's 10. Each of its two
 sessions, one a corner, runs on its own core, and a round of its search
 takes longer when the dies' D edges lie apart, since each is a breakpoint of
 the transient.
 
-The characterisation stages char_lv and char_hv took 5.8 minutes together,
+The characterisation stages char_lv and char_hv took 5.6 minutes together,
 against the 5 minutes that the plan gives them, and 4.5 to 6.0 minutes in
 earlier runs. The row ``plan:ci:char_five_minutes`` of ``signoff/pending``
 stays open.
@@ -145,6 +164,12 @@ both the KLayout deck and Magic report as li.3, and the narrower cell also
 leaves n-well and HVI gaps in the rows that ``signoff`` places by the
 committed LEF.
 
+Since the retargeter density work, inv_1 is 1.44 um wide with or without
+li.3, and the planted fault leaves out the diff/tap.15a arcs instead. One of
+them lies on the critical path of tgff_1, and the faults check catches the
+fault in drc. The section on retargeter density below gives the cells as they
+are now.
+
 The widths come from ``make retarget-hv`` (``obmove retarget --rules
 rules/lv272_to_hv407.toml``), which prints the solved width of the compacted
 and the uncompacted graph before rounding to whole 0.48 um sites. Area and
@@ -206,7 +231,8 @@ as well. routed waits for the block.
 
 The widths come from ``make retarget-hv``, which prints the solved widths and
 the time each cell took, without the Magic DRC count that follows. Area comes
-from ``signoff run signoff/obm_hv.toml``.
+from ``signoff run signoff/obm_hv.toml``. The table gives the cells before
+the retargeter density work, whose section below gives them as they are now.
 
 .. list-table::
    :header-rows: 1
@@ -252,13 +278,14 @@ pufbit_1 is compacted as one half and its mirror. Its uncompacted width is
 9.30 um before rounding and its compacted width 9.09 um.
 
 The published size of sky130_fd_sc_hvl's dfxtp_1 is 12.00 um by 4.07 um,
-48.84 um2. hv tgff_1 is 66.4224 um2, 1.36 times as large. The hvl library is
+48.84 um2. hv tgff_1 is 60.5616 um2 since the retargeter density work, 1.24
+times as large. It was 66.4224 um2, 1.36 times as large, before. The hvl library is
 not installed here, so only its size is compared, not its timing.
 
 The figures of hv tgff_1 below come from ``benches/flop_comparison.py
 --config signoff/obm_hv.toml --cells obm_hv__tgff_1 --pdk-corner none``, run
 by ``make benches``, with the same slews, load and definitions as the
-comparison of the source flop below.
+comparison of the source flop below. They are of the 31-site layout.
 
 .. list-table::
    :header-rows: 1
@@ -269,44 +296,44 @@ comparison of the source flop below.
      - obm_hv__tgff_1, ss_100C_4v50
    * - Area
      - um2
-     - 66.42
-     - 66.42
+     - 60.56
+     - 60.56
    * - Clock-to-Q rise
      - ps
-     - 472.5
-     - 655.2
+     - 465.8
+     - 644.2
    * - Clock-to-Q fall
      - ps
-     - 513.5
-     - 709.0
+     - 505.4
+     - 697.3
    * - Setup
      - ps
-     - 170.9
-     - 264.3
+     - 158.7
+     - 243.9
    * - Hold
      - ps
-     - -11.1
-     - -25.5
+     - -7.8
+     - -21.1
    * - CLK capacitance
      - fF
-     - 2.77
-     - 2.73
+     - 2.85
+     - 2.81
    * - D capacitance
      - fF
+     - 2.15
      - 2.12
-     - 2.09
    * - Energy per cycle, D held
      - fJ
-     - 503.9
-     - 401.1
+     - 491.5
+     - 395.3
    * - Energy per cycle, D toggling
      - fJ
-     - 920.1
-     - 703.1
+     - 896.5
+     - 725.4
    * - Leakage, mean of 8 states
      - nW
-     - 0.4290
-     - 1.2664
+     - 0.4283
+     - 1.2636
 
 ``benches/clk_capacitance.py --config signoff/obm_hv.toml --lib-dir lib/hv
 --cell obm_hv__tgff_1``, run by ``make benches``, checks the CLK capacitance of
@@ -321,20 +348,26 @@ hv tgff_1 in the same way as that of the source flop.
      - Ratio
      - Hand calculation
    * - tt_025C_5v00
-     - 2.767 fF
-     - 2.775 fF
+     - 2.848 fF
+     - 2.858 fF
      - 0.997
-     - 2.761 fF
+     - 2.804 fF
    * - ss_100C_4v50
-     - 2.725 fF
-     - 2.730 fF
+     - 2.806 fF
+     - 2.813 fF
      - 0.998
      -
+
+These are of the 31-site layout. On the 34-site layout the same bench gave
+2.767 fF in Liberty, 2.775 fF by AC and 2.761 fF by hand at tt. The hand
+calculation's gate part depends only on the widths and is 2.046 fF on both
+layouts, so its extracted CLK wiring grew from 0.715 fF, the old total less
+the gate part, to 0.759 fF.
 
 ``sizing/tgff_1.toml``, written by ``benches/tgff_limits.py`` in ``make
 lib-hv``, holds the two limits of the sizing loop: the channel area of the
 copied-width hv tgff_1, 5.885 um2 over its 24 devices, and its CLK
-capacitance at tt_025C_5v00, 2.767 fF.
+capacitance at tt_025C_5v00, 2.853 fF on the 31-site layout.
 
 
 Retargeter density
@@ -466,8 +499,9 @@ between the tie's two gates and from the n-tap keep-out of the tap.
      - 3.679 fF
 
 The clock-to-Q fell by 1.6 to 2.0 % as the latch nodes lost junction area.
-The CLK capacitance rose by 3.2 %. Its parts were not broken down by net, so
-the cause of the rise is not measured. ``make lib-hv`` rewrote ``sizing/tgff_1.toml`` from the
+The CLK capacitance rose by 3.2 %. The hand calculation of
+``benches/clk_capacitance.py`` below puts 0.044 fF of the rise in the
+extracted wiring of CLK. The rest is not broken down. ``make lib-hv`` rewrote ``sizing/tgff_1.toml`` from the
 copied-width cell on the new layout. Its channel area stays 5.885 um2, as the
 widths did not change, and its CLK capacitance went from 2.765 fF to
 2.853 fF. The second part of the sizing loop tunes against the new figures.
@@ -1233,8 +1267,10 @@ Sizing Monte Carlo of the hv tgff_1
 
 ``make size`` runs ``obmove size`` on the extracted copied-width
 ``obm_hv__tgff_1`` with 40 dies of seed 11 at tt_025C_5v00 and ss_100C_4v50.
-``doc/sizing.rst`` gives the bench, the checks and the full tables. These
-are the main figures of that run.
+``doc/sizing.rst`` gives the bench, the checks and the full tables of the
+run on the 34-site layout. These are the main figures of that command on the
+31-site layout of the retargeter density work, with the 34-site figures
+beside them.
 
 .. list-table::
    :header-rows: 1
@@ -1244,35 +1280,43 @@ are the main figures of that run.
      - Least D-to-Q, mean and sigma
      - Kept devices, by share of the variance
      - R-squared
+     - 34-site layout
    * - tt
      - rise
-     - 716.53 ps, 3.38 ps
-     - mn1
-     - 0.355
+     - 700.79 ps, 3.11 ps
+     - mn1, mn5
+     - 0.433
+     - 716.53 ps, 3.38 ps, mn1, 0.355
    * - tt
      - fall
-     - 892.00 ps, 3.90 ps
-     - mp1, mp5
-     - 0.555
+     - 871.87 ps, 3.25 ps
+     - mp1
+     - 0.391
+     - 892.00 ps, 3.90 ps, mp1 and mp5, 0.555
    * - ss
      - rise
-     - 1009.78 ps, 4.74 ps
-     - mn1, mn5, mp2
-     - 0.657
+     - 985.08 ps, 4.25 ps
+     - mn1, mn5, mp4
+     - 0.677
+     - 1009.78 ps, 4.74 ps, mn1, mn5 and mp2, 0.657
    * - ss
      - fall
-     - 1194.04 ps, 5.85 ps
+     - 1161.40 ps, 4.88 ps
      - mp1, mp5, mn2
-     - 0.756
+     - 0.685
+     - 1194.04 ps, 5.85 ps, mp1, mp5 and mn2, 0.756
 
 The objective of Equation (10) of Process Variation Aware D-Flip-Flop Design
-using Regression Analysis is 1159.61 ps at tt and 1586.37 ps at ss by the
-sample. The input clocked inverter sets the worst-case delay most at both
-corners, and no clock-buffer device is kept. The 300-die run of ``make
-size-full`` keeps the second clock-buffer stage's mp9 for the rising edge, with
-1.5 % of the variance. The nominal die's least D-to-Q
-lies 6.5 to 7.8 % above the sum of Liberty's setup and clock-to-Q, below the
-ceiling that Liberty's setup rule allows.
+using Regression Analysis is 1132.06 ps at tt and 1542.32 ps at ss by the
+sample, against 1159.61 ps and 1586.37 ps on the 34-site layout. The input
+clocked inverter (mn1, mp1) sets the worst-case delay most at both corners,
+with the slave-latch inverter (mn5, mp5) next, and no clock-buffer device is
+kept.
+The nominal die's least D-to-Q lies 6.5 to 7.9 % above the sum of Liberty's
+setup and clock-to-Q, below the ceiling that Liberty's setup rule allows.
+The 300-die run of ``make size-full`` was not repeated on the 31-site
+layout. On the 34-site layout it kept the second clock-buffer stage's mp9 for
+the rising edge, with 1.5 % of the variance.
 
 
 Routed block idcap

@@ -75,9 +75,17 @@ the PDK. Each rule names the PDK rule it stands for.
      - Named sets of target layers that the rules below use.
    * - ``[planes]``
      - The layers that connect in each Magic plane.
+   * - ``source_pieces``
+     - The cells whose diffusion pieces keep up to their source widths,
+       pufbit_1 here.
+   * - ``[symmetric]``, ``[fixed_sites]``
+     - The cells mirrored about an axis, and the cells of a fixed site count.
+   * - ``[gate_contacts]``
+     - The groups and the enclosure by which a poly contact moves onto its
+       gate.
    * - ``[[width]]``, ``[[exact]]``
-     - Least width in x, with an optional least area, and exact width of
-       contacts.
+     - Least width in x, with an optional least area and an optional
+       ``shrink_continued``, and exact width of contacts.
    * - ``[[spacing]]``
      - Least spacing between two groups.
    * - ``[[enclosure]]``
@@ -359,6 +367,15 @@ A stop prints the cell and the reason and writes nothing.
 
 Limits
 ------
+
+- A diffusion piece that ends short of a gate, where the next piece reaches
+  the gate, keeps 0.075 um of poly.4 from the gate's poly end, although the
+  merged diffusion touches that poly and no rule asks for it. This costs
+  width in a drawing split so, and ``tests/test_retarget_density.py`` lists
+  it as an expected failure (case D3 of ``doc/design_review.rst``).
+- The cells named in ``source_pieces`` keep their diffusion pieces up to
+  their source widths, and symmetric cells never move a gate contact. Both
+  hold for pufbit_1, whose balance rests on its drawn junctions.
 
 - The retargeter reads no sizing table yet. Its y map gives one target width
   to each source width, so two devices of one source width cannot be sized

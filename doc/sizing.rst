@@ -403,7 +403,9 @@ Results
 
 The figures come from ``make size``, which ran ``obmove size`` with 40 dies
 of seed 11 at tt_025C_5v00 and ss_100C_4v50 on the extracted copied-width
-cell.
+cell. That run was on the 34-site layout of tgff_1, before the retargeter
+density work. ``doc/results.rst`` gives the main figures of the same command
+on the 31-site layout that ships now.
 
 Kept devices
 ~~~~~~~~~~~~
