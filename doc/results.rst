@@ -83,7 +83,13 @@ tenths of a minute. The run passed. The last column gives the run of issue
      - 33.3 min
      - 32.3 min
 
-The run took 1.0 minute more than that of issue 17. The unit stage grew by
+A second run of the same command on the next commit, which changed only
+documents, passed in 38.6 minutes with no other job of this work on the
+machine. Each of its stages ran slower, char_hv in 4.1 minutes and size in
+12.9, so the shared host's load, not the change, sets the spread between the
+two runs.
+
+The first run took 1.0 minute more than that of issue 17. The unit stage grew by
 0.4 minutes with 33 more tests, and the reference and char_lv stages, which
 nothing in this work changed, by 0.5 minutes each, which the jobs on the other
 cores may explain. The denser hv cells need no more characterisation time:
