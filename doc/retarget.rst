@@ -259,10 +259,11 @@ that breaks a rule, or leaves the cell as wide, is dropped and the run says
 why. No cell is named in the code.
 
 On the hv cells of this release the move applies to inv_1, which goes from 4
-to 3 sites. tgff_1 has one candidate, which leaves the cell at 31 sites and so
-stays where it was drawn. Its other poly contacts already sit over their
-gates. A symmetric cell is not tried, and neither is a tie, whose poly
-contacts share their li1 with the rails.
+to 3 sites. 14 of the 16 poly contacts of tgff_1 already sit over their
+gates. The other two are candidates. The one on the critical path leaves the
+cell at 31 sites and so stays where it was drawn, and the other lies off the
+path and is not tried. A symmetric cell is not tried. The tie's two poly
+contacts sit on li1 that runs on to other shapes, so neither is a candidate.
 
 
 Critical path

@@ -498,7 +498,7 @@ def test_path_file_only_without_explain(tmp_path, capsys):
 def test_gate_contact_moves_only_where_it_narrows(rules):
     from obmove.retarget import gates
     from obmove.retarget.cell import move_gate_contacts
-    print("check: inv_1's poly contact moves onto its gate, and tgff_1's lone candidate stays")
+    print("check: inv_1's poly contact moves onto its gate, and tgff_1's candidate on its path stays")
 
     # Check inv_1's one candidate and the moved copy
     layout, devices, _ = map_and_stretch(ROOT / "cells" / "lv" / "obm_lv__inv_1.mag", rules)

@@ -99,7 +99,7 @@ def moved(layout, devices, candidate):
         shape.source.x2 += shift
         shape.x1, shape.x2 = shape.source.x1, shape.source.x2
     for label in layout.labels:
-        if label.layer == wire.layer and old[0] <= label.rect.x1 and label.rect.x2 <= old[1] and (
+        if label.layer == wire.source_layer and old[0] <= label.rect.x1 and label.rect.x2 <= old[1] and (
                 wire.y1 <= label.rect.y1 and label.rect.y2 <= wire.y2):
             label.rect.x1 += shift
             label.rect.x2 += shift
