@@ -99,10 +99,9 @@ def library_leakage(library, path, cell):
 
 def hold_point(library, path, cell, data, clock, data_slew, clock_slew):
     """Return one point of the hold_rising rise_constraint table of a data pin, in ns."""
-    scale = split_unit(library.get("time_unit"), TIME_UNITS, path, "time_unit") * 1e9 \
-        if library.get("time_unit") is not None else None
-    if scale is None:
+    if library.get("time_unit") is None:
         raise CheckError(f"{path}: no time_unit")
+    scale = split_unit(library.get("time_unit"), TIME_UNITS, path, "time_unit") * 1e9
     pins = [group for group in find_cell(library, path, cell).get_groups("pin") if name_of(group.args[0]) == data]
     if len(pins) != 1:
         raise CheckError(f"{path}: {cell} has {len(pins)} pins named {data}, not one")
@@ -127,7 +126,7 @@ def hold_point(library, path, cell, data, clock, data_slew, clock_slew):
         raise CheckError(f"{path}: template '{template}' has variables {variables}, not the two pin transitions")
     wanted = {"constrained_pin_transition": data_slew, "related_pin_transition": clock_slew}
     try:
-        indices = [[float(value) for value in table.get_array(f"index_{number}")[0]] for number in (1, 2)]
+        indices = [[float(value) * scale for value in table.get_array(f"index_{number}")[0]] for number in (1, 2)]
         values = [[float(value) for value in row] for row in table.get_array("values")]
     except (TypeError, ValueError, IndexError, AttributeError):
         raise CheckError(f"{path}: the hold_rising rise_constraint of {data} cannot be read") from None
@@ -177,12 +176,12 @@ def boundary(trials):
     """
     ordered = sorted(trials)
     passed = [result for _, result in ordered]
-    if not passed[-1]:
+    if not any(passed):
         raise CheckError(f"the latest offset {ordered[-1][0] * 1000:.1f} ps fails, so the hold lies above the window")
-    if passed[0]:
+    if all(passed):
         raise CheckError(f"the earliest offset {ordered[0][0] * 1000:.1f} ps passes, so the hold lies below the window")
     first_pass = passed.index(True)
-    if not all(passed[first_pass:]):
+    if first_pass == 0 or not all(passed[first_pass:]):
         offsets = ", ".join(f"{offset * 1000:.2f} ps {'passes' if result else 'fails'}" for offset, result in ordered)
         raise CheckError(f"the offsets do not pass from one boundary up: {offsets}")
     return ordered[first_pass - 1][0], ordered[first_pass][0]

@@ -276,6 +276,13 @@ Pin capacitance is charge over swing: the charge that the driving source
 delivers during a full ramp, divided by the supply. The D capacitance of a
 flop is the larger of the values with CLK low and with CLK high.
 
+A combinational cell's leakage is the supply current at the operating point
+of each input state. A flop holds each of its eight states for 10 ms and
+takes the supply current averaged over the last millisecond, since a node
+between two transistors that are both off settles only through leakage,
+which takes hundreds of microseconds at 25 C. A state whose current moves by
+more than 0.5 % between the last two milliseconds fails.
+
 
 Setup, hold and pulse width
 ---------------------------
@@ -301,7 +308,11 @@ fail at its low end and pass at its high end.
 A fast CLK pulse first captures the old level, so that every copy starts from
 a known Q. The pulse lasts one settle time, 1.5 times the fastest clock-to-Q,
 and the test CLK edge starts at least one and a half settle times after it
-falls, since internal nodes that still settle from it slow the clock-to-Q. Setup is the time from the D edge's 50 %
+falls, since internal nodes that still settle from it slow the clock-to-Q.
+In a hold search, D moves to the level that it holds 50 ps after the pulse
+falls, and rests there for three settle times before its edge starts. A slow
+D edge that starts while the master still settles asks for more hold than
+the cell needs. Setup is the time from the D edge's 50 %
 point to the CLK edge's, and hold the time from the CLK edge to the D edge.
 The least pulse width is searched in the same way on the width between the
 50 % points of the pulse, for both levels of D, and the table takes the

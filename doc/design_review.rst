@@ -241,8 +241,8 @@ sign-off, and while the first cells were moved onto the hv407 row.
        draws nA. The arcs check of ``signoff run signoff/obm_lv.toml`` failed
        on it.
      - degrades
-     - ``obmove char`` lets each flop state settle for 10 us and reads the
-       leakage over its last microsecond. Combinational cells take an
+     - ``obmove char`` holds each flop state for 10 ms and reads the
+       leakage over its last millisecond. Combinational cells take an
        operating point for each input state.
      - The arcs check of ``signoff run signoff/obm_lv.toml``, leakage items
        of tgff_1 at both corners.
@@ -950,3 +950,21 @@ Findings while building the density work
        ``tests/test_magic.py`` checks the band in a cell with diffusion and
        in one without, and ``tests/test_template.py`` refuses a band given
        both as an implant and as a marker.
+
+
+Findings on the flop Liberty
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 50
+
+   * - Case
+     - What it found
+     - State
+   * - F1
+     - Leakage read 10 us after setting a state was up to 10 % high at tt.
+       The hold search at ss started a slow D edge before the master
+       settled.
+     - Fixed in ``obmove char``. The rows tgff_leakage and
+       tgff_hold_slow_data hold both.

@@ -318,8 +318,8 @@ comparison of the source flop below. They are of the 31-site layout.
      - 243.9
    * - Hold
      - ps
-     - -7.8
-     - -21.1
+     - -8.2
+     - -22.2
    * - CLK capacitance
      - fF
      - 2.85
@@ -338,8 +338,8 @@ comparison of the source flop below. They are of the 31-site layout.
      - 725.4
    * - Leakage, mean of 8 states
      - nW
-     - 0.4283
-     - 1.2636
+     - 0.4195
+     - 1.2674
 
 ``benches/clk_capacitance.py --config signoff/obm_hv.toml --lib-dir lib/hv
 --cell obm_hv__tgff_1``, run by ``make benches``, checks the CLK capacitance of
@@ -779,6 +779,43 @@ tt_025C_1v80. Each passed.
      - 1.905 to 1.906 fF
 
 
+tgff_1 Liberty against a second simulation
+------------------------------------------
+
+The rows tgff_leakage and tgff_hold_slow_data of ``signoff run
+signoff/obm_lv.toml`` and ``signoff run signoff/obm_hv.toml`` run
+``benches/flop_liberty_check.py`` on the extracted tgff_1 at each corner. The
+first compares the eight leakage states of the Liberty with a DC operating
+point of the cell held in each state. The second searches the hold of D
+rising at D slew 1.5 ns and CLK slew 0.01 ns, with D settled low for several
+ns before its edge, and compares it with that point of the hold_rising table.
+Both rows passed at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Library, corner
+     - Largest leakage error
+     - Hold searched
+     - Hold in the table
+   * - obm_lv, tt_025C_1v80
+     - 0.002 %
+     - -178.5 ps
+     - -177.7 ps
+   * - obm_lv, ss_100C_1v60
+     - 0.001 %
+     - -404.1 ps
+     - -402.6 ps
+   * - obm_hv, tt_025C_5v00
+     - 0.002 %
+     - 74.6 ps
+     - 75.3 ps
+   * - obm_hv, ss_100C_4v50
+     - 0.000 %
+     - -18.7 ps
+     - -18.2 ps
+
+
 Characteriser speed
 -------------------
 
@@ -788,9 +825,9 @@ figures below are for tgff_1 at the typical corner of each library, from
 --config ONE_CORNER.toml --cells cells/LIB/cells.toml --lefs lef/LIB --out OUT
 --runs RUNS --library obm_LIB -j 1 obm_LIB__tgff_1``, where
 ``ONE_CORNER.toml`` holds only the first ``[[corner]]`` of
-``signoff/obm_LIB.toml``. Each ran on a core of its own with no other
-simulation on the machine. ``/usr/bin/time`` counts the ngspice process with
-the Python one.
+``signoff/obm_LIB.toml``. Each ran on a core of its own, beside three other
+such runs and no other simulation on the machine. ``/usr/bin/time`` counts
+the ngspice process with the Python one.
 
 .. list-table:: tgff_1 at one corner, seconds of CPU
    :header-rows: 1
@@ -799,29 +836,29 @@ the Python one.
      - obm_lv, tt_025C_1v80
      - obm_hv, tt_025C_5v00
    * - Loading the models
-     - 8.1
-     - 8.1
+     - 9.5
+     - 10.0
    * - Leakage and capacitance
-     - 1.2
-     - 1.2
+     - 2.0
+     - 1.7
    * - Clock-to-Q, its energies and the CLK and D energies
-     - 27.5
-     - 27.3
+     - 26.5
+     - 25.9
    * - Setup and hold, 36 searches
-     - 44.9
-     - 46.6
+     - 47.3
+     - 55.0
    * - Pulse width, 6 searches
-     - 19.6
-     - 20.4
+     - 15.2
+     - 17.7
    * - ngspice in all, as the run prints it
-     - 101.2
-     - 103.5
+     - 100.4
+     - 110.2
    * - User and system time of the command
      - 103.1
-     - 105.8
+     - 112.8
 
 The host is shared, and the same command ran up to twice as long at other
-times of the day, with the model loading at 11 to 19 s in place of 8 s. Take
+times of the day, with the model loading at 11 to 19 s in place of 8 to 10 s. Take
 the loading time of a run as the measure of how busy its host was.
 
 Before this issue, the same command on tgff_1 and inv_1 together took
@@ -952,7 +989,7 @@ limit of 10 %. Arcs, liberty and logic passed too.
      - rise_constraint
      - 18
      - 14.4 %
-     - +7.8 %
+     - +7.5 %
    * - dfxtp_1
      - CLK-Q
      - cell_fall
@@ -1218,9 +1255,9 @@ moves Q and one falling CLK edge, averaged over Q rising and Q falling.
      - 213.8
    * - Hold
      - ps
-     - -36.5
+     - -36.8
      - -34.6
-     - -51.3
+     - -52.6
      - -52.2
    * - CLK capacitance
      - fF
@@ -1248,10 +1285,10 @@ moves Q and one falling CLK edge, averaged over Q rising and Q falling.
      - 61.2
    * - Leakage, mean of 8 states
      - nW
-     - 0.0539
-     - 0.0610
-     - 0.0652
-     - 0.0629
+     - 0.0515
+     - 0.0589
+     - 0.0640
+     - 0.0626
 
 
 At tt_025C_1v80 the bench's dfxtp_1 clock-to-Q is 311.6 ps rising and

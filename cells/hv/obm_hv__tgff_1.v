@@ -26,8 +26,8 @@ module obm_hv__tgff_1 (
         (posedge CLK => (Q +: D)) = (0.467, 0.507);
         // Setup of D at D slew 0.01 ns and CLK slew 0.01 ns, the larger of rise 0.0922758 and fall 0.162301 ns
         $setup(D, posedge CLK, 0.162);
-        // Hold of D at D slew 0.01 ns and CLK slew 0.01 ns, the larger of rise -0.0369055 and fall -0.0095376 ns
-        // Write the hold of -0.0095376 ns as 0, as a Verilog $hold limit cannot be negative
+        // Hold of D at D slew 0.01 ns and CLK slew 0.01 ns, the larger of rise -0.0372514 and fall -0.00982888 ns
+        // Write the hold of -0.00982888 ns as 0, as a Verilog $hold limit cannot be negative
         $hold(posedge CLK, D, 0);
         // Least high pulse of CLK at CLK slew 0.01 ns
         $width(posedge CLK, 0.274);

@@ -26,8 +26,8 @@ module obm_lv__tgff_1 (
         (posedge CLK => (Q +: D)) = (0.366, 0.385);
         // Setup of D at D slew 0.01 ns and CLK slew 0.01 ns, the larger of rise 0.0908818 and fall 0.204377 ns
         $setup(D, posedge CLK, 0.204);
-        // Hold of D at D slew 0.01 ns and CLK slew 0.01 ns, the larger of rise -0.0353155 and fall -0.0365583 ns
-        // Write the hold of -0.0353155 ns as 0, as a Verilog $hold limit cannot be negative
+        // Hold of D at D slew 0.01 ns and CLK slew 0.01 ns, the larger of rise -0.0355796 and fall -0.0370943 ns
+        // Write the hold of -0.0355796 ns as 0, as a Verilog $hold limit cannot be negative
         $hold(posedge CLK, D, 0);
         // Least high pulse of CLK at CLK slew 0.01 ns
         $width(posedge CLK, 0.193);

@@ -31,6 +31,7 @@ SEARCH_STEP_NS = 0.01
 PLANE_WINDOW_NS = 0.015
 LINE_WINDOW_NS = 0.15
 HOLD_WINDOW_NS = 0.03  # at least, each side of a hold point predicted from setup
+HELD_LEVEL_SHARE = 3.0  # of the capture settle time, that D rests at its held level before its edge
 
 # Step a transient at most this far, and mark the edges that are measured more finely
 LEAD_STEP_NS = 0.02  # marks from the clock edge to the output edge
@@ -39,6 +40,10 @@ MARKED_STEP_NS = 0.01  # the longest step of a transient with marks
 # Spread the marks over this many sources, since alter takes at most about 450 pwl points
 MARKER_SOURCES = 6
 MARKER_POINTS = 400
+
+# Hold each state this long before its leakage is read, and call it steady within this share
+LEAKAGE_HOLD_NS = 1.0e7
+LEAKAGE_SETTLED_SHARE = 0.005
 
 # Give each event this long to settle in the first row, and derive later rows from the last
 FIRST_EVENT_SETTLE_NS = 1.0
@@ -748,7 +753,10 @@ def constraint_search(bench, kind, data_edge, data_slew, clock_slew, window=None
             latest = max(tried + ([data_ramp / 2 + 0.95] if reference is None else []))
             test_middle = max(earliest + data_ramp / 2 + latest, clock_earliest + clock_ramp / 2)
         else:
-            test_middle = max(earliest + data_ramp / 2 - min(tried), hold_level_edge + 2 * bench.capture_settle
+            # Rest D at its held level before its edge, since a slow edge that starts while the
+            # master still settles from D's last move asks for tens of ps more hold
+            held_until = hold_level_edge + HELD_LEVEL_SHARE * bench.capture_settle
+            test_middle = max(held_until + data_ramp / 2 - min(tried), hold_level_edge + 2 * bench.capture_settle
                               + clock_ramp / 2, clock_earliest + clock_ramp / 2)
         post = 1.5 if reference is None else LATE_SHARE * reference + 0.15
         stop = test_middle + clock_ramp / 2 + post
@@ -857,9 +865,11 @@ def pin_quantities(bench, spec, vdd, states):
     capacitance = {name: (abs(values[f"{name}_rise"]) / vdd * 1e12, abs(values[f"{name}_fall"]) / vdd * 1e12)
                    for name in sources}
 
-    # Let every state settle for 10 us before reading its leakage, since nodes between two
-    # transistors that are off settle only through leakage and carry nA for microseconds
+    # Hold every state until it is steady and read its leakage over the last tenth. Nodes
+    # between two transistors that are off settle only through leakage, which takes hundreds
+    # of microseconds at 25 C.
     leakage = []
+    hold, tenth = LEAKAGE_HOLD_NS, LEAKAGE_HOLD_NS / 10
     for first in range(0, len(states), bench.copies):
         clocks, datas = [], []
         for clock_level, data_level, q_level in states[first:first + bench.copies]:
@@ -871,10 +881,21 @@ def pin_quantities(bench, spec, vdd, states):
                 # Capture Q on a short pulse, then move D while CLK is low
                 clocks.append(Wave(0.0).ramp(0.2, FAST_RAMP_NS, vdd).ramp(0.7, FAST_RAMP_NS, 0.0))
                 datas.append(Wave(q_level * vdd).ramp(1.0, FAST_RAMP_NS, data_level * vdd))
-        measures = [f"meas tran leak{index} avg i(vp{index}) from=9000n to=10000n" for index in range(len(clocks))]
-        names = [f"leak{index}" for index in range(len(clocks))]
-        values = bench.transient(clocks, datas, 10000.0, measures, names, step=100.0)
-        leakage += [abs(values[f"leak{index}"]) * vdd * 1e9 for index in range(len(clocks))]
+        measures, names = [], []
+        for index in range(len(clocks)):
+            measures += [f"meas tran leak{index} avg i(vp{index}) from={hold - tenth:.0f}n to={hold:.0f}n",
+                         f"meas tran before{index} avg i(vp{index}) from={hold - 2 * tenth:.0f}n "
+                         f"to={hold - tenth:.0f}n"]
+            names += [f"leak{index}", f"before{index}"]
+        values = bench.transient(clocks, datas, hold, measures, names, step=tenth / 10)
+
+        # Refuse a state whose supply current still moves between the last two tenths
+        for index, state in enumerate(states[first:first + bench.copies]):
+            last, before = abs(values[f"leak{index}"]), abs(values[f"before{index}"])
+            if abs(last - before) > LEAKAGE_SETTLED_SHARE * last:
+                bench.session.fail(f"the leakage of state {state} moves from {before * vdd * 1e9:.5f} to "
+                                   f"{last * vdd * 1e9:.5f} nW over the last two tenths of its hold")
+            leakage.append(last * vdd * 1e9)
     return leakage, capacitance
 
 

@@ -120,7 +120,7 @@ The export writes the GDS with Magic and then widens the implants, the NPC and t
 | `lef/lv/`, `lef/hv/` | committed LEF views, rebuilt and compared by `signoff`, and the `obm_hv` site |
 | `lib/lv/`, `lib/hv/` | committed Liberty of `obm_lv` at tt_025C_1v80 and ss_100C_1v60 and of `obm_hv` at tt_025C_5v00 and ss_100C_4v50, written by `obmove char` |
 | `sizing/` | the limits of the sizing loop, `tgff_1.toml`, written by `benches/tgff_limits.py`, and the Monte Carlo bench settings `tgff_1.bench.toml` |
-| `benches/` | the project's own benches: `clk_capacitance.py`, `flop_energy.py`, `flop_comparison.py`, `tgff_limits.py`, `reference_errors.py`, the cause study `pufbit_causes.py`, the designer's estimate `pufbit_nodes.py` and the study `reference_inv_1.py` |
+| `benches/` | the project's own benches: `clk_capacitance.py`, `flop_energy.py`, `flop_comparison.py`, `flop_liberty_check.py` (the leakage and slow-D hold of tgff_1 against a second simulation, which `signoff` runs), `tgff_limits.py`, `reference_errors.py`, the cause study `pufbit_causes.py`, the designer's estimate `pufbit_nodes.py` and the study `reference_inv_1.py` |
 | `signoff/` | sign-off configurations, among them `char_reference.toml` for the characteriser, and the pending list |
 | `tests/` | unit tests, `cases/` (the project's own inputs), `fixtures/` (files taken from elsewhere), `faults/` (planted test bugs) |
 | `doc/` | templates, the retargeter, characterisation, sizing, cells, the routed block, results and the design review |
