@@ -292,7 +292,7 @@ Special cases
 ``tapcell`` puts taps twice as close in the first and last rows as in the
 others, 13.44 um apart in the obm_hv block against 27.84 um, and 13.8 um in
 the obm_lv block against 27.6 um. The gap between two such taps is 12.48 um
-in obm_hv, narrower than hv tgff_1 at 16.32 um, so those rows take a tgff_1
+in obm_hv, narrower than hv tgff_1 at 14.88 um, so those rows take a tgff_1
 only beyond their outer taps. At 40 % utilisation the placer found room in
 both libraries. A denser floorplan can fail detailed placement, which the run
 reports as a failed step (``doc/design_review.rst``, case B13).

@@ -511,9 +511,9 @@ L = 0.50 um. The ports and their directions are those of the source cells.
      - Sites
      - Pin columns k
    * - ``obm_hv__inv_1``
-     - 1.92 um
-     - 4
-     - A 0, Y 3
+     - 1.44 um
+     - 3
+     - A 1, Y 2
    * - ``obm_hv__tie``
      - 2.40 um
      - 5
@@ -531,9 +531,9 @@ L = 0.50 um. The ports and their directions are those of the source cells.
      - 2
      -
    * - ``obm_hv__tgff_1``
-     - 16.32 um
-     - 34
-     - CLK 3, D 6, Q 31
+     - 14.88 um
+     - 31
+     - CLK 3, D 6, Q 28
    * - ``obm_hv__pufbit_1``
      - 9.12 um
      - 19

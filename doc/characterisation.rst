@@ -273,8 +273,9 @@ simulates the geometric midpoint, and adds it to the table where linear
 interpolation misses it by more than 5 % and 2 ps in any delay or slew.
 
 Pin capacitance is charge over swing: the charge that the driving source
-delivers during a full ramp, divided by the supply. The D capacitance of a
-flop is the larger of the values with CLK low and with CLK high.
+delivers from the start of a full ramp until the cell has settled, divided by
+the supply. The D capacitance of a flop is the larger of the values with CLK
+low and with CLK high.
 
 A combinational cell's leakage is the supply current at the operating point
 of each input state. A flop holds each of its eight states for 10 ms and

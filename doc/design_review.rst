@@ -281,7 +281,7 @@ sign-off, and while the first cells were moved onto the hv407 row.
    * - B13
      - ``tapcell`` puts taps twice as close in the first and last rows, 13.44
        um apart in the hv block, which leaves 12.48 um between them, less
-       than hv tgff_1 at 16.32 um. A floorplan dense enough to need those
+       than hv tgff_1 at 14.88 um. A floorplan dense enough to need those
        gaps fails detailed placement.
      - degrades
      - The block is placed at 40 % utilisation, and a failed placement stops
@@ -952,8 +952,8 @@ Findings while building the density work
        both as an implant and as a marker.
 
 
-Findings on the flop Liberty
-----------------------------
+Findings on the Liberty and the guides
+--------------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -968,3 +968,8 @@ Findings on the flop Liberty
        settled.
      - Fixed in ``obmove char``. The rows tgff_leakage and
        tgff_hold_slow_data hold both.
+   * - F2
+     - The hv cell table, the block guide and B13 kept inv_1's and tgff_1's
+       widths from before the density work. The pin capacitance text said
+       the charge is taken during the ramp, not until the cell settles.
+     - Fixed.
