@@ -1380,7 +1380,7 @@ timing report.
      - obm_hv
    * - Die
      - 54.69 um square
-     - 72.845 um square
+     - 70.935 um square
    * - Rows
      - 16
      - 15
@@ -1395,16 +1395,16 @@ timing report.
      - 30
    * - Fill cells, fill_2 and fill_1
      - 430 and 32
-     - 498 and 25
+     - 495 and 21
    * - Signal wire
      - 863 um, 195 vias
-     - 1294 um, 191 vias
+     - 1325 um, 197 vias
    * - Router violations
      - 0
      - 0
 
-The logic cells cover 872 um2 in obm_lv and 1682 um2 in obm_hv, 1.93 times
-as much, and the die of obm_hv is 1.77 times as large.
+The logic cells cover 872 um2 in obm_lv and 1584 um2 in obm_hv, 1.82 times
+as much, and the die of obm_hv is 1.68 times as large.
 
 
 Block timing
@@ -1428,39 +1428,40 @@ corners.
    * - tt_025C_1v80
      - 15.247 ns
      - 4.310 ns
-     - 1.000 ns
-     - 0.110 pF
+     - 0.998 ns
+     - 0.105 pF
      - the 16 capture D pins
    * - ss_100C_1v60
      - 14.901 ns
      - 4.628 ns
-     - 1.000 ns
-     - 0.110 pF
+     - 0.998 ns
+     - 0.107 pF
      - the 16 capture D pins
    * - tt_025C_5v00
-     - 15.142 ns
-     - 4.381 ns
-     - 0.840 ns
+     - 15.146 ns
+     - 4.380 ns
+     - 0.832 ns
      - 0.070 pF
      - the 16 capture D pins
    * - ss_100C_4v50
-     - 14.904 ns
-     - 4.592 ns
-     - 0.990 ns
-     - 0.070 pF
+     - 14.910 ns
+     - 4.590 ns
+     - 0.996 ns
+     - 0.071 pF
      - the 16 capture D pins
 
 Every timed path runs from a capture flop's CLK to its Q port. As a hand
 check of the worst setup path at ss_100C_4v50, the slack is the period less
-the uncertainty, the output delay and the arrival at Q[0]. The arrival is the
-clock's 0.004 ns on its routed net, the 0.001 ns of the Q wire, and the
+the uncertainty, the output delay and the arrival at Q[4]. The arrival is the
+clock's 0.001 ns on its routed net, the 0.001 ns of the Q wire, and the
 clock to Q that bilinear interpolation of ``cell_fall`` of tgff_1 in
-``lib/hv/obm_hv__ss_100C_4v50.lib`` gives at the 0.508 ns CLK slew and the
-13 fF load that OpenSTA reports, 0.891 ns. That is 20 - 0.2 - 4 - 0.896 =
-14.904 ns, as OpenSTA reports. The worst hold path rises, and ``cell_rise``
-at 0.506 ns and 7 fF gives 0.789 ns, so its slack is 0.792 + 3.8 = 4.592 ns,
-again as reported. The smallest capacitance slack is that of ``rst_drive``,
-the inv_1 that drives the 16 RST pins.
+``lib/hv/obm_hv__ss_100C_4v50.lib`` gives at the 0.501 ns CLK slew and the
+14 fF load that OpenSTA reports, 0.886 ns. That is 20 - 0.2 - 4 - 0.888 =
+14.912 ns, where OpenSTA reports 14.910 ns. The worst hold path rises, and
+``cell_rise`` at 0.501 ns and 8 fF gives 0.788 ns, so its slack is
+0.788 + 3.8 = 4.588 ns, where OpenSTA reports 4.590 ns. The smallest
+capacitance slack is that of ``rst_drive``, the inv_1 that drives the 16 RST
+pins.
 
 
 Capture protocol
@@ -1494,18 +1495,18 @@ falls at the block's port (``doc/block.rst``). The same run gave these terms.
      - 4.521 ns
      - 1
    * - tt_025C_5v00
-     - 0.913 ns
-     - 1.480 ns
+     - 0.909 ns
+     - 1.488 ns
      - 5 ns
-     - 0.615 ns
-     - 8.008 ns
+     - 0.606 ns
+     - 8.003 ns
      - 1
    * - ss_100C_4v50
-     - 1.143 ns
-     - 1.943 ns
+     - 1.139 ns
+     - 1.954 ns
      - 5 ns
-     - 0.667 ns
-     - 8.753 ns
+     - 0.649 ns
+     - 8.743 ns
      - 1
 
 So the first capture edge may come one period after RST falls, in both
