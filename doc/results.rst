@@ -9,13 +9,12 @@ CI time
 -------
 
 The command ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` ran on a clean
-clone of main at the commit of the retargeter density work, so it used two
-cores and built its Python environment from nothing. During its unit to
-obm_lv stages a run of ``make size`` and two benches were pinned to the other
-six cores of the machine, and nothing else ran while its later stages ran.
-The times are those that ``make check`` prints for each stage, rounded to
-tenths of a minute. The run passed. The last column gives the run of issue
-17 for comparison.
+clone of main at the commit that reads each flop leakage state at its steady
+state, so it used two cores and built its Python environment from nothing.
+No other simulation ran on the machine during it. The times are those that
+``make check`` prints for each stage, rounded to tenths of a minute. The run
+passed in 1781 s. The last column gives the first run of the retargeter
+density work for comparison, which passed in 1999 s.
 
 .. list-table::
    :header-rows: 1
@@ -23,90 +22,85 @@ tenths of a minute. The run passed. The last column gives the run of issue
    * - Stage
      - What it runs
      - Time
-     - Issue 17
+     - Density work
    * - unit
-     - Python environment set-up, then ``pytest`` (906 tests and one
+     - Python environment set-up, then ``pytest`` (1023 tests and one
        expected failure)
      - 4.9 min
-     - 4.5 min
+     - 4.9 min
    * - reference
      - ``signoff extract`` of the PDK's inv_1, buf_2 and dfxtp_1,
        ``obmove char`` of them, ``signoff run signoff/char_reference.toml``
        and ``benches/reference_errors.py``
+     - 2.2 min
      - 2.4 min
-     - 1.8 min
    * - char_lv
      - export of seven cells, ``signoff extract`` of five of them and the
        PDK's dfxtp_1, then ``obmove char`` of the five cells at two corners
+     - 3.3 min
      - 3.0 min
-     - 2.5 min
    * - block_lv
      - place and route, GDS, instance and wiring check and timing of the
        obm_lv block
      - 0.1 min
      - 0.1 min
    * - obm_lv
-     - ``signoff run signoff/obm_lv.toml`` with its four faults and the
-       routed check
+     - ``signoff run signoff/obm_lv.toml`` with its four faults, the routed
+       check and ``benches/flop_liberty_check.py``
+     - 2.2 min
      - 1.5 min
-     - 1.7 min
    * - char_hv
      - retarget and export of seven cells, ``signoff extract`` of five,
        then ``obmove char`` of the five cells at two corners
+     - 3.1 min
      - 2.6 min
-     - 3.3 min
    * - block_hv
      - the same as block_lv for obm_hv
-     - 0.2 min
      - 0.1 min
+     - 0.2 min
    * - obm_hv
      - ``signoff run signoff/obm_hv.toml`` with its six faults, five of
-       which build the cells again from a patched copy, and the routed
-       check
-     - 3.4 min
+       which build the cells again from a patched copy, the routed check and
+       ``benches/flop_liberty_check.py``
+     - 3.5 min
      - 3.4 min
    * - size
      - ``obmove size``, 40 dies of tgff_1 at tt and ss
+     - 7.9 min
      - 11.9 min
-     - 11.5 min
    * - benches
      - the sigma check of both latch devices, ``benches/clk_capacitance.py``,
        ``benches/flop_energy.py`` and ``benches/flop_comparison.py``
+     - 2.4 min
      - 3.5 min
-     - 3.4 min
    * - pending
      - prints ``signoff/pending``
      - 0.0 min
      - 0.0 min
    * - Whole run
      - ``.ci/run``, which calls ``make check``
+     - 29.7 min
      - 33.3 min
-     - 32.3 min
 
-A second run of the same command on the next commit, which changed only
-documents, passed in 38.6 minutes with no other job of this work on the
-machine. Each of its stages ran slower, char_hv in 4.1 minutes and size in
-12.9, so the shared host's load, not the change, sets the spread between the
-two runs.
+Two more runs of the density work passed in 38.6 and 37.2 minutes. The
+size and benches stages, which did not change, ran 4.0 and 1.1 minutes
+faster here than in the density work's first run, so the shared host's load
+sets much of the spread between runs.
 
-The first run took 1.0 minute more than that of issue 17. The unit stage grew by
-0.4 minutes with 33 more tests, and the reference and char_lv stages, which
-nothing in this work changed, by 0.5 minutes each, which the jobs on the other
-cores may explain. The denser hv cells need no more characterisation time:
-char_hv took 0.7 minutes less. ``obmove retarget`` took 1.2 s on tgff_1 and
-under 0.2 s on each other cell.
+The obm_lv and obm_hv stages now also run ``benches/flop_liberty_check.py``,
+which took 12 to 18 s at each corner in the sign-off runs of this work.
 
 The routing, DRC and LVS of both blocks stay near a minute together, against
 the plan's 10.
 
-The size stage took 11.9 minutes, against the plan's 10. Each of its two
-sessions, one a corner, runs on its own core, and a round of its search
-takes longer when the dies' D edges lie apart, since each is a breakpoint of
-the transient.
+The size stage took 7.9 minutes here and 11.9 minutes in the first run of
+the density work, against the plan's 10. Each of its two sessions, one a
+corner, runs on its own core, and a round of its search takes longer when
+the dies' D edges lie apart, since each is a breakpoint of the transient.
 
-The characterisation stages char_lv and char_hv took 5.6 minutes together,
-against the 5 minutes that the plan gives them, and 4.5 to 6.0 minutes in
-earlier runs. The row ``plan:ci:char_five_minutes`` of ``signoff/pending``
+The characterisation stages char_lv and char_hv took 6.4 minutes together,
+against the 5 minutes that the plan gives them, 5.6 minutes in the density
+work's first run and 4.5 to 6.0 minutes in the runs of issues 15 and 16. The row ``plan:ci:char_five_minutes`` of ``signoff/pending``
 stays open.
 
 The CI budget is 60 minutes on two cores.

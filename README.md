@@ -84,7 +84,7 @@ The Makefile calls obmove for you. To run it yourself, call the command that the
 
 ### Time
 
-CI runs `.ci/run`, which calls `make check`. On a clean clone `make check` took 33 and 39 minutes in two runs on two cores of a shared host, with 11.9 to 12.9 minutes in the sizing Monte Carlo, 5.6 to 7.6 minutes in the characterisation of the two libraries and under a minute in the routing of both blocks. `doc/results.rst` gives the time of each stage and the command that measured it.
+CI runs `.ci/run`, which calls `make check`. On a clean clone `make check` took 30 minutes on two cores of a shared host in the last run, and 33 and 39 minutes in two earlier runs. The last run spent 7.9 minutes in the sizing Monte Carlo, 6.4 minutes in the characterisation of the two libraries and under a minute in the routing of both blocks. `doc/results.rst` gives the time of each stage and the command that measured it.
 
 ## Sign-off
 
