@@ -157,7 +157,7 @@ def leakage_error(simulated, listed):
 
 
 def hold_error_share(searched, table, percent, picoseconds):
-    """Return the table's error over the larger of an absolute and a relative allowance, in ns."""
+    """Return the table's error as a share of the larger of an absolute and a relative allowance."""
     allowed = max(picoseconds / 1000, percent / 100 * abs(searched))
     return abs(table - searched) / allowed
 
@@ -365,11 +365,6 @@ class Bench:
             return [delay is not None and delay * 1e9 <= (1 + DEGRADE) * self.reference for delay in delays]
 
         return search(run_offsets, low, high, self.log)
-
-
-def pwl(points):
-    """Return an ngspice pwl source for (time in ns, level) points."""
-    return "pwl(" + " ".join(f"{time:.6f}n {level:.6g}" for time, level in points) + ")"
 
 
 def alter(source, points):
